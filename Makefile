@@ -1,0 +1,71 @@
+# KEMPAS build targets
+
+NGSPICE       ?= ngspice
+NGSPICE_SHARE ?= $(abspath $(dir $(shell command -v $(NGSPICE)))../share/ngspice)
+VERILATOR_JOBS ?= 2
+
+COSIM_DIR   := build/cosim
+COSIM_LIB   := $(COSIM_DIR)/kempas_seq_cosim.so
+COSIM_MODEL := $(COSIM_DIR)/kempas_seq_model.sp
+COSIM_DELAY := 1p
+SHIM_DIR    := $(COSIM_DIR)/shim
+SHIM        := $(SHIM_DIR)/src/verilator_shim.cpp
+SEQ_SOURCES := rtl/kempas_seq.sv rtl/kempas_seq_cosim.sv
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all signoff test cosim clean FORCE
+
+all: signoff
+
+# Sign-off of every configuration, then the open items
+signoff: cosim
+	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+test: cosim
+	$(PYTHON) -m pytest -q tests
+
+cosim: $(COSIM_LIB) $(COSIM_MODEL)
+
+# Patched shim
+# The stock shim tests output bits with (1 << i), which is undefined from
+# bit 31 on, and our output vector has 33 bits. We build against a copy that
+# uses 64-bit masks and stop if any 32-bit mask is left.
+$(SHIM): $(NGSPICE_SHARE)/scripts/src/verilator_shim.cpp
+	rm -rf $(SHIM_DIR)
+	mkdir -p $(SHIM_DIR)
+	cp -r $(NGSPICE_SHARE)/scripts/src $(SHIM_DIR)/src
+	sed -i 's/(1 << /(1ULL << /g' $@
+	! grep -n '(1 << ' $@
+
+# Verilated library
+# vlnggen names its output after the first *.v argument and ignores *.sv,
+# so the wrapper goes in through a .v link. The local .spiceinit puts the
+# patched shim ahead of the installed one on vlnggen's search path.
+$(COSIM_LIB): $(SEQ_SOURCES) $(SHIM)
+	rm -rf $@ $(COSIM_DIR)/kempas_seq_cosim_obj_dir
+	ln -sfn $$(realpath -m --relative-to=$(COSIM_DIR) rtl/kempas_seq_cosim.sv) $(COSIM_DIR)/kempas_seq_cosim.v
+	printf "setcs sourcepath = ( '%s' \$$sourcepath )\n" $(abspath $(SHIM_DIR)) > $(COSIM_DIR)/.spiceinit
+	cd $(COSIM_DIR) && SPICE_USERINIT_DIR=. $(NGSPICE) -b $(NGSPICE_SHARE)/scripts/vlnggen -- \
+		-j $(VERILATOR_JOBS) -Wall --top-module kempas_seq_cosim \
+		kempas_seq_cosim.v $(abspath rtl/kempas_seq.sv) > vlnggen.log 2>&1 \
+		|| { cat vlnggen.log; exit 1; }
+	@test -f $@ || { cat $(COSIM_DIR)/vlnggen.log; echo "vlnggen made no $@"; exit 1; }
+
+# Model line
+# d_cosim opens its library relative to the folder ngspice runs in, so the
+# path is written here, absolute, for the checkout that built it. It is
+# rewritten whenever the checkout moves.
+$(COSIM_MODEL): FORCE
+	@mkdir -p $(@D)
+	@printf '%s\n' '* d_cosim model of the sequencer, written by make cosim' \
+		'.model kempas_seq_logic d_cosim (simulation="$(abspath $(COSIM_LIB))" delay=$(COSIM_DELAY))' > $@.new
+	@if cmp -s $@.new $@; then rm $@.new; else mv $@.new $@; fi
+
+clean:
+	rm -rf $(COSIM_DIR)

@@ -1,0 +1,1 @@
+"""KEMPAS measurement and sign-off helpers."""

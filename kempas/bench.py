@@ -1,0 +1,68 @@
+"""Running ngspice for the command benches and reading what it prints."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from .measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise MeasureError("not run by signoff: %s unset" % ", ".join(missing))
+    return {name: os.environ[name] for name in names}
+
+
+def write_deck(folder, name, title, body):
+    env = environment()
+    text = "%s\n.include %s\n.include %s\n%s\n.end\n" % (
+        title, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], body)
+    path = Path(folder) / name
+    path.write_text(text)
+    return path
+
+
+def run_ngspice(deck, log_name, timeout=1800):
+    folder = deck.parent
+    log = folder / log_name
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+                                stdout=out, stderr=subprocess.STDOUT, timeout=timeout)
+    text = log.read_text()
+    if result.returncode != 0:
+        raise MeasureError("ngspice exited %d on %s" % (result.returncode, deck.name))
+    for line in text.splitlines():
+        lowered = line.lower()
+        if lowered.startswith("error") or "simulation interrupted" in lowered \
+                or "timestep too small" in lowered or "doanalyses: " in lowered:
+            raise MeasureError("ngspice failed on %s: %s" % (deck.name, line.strip()))
+    return text
+
+
+def echoed(text, prefix):
+    """Values that the deck echoed as 'prefix_name = number'."""
+    values = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1).startswith(prefix):
+            try:
+                values[match.group(1)[len(prefix):]] = float(match.group(2))
+            except ValueError:
+                raise MeasureError("unreadable value in line %r" % line)
+    return values
+
+
+def bisected(trip, bracket, steps):
+    """A bisection over [-bracket, bracket] that ends within two final steps of
+    either end never turned, so its trip point is not a measurement."""
+    if trip is None:
+        raise MeasureError("no trip point was echoed")
+    if abs(trip) >= bracket - 2 * (2 * bracket / 2 ** steps):
+        raise MeasureError("trip point %.6g V at the end of the +-%g V bracket" % (trip, bracket))
+    return trip

@@ -1,0 +1,157 @@
+"""Whole-converter testbench: the macro, its sequencer and the bench sources."""
+
+import os
+from pathlib import Path
+
+import numpy as np
+
+from . import bench, measure
+
+PERIOD = 6.25e-9
+CONVERSION = 16 * PERIOD
+FIRST_RISE = 0.5 * PERIOD
+LSB = 2.0 / 256
+CODE_BITS = ["v(code%d)" % bit for bit in range(7, -1, -1)]
+EDGE = 1e-9
+
+SAVED = ["v(code_valid)"] + CODE_BITS + [
+    "v(sample)", "v(clear)", "v(hdr_en)", "v(disch)", "v(ready)",
+    "v(xadc.topp)", "v(xadc.topn)", "v(xadc.vdda)", "i(vdd)", "i(vref)", "i(vinp)", "i(vinn)"]
+
+DECK = """
+* supply, reference through 10 ohm, 160 MHz clock with 50 ps edges
+Vdd vdd 0 {{vdd}}
+Vref vref_src 0 {{vref}}
+Rref vref_src vref 10
+Vclk clk 0 pulse(0 {{vdd}} {first_rise} 50p 50p 3.075n 6.25n)
+Vrst rst_n 0 pwl(0 0 20n 0 20.05n {{vdd}})
+Vpd pd 0 pwl({pd})
+
+* inputs from 50 ohm sources
+Vinp inp_src 0 pwl({inp})
+Vinn inn_src 0 pwl({inn})
+Rinp inp_src inp 50
+Rinn inn_src inn 50
+
+XADC vdd vref 0 inp inn sample cmpclk resen clear share hdr_en disch
++ dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 outp outn kempas_adc
+Xseq clk rst_n pd outp outn sample cmpclk resen clear share hdr_en disch
++ dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
++ code7 code6 code5 code4 code3 code2 code1 code0 code_valid ready kempas_seq
+
+.include circuits/kempas_adc.sp
+.include circuits/kempas_seq.sp
+.option method=gear reltol=1e-4
+.save {saved}
+.control
+tran 200p {stop}
+set wr_singlescale
+set wr_vecnames
+wrdata {table} {saved}
+.endc
+"""
+
+
+def pwl(points):
+    return " ".join("%.6gn %.6g" % (time * 1e9, value) for time, value in points)
+
+
+def input_points(changes, start):
+    """PWL of one input: (time, level) changes, each with a 1 ns edge."""
+    points = [(0.0, start)]
+    level = start
+    for time, new in changes:
+        points += [(time, level), (time + EDGE, new)]
+        level = new
+    return points
+
+
+def run(name, stop, input_changes, vin_start, pd_points):
+    """Builds and runs the deck; input_changes are (time, differential volts)."""
+    env = bench.environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    inp = input_points([(t, 0.5 + v / 2) for t, v in input_changes], 0.5 + vin_start / 2)
+    inn = input_points([(t, 0.5 - v / 2) for t, v in input_changes], 0.5 - vin_start / 2)
+    body = DECK.format(first_rise="%gn" % (FIRST_RISE * 1e9), pd=pwl(pd_points),
+                       inp=pwl(inp), inn=pwl(inn), saved=" ".join(SAVED),
+                       stop="%gn" % (stop * 1e9), table=name + ".txt")
+    deck = bench.write_deck(folder, name + ".sp", "KEMPAS whole converter, " + name, body)
+    bench.run_ngspice(deck, name + ".log")
+    return measure.read_table(folder / (name + ".txt"), SAVED)
+
+
+def conversions(table, vdd):
+    """Code of each conversion, with the time its sampling ended and its top-plate residue."""
+    time = table["time"]
+    level = vdd / 2
+    sampled = measure.crossings(time, table["v(sample)"], level, rising=False)
+    code_times, codes = measure.sample_codes(table, "v(code_valid)", CODE_BITS, level, 1e-9)
+    residue = np.interp(code_times, time, table["v(xadc.topp)"] - table["v(xadc.topn)"]) / LSB
+    owner = np.searchsorted(sampled, code_times) - 1
+    if np.any(owner < 0) or len(set(owner)) != len(owner):
+        raise measure.MeasureError("codes do not pair one to one with sampling edges")
+    return sampled[owner], code_times, codes, residue
+
+
+WEIGHTS_DECK = """
+* the macro with every control from the bench: sample a zero input, then switch
+* one weight at a time, MSB first, on the sides that a conversion of a zero
+* input would use, so that both top plates stay above VSS
+Vdd vdd 0 {{vdd}}
+Vref vref_src 0 {{vref}}
+Rref vref_src vref 10
+Vin in_src 0 0.5
+Rinp in_src inp 50
+Rinn in_src inn 50
+Vhdr hdr_en 0 {{vdd}}
+Vlow low 0 0
+Vsample sample 0 pwl(0 {{vdd}} 30n {{vdd}} 30.1n 0)
+{drives}
+XADC vdd vref 0 inp inn sample low low low low hdr_en low
++ dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 outp outn kempas_adc
+.include circuits/kempas_adc.sp
+.option method=gear reltol=1e-4
+.control
+tran 100p {stop}
+{measures}
+.endc
+"""
+
+
+def dac_weights(folder, first):
+    """Top-plate steps, MSB first, in volts: the MSB on side `first`, the rest on the other."""
+    other = "n" if first == "p" else "p"
+    drives, measures = [], []
+    for index, bit in enumerate(range(7, -1, -1)):
+        side, held = (first, other) if bit == 7 else (other, first)
+        switch = 35e-9 + 10e-9 * index
+        drives.append("Vd%s%d d%s%d 0 pwl(0 0 %gn 0 %gn {vdd})" % (side, bit, side, bit, switch * 1e9, switch * 1e9 + 0.1))
+        drives.append("Vd%s%d d%s%d 0 0" % (held, bit, held, bit))
+        for name, at in (("before", switch - 0.5e-9), ("after", switch + 9e-9)):
+            label = "%s_%d" % (name, bit)
+            measures.append("meas tran %s find v(xadc.top%s) at=%gn" % (label, side, at * 1e9))
+            measures.append('echo "weight_%s = $&%s"' % (label, label))
+    body = WEIGHTS_DECK.format(drives="\n".join(drives), measures="\n".join(measures),
+                               stop="%gn" % (35 + 10 * 8))
+    deck = bench.write_deck(folder, "weights_%s.sp" % first, "KEMPAS DAC weights", body)
+    values = bench.echoed(bench.run_ngspice(deck, "weights_%s.log" % first), "weight_")
+    try:
+        return np.array([values["before_%d" % bit] - values["after_%d" % bit] for bit in range(7, -1, -1)])
+    except KeyError as missing:
+        raise measure.MeasureError("no DAC weight measured for bit %s" % missing)
+
+
+def side_weights(folder):
+    """P-side and N-side weights, MSB first, from two runs."""
+    from_p = dac_weights(folder, "p")
+    from_n = dac_weights(folder, "n")
+    positive = np.concatenate([from_p[:1], from_n[1:]])
+    negative = np.concatenate([from_n[:1], from_p[1:]])
+    return positive, negative
+
+
+def code_centre(code, positive, negative):
+    """Input at which the noiseless conversion ends with zero residue: a decided 1
+    switches that weight down on the P side, a 0 on the N side."""
+    bits = np.array([(code >> bit) & 1 for bit in range(7, -1, -1)])
+    return float(np.sum(bits * positive - (1 - bits) * negative))

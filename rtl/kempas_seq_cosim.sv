@@ -1,0 +1,39 @@
+// d_cosim wrapper with one input and one output vector, MSB first
+module kempas_seq_cosim (
+    input  logic [4:0]  inputs,
+    output logic [32:0] outputs
+);
+
+    logic       clk, rst_n, pd, cmpp, cmpn;
+    logic       sample, cmpclk, resen, clear, share, hdr_en, disch;
+    logic [7:0] dp, dn, code;
+    logic       code_valid, ready;
+
+    // vlnggen orders separate ports by width, so every signal travels in
+    // one of these two vectors.
+    assign {clk, rst_n, pd, cmpp, cmpn} = inputs;
+
+    kempas_seq sequencer (
+        .CLK       (clk),
+        .RST_N     (rst_n),
+        .PD        (pd),
+        .CMPP      (cmpp),
+        .CMPN      (cmpn),
+        .SAMPLE    (sample),
+        .CMPCLK    (cmpclk),
+        .RESEN     (resen),
+        .CLEAR     (clear),
+        .SHARE     (share),
+        .HDR_EN    (hdr_en),
+        .DISCH     (disch),
+        .DP        (dp),
+        .DN        (dn),
+        .CODE      (code),
+        .CODE_VALID(code_valid),
+        .READY     (ready)
+    );
+
+    assign outputs = {sample, cmpclk, resen, clear, share, hdr_en, disch,
+                      dp, dn, code, code_valid, ready};
+
+endmodule

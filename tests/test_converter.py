@@ -1,0 +1,95 @@
+import numpy as np
+import pytest
+
+from kempas import bench, converter
+from kempas.measure import MeasureError
+
+LSB = converter.LSB
+IDEAL = LSB * 2.0 ** np.arange(7, -1, -1) / 2
+
+
+def test_ideal_weights_put_code_centres_on_the_ideal_transfer():
+    for code in (0, 19, 127, 128, 166, 255):
+        assert converter.code_centre(code, IDEAL, IDEAL) == pytest.approx((code - 127.5) * LSB, abs=1e-12)
+
+
+def test_a_decided_one_uses_the_positive_side_weight():
+    positive = IDEAL.copy()
+    negative = IDEAL.copy()
+    positive[0] *= 1.02
+    # code 128 decides the MSB as 1 and every other bit as 0
+    expected = 1.02 * IDEAL[0] - np.sum(IDEAL[1:])
+    assert converter.code_centre(128, positive, negative) == pytest.approx(expected, abs=1e-12)
+    assert converter.code_centre(127, positive, negative) == pytest.approx(-IDEAL[0] + np.sum(IDEAL[1:]), abs=1e-12)
+
+
+def test_gain_scales_centres():
+    half = converter.code_centre(237, IDEAL / 2, IDEAL / 2)
+    assert half == pytest.approx((237 - 127.5) * LSB / 2, abs=1e-12)
+
+
+def test_echoed_values_are_read_by_prefix(tmp_path):
+    text = "junk line\ntrip_d5_plus = -0.025\ntrip_d5_minus = 0.0251\nother = 3\n"
+    values = bench.echoed(text, "trip_")
+    assert values == {"d5_plus": -0.025, "d5_minus": 0.0251}
+
+
+def test_unreadable_echo_fails():
+    with pytest.raises(MeasureError):
+        bench.echoed("trip_d5_plus = nan(ind)\n", "trip_")
+
+
+def test_bench_outside_signoff_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(MeasureError):
+        bench.environment()
+
+
+def _record(sample_falls, code_times, codes, vdd=1.2):
+    time = np.arange(0, 1000e-9, 0.1e-9)
+    table = {"time": time}
+    sample = np.zeros_like(time)
+    for fall in sample_falls:
+        sample[(time > fall - 30e-9) & (time < fall)] = vdd
+    table["v(sample)"] = sample
+    valid = np.zeros_like(time)
+    bits = {name: np.zeros_like(time) for name in converter.CODE_BITS}
+    for at, code in zip(code_times, codes):
+        window = (time > at) & (time < at + 6e-9)
+        valid[window] = vdd
+        for index, name in enumerate(converter.CODE_BITS):
+            if (code >> (7 - index)) & 1:
+                bits[name][(time > at - 1e-9) & (time < at + 90e-9)] = vdd
+    table["v(code_valid)"] = valid
+    table.update(bits)
+    table["v(xadc.topp)"] = np.full_like(time, 0.02 + LSB)
+    table["v(xadc.topn)"] = np.full_like(time, 0.02)
+    return table
+
+
+def test_codes_pair_with_the_sampling_edge_before_them():
+    table = _record([100e-9, 300e-9], [160e-9, 360e-9], [19, 237])
+    sampled, times, codes, residue = converter.conversions(table, 1.2)
+    assert list(codes) == [19, 237]
+    assert sampled == pytest.approx([100e-9, 300e-9], abs=0.2e-9)
+    assert residue == pytest.approx([1.0, 1.0], abs=1e-6)
+
+
+def test_a_code_without_its_own_sampling_edge_fails():
+    table = _record([100e-9], [160e-9, 360e-9], [19, 237])
+    with pytest.raises(MeasureError):
+        converter.conversions(table, 1.2)
+
+
+def test_a_turned_bisection_is_kept():
+    assert bench.bisected(-0.0271, 0.15, 12) == -0.0271
+    assert bench.bisected(0.149, 0.15, 12) == 0.149
+
+
+def test_a_bisection_that_never_turned_fails_at_either_end():
+    end = 0.15 - 0.3 / 2 ** 12 / 2
+    for trip in (end, -end):
+        with pytest.raises(MeasureError):
+            bench.bisected(trip, 0.15, 12)
+    with pytest.raises(MeasureError):
+        bench.bisected(None, 0.15, 12)

@@ -1,0 +1,61 @@
+# KEMPAS
+
+KEMPAS is a first-order passive noise-shaping SAR ADC hard macro on IHP SG13G2, built from sg13_lv devices. It is the pilot-tone and average-power monitor channel of an optical transceiver. An 8-bit differential capacitor DAC converts at 10 MS/s from a 160 MHz clock, and the stored conversion error of one sample is fed back into the next through a second comparator input pair, so that the in-band quantization noise falls at an oversampling ratio of 4 (1.25 MHz band). The channel is duty-cycled, with a power-down pin and a defined wake-up.
+
+```
+             VDD ──[kempas_header]── VDDA (clamped to VSS by DISCH)
+                                       │
+ INP ─[kempas_bootsw]─ TOPP ─┬─────────┼──────────── kempas_cdac ── BP7..BP0 ── kempas_drivers ── VREF
+                             │  ┌──────┴──────────┐
+                             └──┤ kempas_core     ├── OUTP, OUTN ──> kempas_seq (logic)
+                             ┌──┤ comparator,     │     SAMPLE CMPCLK RESEN CLEAR SHARE
+                             │  │ residue C_R x 2 │     DP[7:0] DN[7:0] HDR_EN DISCH <──┘
+                             │  └─────────────────┘
+ INN ─[kempas_bootsw]─ TOPN ─┴────────────────────── kempas_cdac ── BN7..BN0 ── kempas_drivers ── VREF
+```
+
+## How it works
+
+The input is sampled on the DAC top plates by bootstrapped NMOS switches while every bottom plate sits at VREF (1.0 V). Eight decisions follow, MSB first, and after each one the weight of that bit is switched from VREF to VSS on the side that compared higher (monotonic switching). The eighth decision also switches its one-unit weight, so the top plates end each conversion holding the whole conversion error E(N) within half an LSB.
+
+After the last decision the residue capacitors are shorted together (CLEAR) and then shared with the top plates (SHARE), so they keep k E(N). During decisions 5 to 8 of the next conversion a second PMOS input pair, twice as wide as the main pair, adds that stored error to the comparison with weight a = w k. The code is then D(N) = Vin(N) + q(N) - a E(N-1), and the noise transfer 1 / (1 + a z^-1) attenuates the band. We keep a near 0.87 so that the pole at -a stays well inside the unit circle. After a clipped conversion (code 0 or 255) SHARE is skipped.
+
+The residue pair has its own tail, clocked with the main tail, and reaches the latch's integration nodes only through drain switches that RESEN opens. In decisions 1 to 4 it therefore draws no current and cannot join the two integration nodes. The comparator's SR latch is buffered from the latch outputs, because its state otherwise shows up as hysteresis. The failures that led to these choices are in [doc/failures.md](doc/failures.md).
+
+In power-down the sequencer finishes the conversion, turns the header off and, two cycles later, clamps VDDA to VSS. Every analog control is held low, so the drivers keep the bottom plates at VREF. On release the clamp opens, the header turns on two cycles later with a soft-started gate, and CLEAR is held for 32 cycles before the first conversion.
+
+| Block | File | Contents |
+|---|---|---|
+| kempas_bootsw | circuits/kempas_bootsw.sp | Bootstrapped NMOS sampling switch, one side |
+| kempas_cdac | circuits/kempas_cdac.sp | One side's binary cap_cmim array, 256 units of 2 x 2 um, each its own instance |
+| kempas_drivers | circuits/kempas_drivers.sp | One side's bottom-plate inverters on VREF, with VREF decoupling |
+| kempas_core | circuits/kempas_core.sp | StrongARM comparator with main and residue PMOS pairs, SR latch, clear and share switches, residue capacitors |
+| kempas_header | circuits/kempas_header.sp | PMOS header with gate soft-start, VDDA decoupling and clamp |
+| kempas_adc | circuits/kempas_adc.sp | Top level of the macro, with estimated wire loads on the control lines |
+| kempas_seq | rtl/kempas_seq.sv | Sequencer, run inside ngspice through d_cosim and Verilator (circuits/kempas_seq.sp) |
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+Set up and run the main job (builds the sequencer model from source, runs `signoff run` on every configuration in signoff/ and prints the open items):
+
+    make all
+
+Run the tests:
+
+    make test
+
+The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45, Verilator and the IHP SG13G2 kit under PDK_ROOT. `signoff run` ends with its verdict, and only a last line of SIGNOFF PASS is signed off. Until then the run ends SIGNOFF OPEN, and every row, part and planted fault that is not yet met or built stands in signoff/pending with its reason.
+
+## Benches
+
+| Bench | What it runs | Figures | CPU time a run |
+|---|---|---|---|
+| residue | Core with both DACs as load. A stored error of plus and minus 4 LSB is shared onto the residue capacitors through the real switches, then the trip point is found by bisection at decisions 1, 4, 5 and 8 in one ngspice process | a at decisions 5 and 8 (row residue_a), a at decisions 1 and 4, offset at each decision, shift of the offset between decisions 4 and 5 | RESIDUE_CPU |
+| dcstep | DAC weights simulated on the macro, then the whole converter with its sequencer: reset, wake, two warm-up conversions and five steps of six conversions (codes 19, 90, 166 and 237 on their predicted centres, and one step on the predicted edge between codes 110 and 111) | code_error_lsb, inl_lsb, power_uw, midway_error_lsb, step means and inputs, DAC gain, top-plate residue of every kept conversion | DCSTEP_CPU |
+| wake | Whole converter: three conversions near -85 % of full scale, power-down entered in the middle of a conversion, the input moved to near +85 % while down, release after 0.5 us, twelve conversions | pd_current_na (last 300 ns before release, supply, reference and both inputs), wake_ns | WAKE_CPU |
+
+Inputs come from 50 ohm sources with 1 ns edges, VREF from 1.0 V through 10 ohm, and the clock with 50 ps edges. The sequencer's outputs reach the macro through XSPICE bridges with 100 ps edges, which stand for its output cells. Benches hold no ideal element inside or between the analog blocks.

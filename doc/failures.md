@@ -1,0 +1,54 @@
+# Design failures
+
+Each entry is a failure met while designing, with what caused it and how it was mended. Figures are from schematic simulations at the typical corner unless another is named.
+
+## MSB decision too slow at slow_cold
+
+The first comparator, with a 4 um main pair and a 4 um tail, took 2.71 ns to decide a 1 mV input at the MSB's 0.5 V common mode at slow_cold, and the next decision in the same test did not resolve inside the clock phase. At 1.08 V and -40 C the PMOS pair has about 0.5 V of gate drive left at that common mode.
+
+Fix: an 8 um main pair at minimum length with an 8 um tail, and the residue pair and its tail scaled with them (2.44 ns, then 2.12 ns once the SR latch was buffered).
+
+## Residue pair switched on too late
+
+The first core gave each residue transistor its own tail, gated by NOR(ckb, RESEN) and an inverter. The residue bench measured a = -0.13 to -0.09 over eight mismatch samples. At decisions 5 to 8 the top plates sit near 30 to 50 mV, so the main pair is driven hard and the latch fires about 150 ps after CMPCLK rises. The residue tails came on two gate delays later and never took part.
+
+Fix: the residue tail is driven by the same inverter output as the main tail, and the pair is enabled by switches in its drains that follow RESEN.
+
+## PMOS drain switches with a dead zone
+
+With PMOS drain switches alone the residue bench gave a = 0.08. The drains of the residue pair are reset to VSS with the integration nodes, and a PMOS switch with its gate at VSS passes nothing until its source rises past one threshold, which is after the main pair has done the integration.
+
+Fix: each drain switch is a transmission gate whose NMOS half conducts from the start of integration (a = 0.69 before the residue capacitors were trimmed).
+
+## Hysteresis from the SR latch
+
+With the NOR SR latch loading the latch outputs directly, the trip point moved by 3.4 mV at decision 5 and 1 mV at decision 4 depending on the state held from the decision before (residue bench, SR latch state forced both ways). The gate capacitance seen at the latch outputs depends on the state of the other NOR input through the Miller effect.
+
+Fix: an inverter on each latch output isolates the SR latch, which is now a NAND latch. The offset in a matched run fell to under 0.3 mV at every decision.
+
+## Residue weight below two, and its spread over corners
+
+The residue pair, twice as wide as the main pair and on a tail twice as wide, weighs less than 2 because its current passes the drain switches and the main pair's does not. With 16 um NMOS drain switches and residue capacitors of 1.33 times the top-plate capacitance the residue bench gave a = 0.69 at typical, and after trimming the capacitors to a = 0.875 at typical, slow_cold fell to 0.73, under the 0.80 of the residue_a row. The switches lose more at slow_cold, where their overdrive is least.
+
+Matching the loss with always-on switches in the main pair's drains brought the spread down to 6 %, but the MSB decision at slow_cold (0.5 V common mode, 1 mV) then missed the 3.125 ns clock phase. Wider drain switches narrow the spread too, and load the integration nodes: 48 um gave 4.5 % but a 3.3 ns MSB decision, 32 um gives 7 % and 2.71 ns.
+
+Fix: 32 um NMOS and 8 um PMOS drain switches, and residue capacitors of 35 x 35 um, trimmed for a = 0.871 and 0.875 at decisions 5 and 8 at typical (residue bench, no mismatch). slow_cold gives 0.806 and 0.815, and fast_hot 0.868 and 0.882, so the row's 0.80 to 1.02 holds at every corner without mismatch, while the plan's aim of 0.82 to 0.92 is missed at slow_cold. The MSB decision at slow_cold takes 2.71 ns, inside the 3.125 ns phase but over the plan's 2.5 ns budget. Both stay open for the corner work.
+
+## Sampling switch lifted in power-down
+
+With VDDA clamped to VSS at fast_hot, the bottom plate of the boost capacitor crept up towards IN through the input device's leakage and lifted the switch gate to 0.58 V through the capacitor, so the switch was partly on in power-down.
+
+Fix: the bottom-plate pull-down is made long and wide enough (2 / 0.3 um) to out-leak the 0.5 um input device, which holds the gate near 1 mV at DC in power-down.
+
+## Comparator offset in mismatch samples (open)
+
+The residue bench at typical over the eight fixed-seed mismatch samples gave offsets of -5 to 6 mV at decision 1, -20 to 18 mV at decision 4 and -38 to 66 mV at decisions 5 and 8, so the threshold moves between decisions 4 and 5 by up to 47 mV (6 LSB). In decisions 5 to 8 every input of the comparator sits within about 50 mV of VSS, so both PMOS pairs run far into strong inversion, where the current-factor mismatch times half the overdrive sets the offset. The residue pair's share is multiplied by its weight.
+
+In the same run the bench's bisection bracket of 70 mV was too narrow for these offsets, and a trip point pinned at the end of the bracket was taken as a measurement, which gave a = 0.13 in one sample. The bracket is now 150 mV, and a bisection that never turned fails the run.
+
+Trials so far, each on seeds 1 and 3 of the mismatch models at typical (residue bench, decisions 4 and 5):
+- latch devices twice as large (M3 and M4 4 um, M5 and M6 4 / 0.26 um): offset at decision 5 unchanged in one seed (53 to 60 mV), 61 to 18 mV in the other;
+- residue pair at twice the length: offset at decision 5 23 to 26 mV, but a fell to 0.41;
+- residue tail limited (8 / 0.4 um): offset at decision 5 15 to 17 mV, but a fell to 0.14.
+
+None of these is adopted. The comparator needs its pairs nearer moderate inversion at the low common mode of decisions 5 to 8 without losing the MSB decision at slow_cold, which is the next piece of work on the core, and row residue_a stays open until then.
