@@ -42,13 +42,13 @@ Fix: the bottom-plate pull-down is made long and wide enough (2 / 0.3 um) to out
 
 ## Comparator offset in mismatch samples (open)
 
-The residue bench at typical over the eight fixed-seed mismatch samples gave offsets of -5 to 6 mV at decision 1, -20 to 18 mV at decision 4 and -38 to 66 mV at decisions 5 and 8, so the threshold moves between decisions 4 and 5 by up to 47 mV (6 LSB). In decisions 5 to 8 every input of the comparator sits within about 50 mV of VSS, so both PMOS pairs run far into strong inversion, where the current-factor mismatch times half the overdrive sets the offset. The residue pair's share is multiplied by its weight.
+The residue bench at typical over the eight fixed-seed mismatch samples gives offsets of -5 to 6 mV at decision 1, -20 to 18 mV at decision 4 and -40 to 91 mV at decisions 5 and 8, so the threshold moves between decisions 4 and 5 by -38 to 70 mV (up to 9 LSB, sigma 38 mV). Without redundancy the last four decisions cannot absorb such a step, so an input near the edge of a 16-code segment picks up an error that the loop does not correct. a itself stays within 0.836 to 0.933 in the same samples. In decisions 5 to 8 every input of the comparator sits within about 50 mV of VSS, so both PMOS pairs run far into strong inversion, where the current-factor mismatch times half the overdrive sets the offset. The residue pair's share is multiplied by its weight.
 
-In the same run the bench's bisection bracket of 70 mV was too narrow for these offsets, and a trip point pinned at the end of the bracket was taken as a measurement, which gave a = 0.13 in one sample. The bracket is now 150 mV, and a bisection that never turned fails the run.
+In a first run the bench's bisection bracket of 70 mV was too narrow for these offsets, and a trip point pinned at the end of the bracket was taken as a measurement, which gave a = 0.13 in one sample. The bracket is now 150 mV, and a bisection that never turned fails the run.
 
 Trials so far, each on seeds 1 and 3 of the mismatch models at typical (residue bench, decisions 4 and 5):
 - latch devices twice as large (M3 and M4 4 um, M5 and M6 4 / 0.26 um): offset at decision 5 unchanged in one seed (53 to 60 mV), 61 to 18 mV in the other;
 - residue pair at twice the length: offset at decision 5 23 to 26 mV, but a fell to 0.41;
 - residue tail limited (8 / 0.4 um): offset at decision 5 15 to 17 mV, but a fell to 0.14.
 
-None of these is adopted. The comparator needs its pairs nearer moderate inversion at the low common mode of decisions 5 to 8 without losing the MSB decision at slow_cold, which is the next piece of work on the core, and row residue_a stays open until then.
+None of these is adopted. The comparator needs its pairs nearer moderate inversion at the low common mode of decisions 5 to 8 without losing the MSB decision at slow_cold. That is the next piece of work on the core, and the offset step stands on the pending list until then.
