@@ -89,8 +89,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, OSError) as error:
-        print(f"residue: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.command("residue", main)

@@ -56,8 +56,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, OSError) as error:
-        print(f"wake: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.command("wake", main)

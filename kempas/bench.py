@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 from .measure import MeasureError
@@ -66,3 +67,12 @@ def bisected(trip, bracket, steps):
     if abs(trip) >= bracket - 2 * (2 * bracket / 2 ** steps):
         raise MeasureError("trip point %.6g V at the end of the +-%g V bracket" % (trip, bracket))
     return trip
+
+
+def command(name, main):
+    """Runs a command bench; any failure ends it non-zero, so signoff counts no figure."""
+    try:
+        main()
+    except (MeasureError, OSError, subprocess.TimeoutExpired) as error:
+        print("%s: %s" % (name, error), file=sys.stderr)
+        sys.exit(1)

@@ -93,3 +93,11 @@ def test_a_bisection_that_never_turned_fails_at_either_end():
             bench.bisected(trip, 0.15, 12)
     with pytest.raises(MeasureError):
         bench.bisected(None, 0.15, 12)
+
+
+def test_a_failing_bench_exits_non_zero():
+    def main():
+        raise MeasureError("no code")
+    with pytest.raises(SystemExit) as stop:
+        bench.command("dcstep", main)
+    assert stop.value.code == 1

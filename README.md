@@ -36,7 +36,27 @@ In power-down the sequencer finishes the conversion, turns the header off and, t
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from the schematic (transistors with estimated wire loads, no layout drawn yet). They come from `signoff run signoff/kempas.toml`, the run that CI makes, which simulates every row at the corners the row names (typ: tt, 1.2 V, 27 C; slow_cold: ss, 1.08 V, -40 C; fast_hot: ff, 1.32 V, 85 C) and, for residue_a, in eight fixed-seed mismatch samples at each corner. Rows of the model and the sequencer have no figure yet and stand on the pending list.
+
+| Row | Limit | typ | slow_cold | fast_hot | State |
+|---|---|---|---|---|---|
+| residue_a, a at decisions 5 and 8, mismatch | 0.80 to 1.02 | 0.836 to 0.933 | 0.7945 to 0.845 | 0.826 to 0.975, sample 8 not measured | open |
+| function_typ, worst code error | at most 8 LSB | 3.54 LSB | | | met |
+| function, worst code error | at most 8 LSB | 3.54 LSB | 3.54 LSB | 3.57 LSB | met |
+| dc_transfer, inner step means from the line | at most 0.5 LSB | 0.003 LSB | 0.002 LSB | 0.060 LSB | met |
+| power, supply and reference at 10 MS/s | at most 400 uW | 39.9 uW | | | met |
+| pd_current, supply, reference and inputs | at most 1000 nA | 5.8 nA | 0.9 nA | 281 nA | met |
+| wakeup | at most 1000 ns | 314 ns | 314 ns | 314 ns | met |
+| midway_loop (own row), step on a code edge | at most 0.25 LSB | 0.1 LSB | 0.1 LSB | 0.1 LSB | met |
+| msb_decision (own row), 1 mV at 0.5 V common mode | at most 3.125 ns | 0.62 ns | 2.66 ns | 0.35 ns | met |
+| loop_stability, sndr, sfdr, model_agreement | | | | | model not built |
+| sequencer_bench, sequencer_reset, flow rows | | | | | not built |
+
+The worst code error is almost all gain error. Top-plate sampling divides the DAC by the whole top-plate capacitance, so the transfer has a gain of 0.967 (dcstep, DAC weights simulated at typ), and a step near 85 % of full scale sits 3.5 LSB from the ideal code untrimmed. Power-down current at fast_hot is mostly the header's off current.
+
+The comparator's offset in mismatch is the main open problem. In the residue bench's mismatch samples its threshold moves between decisions 4 and 5 by -38 to 70 mV at typ and up to 82 mV at fast_hot, because every input sits near VSS in decisions 5 to 8 and the pairs run far into strong inversion. The MSB decision at slow_cold takes 2.66 ns for 1 mV at 0.5 V common mode (decision bench, row msb_decision), inside the 3.125 ns clock phase but over the plan's 2.5 ns budget. See doc/failures.md.
+
+The design review and the cases found since are kept with their coverage in doc/design_review.rst.
 
 ## Use
 
@@ -52,10 +72,13 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 
 ## Benches
 
-| Bench | What it runs | Figures | CPU time a run |
+| Bench | What it runs | Figures | Time a run |
 |---|---|---|---|
-| residue | Core with both DACs as load. A stored error of plus and minus 4 LSB is shared onto the residue capacitors through the real switches, then the trip point is found by bisection at decisions 1, 4, 5 and 8 in one ngspice process | a at decisions 5 and 8 (row residue_a), a at decisions 1 and 4, offset at each decision, shift of the offset between decisions 4 and 5 | RESIDUE_CPU |
-| dcstep | DAC weights simulated on the macro, then the whole converter with its sequencer: reset, wake, two warm-up conversions and five steps of six conversions (codes 19, 90, 166 and 237 on their predicted centres, and one step on the predicted edge between codes 110 and 111) | code_error_lsb, inl_lsb, power_uw, midway_error_lsb, step means and inputs, DAC gain, top-plate residue of every kept conversion | DCSTEP_CPU |
-| wake | Whole converter: three conversions near -85 % of full scale, power-down entered in the middle of a conversion, the input moved to near +85 % while down, release after 0.5 us, twelve conversions | pd_current_na (last 300 ns before release, supply, reference and both inputs), wake_ns | WAKE_CPU |
+| residue | Core with both DACs as load. A stored error of plus and minus 4 LSB is shared onto the residue capacitors through the real switches, then the trip point is found by bisection at decisions 1, 4, 5 and 8 in one ngspice process | a at decisions 5 and 8 (row residue_a), a at decisions 1 and 4, offset at each decision, shift of the offset between decisions 4 and 5 | 2 to 2.5 minutes a sample |
+| dcstep | DAC weights simulated on the macro, then the whole converter with its sequencer: reset, wake, two warm-up conversions and five steps of six conversions (codes 19, 90, 166 and 237 on their predicted centres, and one step on the predicted edge between codes 110 and 111) | code_error_lsb, inl_lsb, power_uw, midway_error_lsb, step means and inputs, DAC gain, top-plate residue of every kept conversion | 11 to 12 minutes |
+| decision | Core with both DACs as load, a large decision to set the latch, then 1 mV each way at 0.5 V common mode | msb_decision_ns (own row msb_decision) | a few seconds |
+| wake | Whole converter: three conversions near -85 % of full scale, power-down entered in the middle of a conversion, the input moved to near +85 % while down, release after 0.5 us, twelve conversions | pd_current_na (last 300 ns before release, supply, reference and both inputs), wake_ns | 5 to 6 minutes |
+
+Times are the wall-clock time of one run inside the CI run on 8 cores, one ngspice thread a run, with every corner and sample running at once.
 
 Inputs come from 50 ohm sources with 1 ns edges, VREF from 1.0 V through 10 ohm, and the clock with 50 ps edges. The sequencer's outputs reach the macro through XSPICE bridges with 100 ps edges, which stand for its output cells. Benches hold no ideal element inside or between the analog blocks.

@@ -4,7 +4,7 @@ Each entry is a failure met while designing, with what caused it and how it was 
 
 ## MSB decision too slow at slow_cold
 
-The first comparator, with a 4 um main pair and a 4 um tail, took 2.71 ns to decide a 1 mV input at the MSB's 0.5 V common mode at slow_cold, and the next decision in the same test did not resolve inside the clock phase. At 1.08 V and -40 C the PMOS pair has about 0.5 V of gate drive left at that common mode.
+In a scratch test of the core with both DACs as load (since replaced by the decision bench), the first comparator, with a 4 um main pair and a 4 um tail, took 2.71 ns to decide a 1 mV input at the MSB's 0.5 V common mode at slow_cold. At 1.08 V and -40 C the PMOS pair has about 0.5 V of gate drive left at that common mode.
 
 Fix: an 8 um main pair at minimum length with an 8 um tail, and the residue pair and its tail scaled with them (2.44 ns, then 2.12 ns once the SR latch was buffered).
 
@@ -30,9 +30,9 @@ Fix: an inverter on each latch output isolates the SR latch, which is now a NAND
 
 The residue pair, twice as wide as the main pair and on a tail twice as wide, weighs less than 2 because its current passes the drain switches and the main pair's does not. With 16 um NMOS drain switches and residue capacitors of 1.33 times the top-plate capacitance the residue bench gave a = 0.69 at typical, and after trimming the capacitors to a = 0.875 at typical, slow_cold fell to 0.73, under the 0.80 of the residue_a row. The switches lose more at slow_cold, where their overdrive is least.
 
-Matching the loss with always-on switches in the main pair's drains brought the spread down to 6 %, but the MSB decision at slow_cold (0.5 V common mode, 1 mV) then missed the 3.125 ns clock phase. Wider drain switches narrow the spread too, and load the integration nodes: 48 um gave 4.5 % but a 3.3 ns MSB decision, 32 um gives 7 % and 2.71 ns.
+Matching the loss with always-on switches in the main pair's drains brought the spread down to 6 %, but the MSB decision at slow_cold (0.5 V common mode, 1 mV) then missed the 3.125 ns clock phase. Wider drain switches narrow the spread too, and load the integration nodes: 48 um gave 4.5 % but a 3.3 ns MSB decision, 32 um gives 7 % and 2.7 ns (scratch test of the core).
 
-Fix: 32 um NMOS and 8 um PMOS drain switches, and residue capacitors of 35 x 35 um, trimmed for a = 0.871 and 0.875 at decisions 5 and 8 at typical (residue bench, no mismatch). slow_cold gives 0.806 and 0.815, and fast_hot 0.868 and 0.882, so the row's 0.80 to 1.02 holds at every corner without mismatch, while the plan's aim of 0.82 to 0.92 is missed at slow_cold. The MSB decision at slow_cold takes 2.71 ns, inside the 3.125 ns phase but over the plan's 2.5 ns budget. Both stay open for the corner work.
+Fix: 32 um NMOS and 8 um PMOS drain switches, and residue capacitors of 35 x 35 um, trimmed for a = 0.871 and 0.875 at decisions 5 and 8 at typical (residue bench, no mismatch). slow_cold gives 0.806 and 0.815, and fast_hot 0.868 and 0.882, so the row's 0.80 to 1.02 holds at every corner without mismatch, while the plan's aim of 0.82 to 0.92 is missed at slow_cold. The MSB decision at slow_cold takes 2.66 ns in the decision bench, inside the 3.125 ns phase but over the plan's 2.5 ns budget. Both stay open for the corner work.
 
 ## Sampling switch lifted in power-down
 
