@@ -56,7 +56,7 @@ def main():
 
     sampled, code_times, codes, residue = converter.conversions(table, vdd)
     expected = starts + 5.5 * converter.PERIOD
-    if len(sampled) != count or np.max(np.abs(sampled - expected)) > 1e-9:
+    if len(sampled) != count or len(codes) != count or np.max(np.abs(sampled - expected)) > 1e-9:
         raise measure.MeasureError("conversions are not where the schedule put them")
 
     kept = np.array([label != "warmup" for label in labels])

@@ -60,7 +60,7 @@ The plan was reviewed before design work by reviewers who saw only the specifica
    * - R2
      - With its tail off, a residue pair on a shared floating source would join the latch's internal nodes during decisions 1 to 4, once those nodes rise a threshold above the residue gates.
      - high
-     - The residue pair reaches the internal nodes only through transmission gates that RESEN opens, so in decisions 1 to 4 its common source cannot join them. A shared tail is kept, because separate tail switches degenerate the pair's differential gain.
+     - The residue pair reaches the internal nodes only through transmission gates that RESEN opens, so in decisions 1 to 4 its common source cannot join them. Separate tail switches, tried first behind a gate that follows CMPCLK and RESEN, came on after the latch had fired (a of -0.1), and a shared tail also keeps the switches' resistance out of the pair's differential gain.
      - Now: residue bench, trip points with RESEN low at decisions 1 and 4 (a_d1, a_d4, and the offsets).
    * - R3
      - DC steps on code centres pass with a dead or inverted loop, because a noiseless converter gives the centre code whatever the loop does.
