@@ -14,26 +14,6 @@ KEMPAS is a first-order passive noise-shaping SAR ADC hard macro on IHP SG13G2, 
  INN ─[kempas_bootsw]─ TOPN ─┴────────────────────── kempas_cdac ── BN7..BN0 ── kempas_drivers ── VREF
 ```
 
-## How it works
-
-The input is sampled on the DAC top plates by bootstrapped NMOS switches while every bottom plate sits at VREF (1.0 V). Eight decisions follow, MSB first, and after each one the weight of that bit is switched from VREF to VSS on the side that compared higher (monotonic switching). The eighth decision also switches its one-unit weight, so the top plates end each conversion holding the whole conversion error E(N) within half an LSB.
-
-After the last decision the residue capacitors are shorted together (CLEAR) and then shared with the top plates (SHARE), so they keep k E(N). During decisions 5 to 8 of the next conversion a second PMOS input pair, twice as wide as the main pair, adds that stored error to the comparison with weight a = w k. The code is then D(N) = Vin(N) + q(N) - a E(N-1), and the noise transfer 1 / (1 + a z^-1) attenuates the band. We keep a near 0.87 so that the pole at -a stays well inside the unit circle. After a clipped conversion (code 0 or 255) SHARE is skipped.
-
-The residue pair has its own tail, clocked with the main tail, and reaches the latch's integration nodes only through drain switches that RESEN opens. In decisions 1 to 4 it therefore draws no current and cannot join the two integration nodes. The comparator's SR latch is buffered from the latch outputs, because its state otherwise shows up as hysteresis. The failures that led to these choices are in [doc/failures.md](doc/failures.md).
-
-In power-down the sequencer finishes the conversion, turns the header off and, two cycles later, clamps VDDA to VSS. Every analog control is held low, so the drivers keep the bottom plates at VREF. On release the clamp opens, the header turns on two cycles later with a soft-started gate, and CLEAR is held for 32 cycles before the first conversion.
-
-| Block | File | Contents |
-|---|---|---|
-| kempas_bootsw | circuits/kempas_bootsw.sp | Bootstrapped NMOS sampling switch, one side |
-| kempas_cdac | circuits/kempas_cdac.sp | One side's binary cap_cmim array, 256 units of 2 x 2 um, each its own instance |
-| kempas_drivers | circuits/kempas_drivers.sp | One side's bottom-plate inverters on VREF, with VREF decoupling |
-| kempas_core | circuits/kempas_core.sp | StrongARM comparator with main and residue PMOS pairs, SR latch, clear and share switches, residue capacitors |
-| kempas_header | circuits/kempas_header.sp | PMOS header with gate soft-start, VDDA decoupling and clamp |
-| kempas_adc | circuits/kempas_adc.sp | Top level of the macro, with estimated wire loads on the control lines |
-| kempas_seq | rtl/kempas_seq.sv | Sequencer, run inside ngspice through d_cosim and Verilator (circuits/kempas_seq.sp) |
-
 ## Results
 
 All figures below are from the schematic (transistors with estimated wire loads, no layout drawn yet). They come from `signoff run signoff/kempas.toml`, the run that CI makes, which simulates every row at the corners the row names (typ: tt, 1.2 V, 27 C; slow_cold: ss, 1.08 V, -40 C; fast_hot: ff, 1.32 V, 85 C) and, for residue_a, in eight fixed-seed mismatch samples at each corner. Rows of the model and the sequencer have no figure yet and stand on the pending list.
@@ -57,6 +37,26 @@ The worst code error is almost all gain error. Top-plate sampling divides the DA
 The comparator's offset in mismatch is the main open problem. In the residue bench's mismatch samples its threshold moves between decisions 4 and 5 by -38 to 70 mV at typ and up to 82 mV at fast_hot, because every input sits near VSS in decisions 5 to 8 and the pairs run far into strong inversion. The MSB decision at slow_cold takes 2.66 ns for 1 mV at 0.5 V common mode (decision bench, row msb_decision), inside the 3.125 ns clock phase but over the plan's 2.5 ns budget. See doc/failures.md.
 
 The design review and the cases found since are kept with their coverage in doc/design_review.rst.
+
+## How it works
+
+The input is sampled on the DAC top plates by bootstrapped NMOS switches while every bottom plate sits at VREF (1.0 V). Eight decisions follow, MSB first, and after each one the weight of that bit is switched from VREF to VSS on the side that compared higher (monotonic switching). The eighth decision also switches its one-unit weight, so the top plates end each conversion holding the whole conversion error E(N) within half an LSB.
+
+After the last decision the residue capacitors are shorted together (CLEAR) and then shared with the top plates (SHARE), so they keep k E(N). During decisions 5 to 8 of the next conversion a second PMOS input pair, twice as wide as the main pair, adds that stored error to the comparison with weight a = w k. The code is then D(N) = Vin(N) + q(N) - a E(N-1), and the noise transfer 1 / (1 + a z^-1) attenuates the band. We keep a near 0.87 so that the pole at -a stays well inside the unit circle. After a clipped conversion (code 0 or 255) SHARE is skipped.
+
+The residue pair has its own tail, clocked with the main tail, and reaches the latch's integration nodes only through drain switches that RESEN opens. In decisions 1 to 4 it therefore draws no current and cannot join the two integration nodes. The comparator's SR latch is buffered from the latch outputs, because its state otherwise shows up as hysteresis. The failures that led to these choices are in [doc/failures.md](doc/failures.md).
+
+In power-down the sequencer finishes the conversion, turns the header off and, two cycles later, clamps VDDA to VSS. Every analog control is held low, so the drivers keep the bottom plates at VREF. On release the clamp opens, the header turns on two cycles later with a soft-started gate, and CLEAR is held for 32 cycles before the first conversion.
+
+| Block | File | Contents |
+|---|---|---|
+| kempas_bootsw | circuits/kempas_bootsw.sp | Bootstrapped NMOS sampling switch, one side |
+| kempas_cdac | circuits/kempas_cdac.sp | One side's binary cap_cmim array, 256 units of 2 x 2 um, each its own instance |
+| kempas_drivers | circuits/kempas_drivers.sp | One side's bottom-plate inverters on VREF, with VREF decoupling |
+| kempas_core | circuits/kempas_core.sp | StrongARM comparator with main and residue PMOS pairs, SR latch, clear and share switches, residue capacitors |
+| kempas_header | circuits/kempas_header.sp | PMOS header with gate soft-start, VDDA decoupling and clamp |
+| kempas_adc | circuits/kempas_adc.sp | Top level of the macro, with estimated wire loads on the control lines |
+| kempas_seq | rtl/kempas_seq.sv | Sequencer, run inside ngspice through d_cosim and Verilator (circuits/kempas_seq.sp) |
 
 ## Use
 
