@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who saw only the specification, the plan and the locked rows, and worked failing cases through it. A second reading of the plan added five cases (R1 to R5 below). Each finding is kept here with what was done about it and the test or run that covers it. "Now" means the test or run exists in this repository, "later" that it comes with a part that is not built yet and stands on the pending list.
+The plan was reviewed before design work by reviewers who saw only the specification, the plan and the locked rows, and worked failing cases through it. A second reading of the plan added five cases (R1 to R5 below). Each finding is kept here with what was done about it and the test or run that covers it. The figures in the failing cases are the reviewers' own, from reading and from ideal loop models, and none comes from this project's runs. "Now" means the test or run exists in this repository, "later" that it comes with a part that is not built yet and stands on the pending list.
 
 .. list-table::
    :header-rows: 1

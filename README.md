@@ -32,7 +32,7 @@ All figures below are from the schematic (transistors with estimated wire loads,
 | loop_stability, sndr, sfdr, model_agreement | | | | | model not built |
 | sequencer_bench, sequencer_reset, flow rows | | | | | not built |
 
-The worst code error is almost all gain error. Top-plate sampling divides the DAC by the whole top-plate capacitance, so the transfer has a gain of 0.967 (dcstep, DAC weights simulated at typ), and a step near 85 % of full scale sits 3.5 LSB from the ideal code untrimmed. Power-down current at fast_hot is mostly the header's off current.
+The worst code error is almost all gain error. Top-plate sampling divides the DAC by the whole top-plate capacitance, so the transfer has a gain of 0.967 (dcstep, DAC weights simulated at typ), and a step near 85 % of full scale sits 3.5 LSB from the ideal code untrimmed. Power-down current at fast_hot is mostly the header's off current (196 nA in a scratch test of the header alone, schematic, not kept in the repository).
 
 The comparator's offset in mismatch is the main open problem. In the residue bench's mismatch samples its threshold moves between decisions 4 and 5 by -38 to 70 mV at typ and up to 82 mV at fast_hot, because every input sits near VSS in decisions 5 to 8 and the pairs run far into strong inversion. The MSB decision at slow_cold takes 2.66 ns for 1 mV at 0.5 V common mode (decision bench, row msb_decision), inside the 3.125 ns clock phase but over the plan's 2.5 ns budget. See doc/failures.md.
 

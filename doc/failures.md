@@ -36,9 +36,15 @@ Fix: 32 um NMOS and 8 um PMOS drain switches, and residue capacitors of 35 x 35 
 
 ## Sampling switch lifted in power-down
 
-With VDDA clamped to VSS at fast_hot, the bottom plate of the boost capacitor crept up towards IN through the input device's leakage and lifted the switch gate to 0.58 V through the capacitor, so the switch was partly on in power-down.
+In a scratch test of the switch alone (schematic, not kept in the repository), with VDDA clamped to VSS at fast_hot, the bottom plate of the boost capacitor crept up towards IN through the input device's leakage and lifted the switch gate to 0.58 V through the capacitor, so the switch was partly on in power-down.
 
 Fix: the bottom-plate pull-down is made long and wide enough (2 / 0.3 um) to out-leak the 0.5 um input device, which holds the gate near 1 mV at DC in power-down.
+
+## DC steps locked off their codes
+
+The first dcstep placed its steps on the ideal code centres. In a run at typical with first-cut switch and header circuits (schematic, scratch run outside signoff), the top-plate parasitics gave the transfer a gain of 0.967, so each step sat up to 0.35 LSB from the converter's own code centre and the loop locked it onto a whole code. The step means came out as 15, 89, 167.6 and 240.6 and inl_lsb as 0.52, and the step meant to sit between codes 110 and 111 held code 110, with midway_error_lsb at 0.5.
+
+Fix: dcstep first simulates the DAC weights of both sides on the macro and places every step on the code centre, or the code edge, that those weights predict. A rerun on the same scratch setup then gave inl_lsb = 0.014 and midway_error_lsb = 0.1.
 
 ## Comparator offset in mismatch samples (open)
 
