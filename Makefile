@@ -17,9 +17,13 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all signoff test cosim clean FORCE
+.PHONY: all setup signoff test cosim crossings clean FORCE
 
-all: signoff
+all: setup signoff
+
+# Python packages of the benches, the model and the tests
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest
 
 # Sign-off of every configuration, then the open items
 signoff: cosim
@@ -27,14 +31,18 @@ signoff: cosim
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-test: cosim
+test: setup cosim
 	$(PYTHON) -m pytest -q tests
+
+# Each block's shortest bench at the crossings, outside CI; writes doc/crossings.md
+crossings: cosim
+	$(PYTHON) crossings/run.py
 
 cosim: $(COSIM_LIB) $(COSIM_MODEL)
 
 # Patched shim
 # The stock shim tests output bits with (1 << i), which is undefined from
-# bit 31 on, and our output vector has 33 bits. We build against a copy that
+# bit 31 on, and our output vector has 32 bits. We build against a copy that
 # uses 64-bit masks and stop if any 32-bit mask is left.
 $(SHIM): $(NGSPICE_SHARE)/scripts/src/verilator_shim.cpp
 	rm -rf $(SHIM_DIR)
@@ -69,3 +77,20 @@ $(COSIM_MODEL): FORCE
 
 clean:
 	rm -rf $(COSIM_DIR)
+
+# Comparator core layout, drawn by Magic from the kit's generators, and the
+# netlist that LVS compares it with: the schematic less its estimated wire
+# loads, which signoff refuses as ideal elements.
+PDK_ROOT ?= /opt/pdk
+MAGIC    ?= magic
+MAGIC_RC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_DIR := build/layout
+
+.PHONY: layout
+layout:
+	@mkdir -p $(LAYOUT_DIR)
+	@rm -f $(LAYOUT_DIR)/kempas_core.gds
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGIC_RC) layout/kempas_core.tcl > $(LAYOUT_DIR)/magic.log 2>&1 \
+		|| { cat $(LAYOUT_DIR)/magic.log; exit 1; }
+	@test -s $(LAYOUT_DIR)/kempas_core.gds || { cat $(LAYOUT_DIR)/magic.log; echo "Magic wrote no GDS"; exit 1; }
+	grep -v -i -E '^\s*x\S*(\s+\S+){2}\s+cparasitic(\s|$$)' circuits/kempas_core.sp > $(LAYOUT_DIR)/kempas_core_lvs.sp

@@ -10,8 +10,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from kempas import bench, converter, measure
 
-# first conversion (cycle 0 rising edge) after reset and the 32-cycle wake
-FIRST_CONVERSION = 246.875e-9
+# first conversion (cycle 0 rising edge) after reset, the 64-cycle wait and the
+# residue restore
+FIRST_CONVERSION = 496.875e-9
 WARMUP = 2
 PER_STEP = 6
 LSB = converter.LSB
@@ -66,7 +67,12 @@ def main():
     midway = abs(means[-1] - sum(MIDWAY) / 2)
 
     time = table["time"]
+    decisions = measure.crossings(time, table["v(cmpclk)"], vdd / 2, rising=True)
+    common = (table["v(xadc.topp)"] + table["v(xadc.topn)"]) / 2
+    spread = measure.decision_spread(time, common, decisions, list(zip(sampled[kept], code_times[kept])))
+
     rises = measure.crossings(time, table["v(sample)"], vdd / 2, rising=True)
+    rises = rises[rises > FIRST_CONVERSION]
     window = rises[WARMUP], rises[-1]
     power = measure.average_power_uw(time, [(vdd, table["i(vdd)"]), (vref, table["i(vref)"])], *window)
 
@@ -74,6 +80,7 @@ def main():
     print(f"inl_lsb = {inl:.4f}")
     print(f"power_uw = {power:.2f}")
     print(f"midway_error_lsb = {midway:.4f}")
+    print(f"cm_spread_mv = {1e3 * spread:.3f}")
     for code, centre, mean in zip(STEP_CODES, centres, means):
         print(f"step_mean_{code} = {mean:.4f}")
         print(f"step_input_lsb_{code} = {centre / LSB:.4f}")

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Residue coefficient a and comparator offsets per decision, core with the DAC as load."""
+"""Residue coefficient a, comparator offset and clear, core with the DAC as load."""
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -9,42 +10,148 @@ from kempas import bench, measure
 
 LSB = 2.0 / 256
 STORED = 4 * LSB
-BRACKET = 0.15
-STEPS = 12
 
-# top-plate common mode before a decision, from the unit and an estimated 65 fF of
-# top-plate parasitics; units switched on one side move it by half their share
-UNIT_FF = 4 * 1.5 + 8 * 0.04
-TOP_FF = 256 * UNIT_FF + 65.0
+# Bisection brackets (half-width in V, steps). Decision 1 is searched over the
+# whole bracket, decision 8 and the common-mode steps around what decision 1 found.
+WIDE = (0.1, 12)
+NEAR_EIGHT = (0.03, 10)
+NEAR_OFFSET = (0.008, 8)
+COMMON = 0.5
+COMMON_SHIFT = 0.05
+EDGE = 0.1
+
+# Decision 8 comes after bits 7 to 1 of code 0xAA. A decided 1 takes the P side's
+# upper half down and the N side's lower half up, which lowers the differential
+# by the weight, so the sampled input is raised by the same amount.
+BEFORE_EIGHT = "1010101"
+SHIFT_EIGHT = sum((1 if bit == "1" else -1) * 2.0 ** (6 - index) * LSB
+                  for index, bit in enumerate(BEFORE_EIGHT))
+
+# CLEAR and SHARE get the high half of a clock cycle less its edges, or a whole
+# cycle with --full-cycle, a crossing run that shows whether they settle
+HALF_PHASE = 3.0
+FULL_PHASE = 6.15
+
+# The second CLEAR of the clear check waits past the end of every search run,
+# so that its source keeps one PWL length when the check moves it in.
+PARKED = 200.0
 
 
-def common_mode(units):
-    return 0.5 - 0.5 * units * UNIT_FF / TOP_FF
+def timeline(phase):
+    """Event times in ns: E sampled, CLEAR, SHARE, x sampled, bottom plates switched, decision."""
+    t = {"sample_end": 6.0, "clear": 6.6}
+    t["clear_end"] = t["clear"] + phase
+    t["share"] = t["clear_end"] + 0.6
+    t["share_end"] = t["share"] + phase
+    t["move"] = t["share_end"] + 0.1
+    t["sample"] = t["move"] + 1.1
+    t["sample_end_x"] = t["sample"] + 6.0
+    t["switch"] = t["sample_end_x"] + 0.4
+    t["decide"] = t["switch"] + 2.0
+    t["read"] = t["decide"] + 3.0
+    t["clear_again"] = t["share_end"] + 0.6
+    t["clear_again_end"] = t["clear_again"] + phase
+    return t
 
 
-DECISIONS = {1: 0, 4: 224, 5: 240, 8: 254}
-END_UNITS = 255
+def pulses(high, spans, start_high=False):
+    """PWL text of a control that is high over each (start, end) span, in ns."""
+    points = [(0.0, high if start_high else "0")]
+    for start, end in spans:
+        if start > 0:
+            points += [(start, "0"), (start + EDGE, high)]
+        points += [(end, high), (end + EDGE, "0")]
+    return "pwl(" + " ".join(f"{time:.4g}n {level}" for time, level in points) + ")"
 
 
-def search(name, decision, stored, vdd):
-    cm = common_mode(DECISIONS[decision])
-    end = common_mode(END_UNITS)
-    resen = vdd if decision >= 5 else 0.0
+BODY = """
+Vdd vdda 0 {{vdd}}
+
+* controls from the bench, 100 ps edges
+* SAMPLE starts low, because a bootstrapped switch that is on has no defined
+* operating point. E is sampled, CLEAR and SHARE store it, the decision input
+* x is sampled, the bottom plates take their state, and one decision is made.
+Vsa sa 0 {sample}
+Vcl cl 0 {clear}
+Vsh sh 0 {share}
+Vck ck 0 pwl(0 0 {decide:.4g}n 0 {rise:.4g}n {{vdd}})
+
+* inputs from 50 ohm sources, 1 ns edges
+Vinp inp_src 0 pwl(0 {common} 1n {common} 2n {common})
+Vinn inn_src 0 pwl(0 {common} 1n {common} 2n {common})
+Rinp inp_src inp 50
+Rinn inn_src inn 50
+XSWP vdda 0 sa inp topp kempas_bootsw
+XSWN vdda 0 sa inn topn kempas_bootsw
+
+* DAC, bottom plates from the bench
+{bottoms}
+XDP topp hp7 hp6 hp5 hp4 hp3 hp2 hp1 lp7 lp6 lp5 lp4 lp3 lp2 lp1 bp0 0 kempas_cdac
+XDN topn hn7 hn6 hn5 hn4 hn3 hn2 hn1 ln7 ln6 ln5 ln4 ln3 ln2 ln1 bn0 0 kempas_cdac
+
+XC vdda 0 ck sh cl topp topn outp outn kempas_core
+.param residue_cm = {common}
+.ic v(xc.resp)={{residue_cm}} v(xc.resn)={{residue_cm}} v(topp)={common} v(topn)={common}
+.option method=gear reltol=1e-4
+.control
+"""
+
+
+def bottom_sources(vref):
+    lines = []
+    for side in "pn":
+        lines += [f"Vh{side}{bit} h{side}{bit} 0 pwl(0 {vref} 1n {vref} 2n {vref})" for bit in range(7, 0, -1)]
+        lines += [f"Vl{side}{bit} l{side}{bit} 0 pwl(0 0 1n 0 2n 0)" for bit in range(7, 0, -1)]
+        lines.append(f"Vb{side}0 b{side}0 0 {vref}")
+    return "\n".join(lines)
+
+
+def bottom_state(bits, vref, t):
+    """Bottom plates at rest, then switched after x is sampled for each decided bit."""
+    at, after = t["switch"], t["switch"] + EDGE
+    lines = []
+    for index in range(7):
+        bit = 7 - index
+        decided = bits[index] if index < len(bits) else None
+        moves = {("p", "h"): decided == "1", ("n", "l"): decided == "1",
+                 ("n", "h"): decided == "0", ("p", "l"): decided == "0"}
+        for (side, half), moved in moves.items():
+            rest = vref if half == "h" else 0.0
+            end = (vref - rest) if moved else rest
+            lines.append(f"alter @v{half}{side}{bit}[pwl] = [ 0 {rest} {at:.4g}n {rest} {after:.4g}n {end} ]")
+    return "\n".join(lines)
+
+
+def inputs(common, stored, decided, t):
+    """PWL vectors of both inputs: E first, then the decision input."""
+    lines = []
+    for side, sign in (("p", 1), ("n", -1)):
+        lines.append(f"let e{side} = {common} + {sign} * ({stored}) / 2")
+        lines.append(f"let x{side} = {common} + {sign} * ({decided}) / 2")
+        lines.append(f"alter @vin{side}[pwl] = [ 0 $&e{side} {t['move']:.4g}n $&e{side} "
+                     f"{t['move'] + 1:.4g}n $&x{side} ]")
+    return "\n".join(lines)
+
+
+def search(name, bits, common, stored, centre, bracket, vdd, vref, t):
+    """Bisection for the input x at which the comparator turns, around centre (a
+    control-language expression); echoes the trip and the centre."""
+    half, steps = bracket
     return f"""
-alter vre dc = {resen}
-alter vep dc = {end + stored / 2}
-alter ven dc = {end - stored / 2}
-set lo = {-BRACKET}
-set hi = {BRACKET}
-repeat {STEPS}
+alterparam residue_cm = {common}
+reset
+{bottom_state(bits, vref, t)}
+let centre_{name} = {centre}
+let start = centre_{name} - {half}
+set lo = "$&start"
+let start = centre_{name} + {half}
+set hi = "$&start"
+repeat {steps}
   let mid = ($lo + $hi) / 2
   set midv = "$&mid"
-  let vp = {cm} + mid / 2
-  let vn = {cm} - mid / 2
-  alter vxp dc = vp
-  alter vxn dc = vn
-  tran 20p 20.3n
-  meas tran decided find v(outp) at=20.2n
+  {inputs(common, stored, "mid", t)}
+  tran 20p {t['read'] + 0.2:.4g}n 0 100p
+  meas tran decided find v(outp) at={t['read']:.4g}n
   if decided > {vdd / 2}
     set hi = "$midv"
   else
@@ -52,40 +159,97 @@ repeat {STEPS}
   end
   destroy all
 end
-let trip = ($lo + $hi) / 2
-echo "trip_{name} = $&trip"
+let trip_{name} = ($lo + $hi) / 2
+echo "trip_{name} = $&trip_{name}"
+echo "centre_{name} = $&centre_{name}"
 """
 
 
+def clear_check(vdd, vref, t):
+    """A large error of either sign stored by CLEAR and SHARE, then a second CLEAR alone."""
+    spans = [(t["clear"], t["clear_end"]), (t["clear_again"], t["clear_again_end"])]
+    pwl = pulses(str(vdd), spans)[4:-1]
+    text = f"""
+alterparam residue_cm = {COMMON}
+reset
+{bottom_state("", vref, t)}
+alter @vcl[pwl] = [ {pwl} ]
+"""
+    for sign, stored in (("plus", 16 * LSB), ("minus", -16 * LSB)):
+        text += f"""{inputs(COMMON, stored, 0, t)}
+tran 20p {t['clear_again_end'] + 0.6:.4g}n 0 100p
+let residue = v(xc.resp) - v(xc.resn)
+meas tran stored_{sign} find residue at={t['clear_again'] - 0.1:.4g}n
+meas tran left_{sign} find residue at={t['clear_again_end'] + 0.5:.4g}n
+echo "clear_stored_{sign} = $&stored_{sign}"
+echo "clear_left_{sign} = $&left_{sign}"
+destroy all
+"""
+    return text
+
+
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--full-cycle", action="store_true", help="CLEAR and SHARE high for a whole clock cycle")
+    options = parser.parse_args()
+    t = timeline(FULL_PHASE if options.full_cycle else HALF_PHASE)
+
     env = bench.environment()
     vdd = float(env["SIGNOFF_VDD"])
-    end = common_mode(END_UNITS)
-    body = (Path(__file__).with_name("residue_body.sp").read_text()
-            + f".ic v(xc.resp)={end} v(xc.resn)={end}\n"
-            + ".option method=gear reltol=1e-4\n.control\n")
-    for decision in DECISIONS:
-        for sign, stored in (("plus", STORED), ("minus", -STORED)):
-            body += search(f"d{decision}_{sign}", decision, stored, vdd)
-    body += ".endc\n"
+    vref = float(env.get("SIGNOFF_VREF", 1.0))
+    high = "{vdd}"
+    body = BODY.format(
+        sample=pulses(high, [(0.2, t["sample_end"]), (t["sample"], t["sample_end_x"])]),
+        clear=pulses(high, [(t["clear"], t["clear_end"]), (PARKED, PARKED + 3)]),
+        share=pulses(high, [(t["share"], t["share_end"])]),
+        decide=t["decide"], rise=t["decide"] + 0.05,
+        bottoms=bottom_sources(vref), common=COMMON)
+
+    # name: (bits before the decision, common mode, stored error, centre, bracket)
+    searches = {
+        "d1_plus": ("", COMMON, STORED, "0", WIDE),
+        "d1_minus": ("", COMMON, -STORED, "0", WIDE),
+        "d8_plus": (BEFORE_EIGHT, COMMON, STORED, f"{SHIFT_EIGHT} + trip_d1_plus", NEAR_EIGHT),
+        "d8_minus": (BEFORE_EIGHT, COMMON, -STORED, f"{SHIFT_EIGHT} + trip_d1_minus", NEAR_EIGHT),
+        "cm_low": ("", COMMON - COMMON_SHIFT, 0.0, "(trip_d1_plus + trip_d1_minus) / 2", NEAR_OFFSET),
+        "cm_high": ("", COMMON + COMMON_SHIFT, 0.0, "(trip_d1_plus + trip_d1_minus) / 2", NEAR_OFFSET),
+    }
+    body += "".join(search(name, *settings, vdd, vref, t) for name, settings in searches.items())
+    body += clear_check(vdd, vref, t) + ".endc\n"
 
     deck = bench.write_deck(env["SIGNOFF_DIR"], "residue.sp", "residue bisection", body)
-    trips = bench.echoed(bench.run_ngspice(deck, "residue.log"), "trip_")
-    for decision in DECISIONS:
-        for sign in ("plus", "minus"):
-            key = f"d{decision}_{sign}"
-            trips[key] = bench.bisected(trips.get(key), BRACKET, STEPS)
+    log = bench.run_ngspice(deck, "residue.log")
+    found = bench.echoed(log, "trip_")
+    centres = bench.echoed(log, "centre_")
+    trips = {}
+    for key, settings in searches.items():
+        if key not in centres:
+            raise measure.MeasureError(f"no centre was echoed for {key}")
+        half, steps = settings[4]
+        trips[key] = centres[key] + bench.bisected(
+            None if key not in found else found[key] - centres[key], half, steps)
+    trips["d8_plus"] -= SHIFT_EIGHT
+    trips["d8_minus"] -= SHIFT_EIGHT
+    cleared = bench.echoed(log, "clear_")
+    missing = {"stored_plus", "stored_minus", "left_plus", "left_minus"} - set(cleared)
+    if missing:
+        raise measure.MeasureError("no %s was echoed" % ", ".join(sorted(missing)))
 
-    for decision in DECISIONS:
+    for decision in (1, 8):
         plus, minus = trips[f"d{decision}_plus"], trips[f"d{decision}_minus"]
         a = measure.residue_a(plus, minus, STORED, -STORED)
-        offset_mv = 1e3 * (plus + minus) / 2
-        if decision >= 5:
-            print(f"a = {a:.4f}")
+        print(f"a = {a:.4f}")
         print(f"a_d{decision} = {a:.4f}")
-        print(f"offset_d{decision}_mv = {offset_mv:.3f}")
-    shift = 1e3 * ((trips["d5_plus"] + trips["d5_minus"]) - (trips["d4_plus"] + trips["d4_minus"])) / 2
-    print(f"offset_shift_d4_d5_mv = {shift:.3f}")
+    offset = (trips["d1_plus"] + trips["d1_minus"]) / 2
+    change = max(abs(trips[f"cm_{label}"] - offset) for label in ("low", "high"))
+    print(f"offset_mv = {1e3 * offset:.3f}")
+    print(f"offset_cm_change_mv = {1e3 * change:.3f}")
+
+    # what CLEAR leaves of the old residue, apart from the charge it injects itself
+    left = (cleared["left_plus"] - cleared["left_minus"]) / (cleared["stored_plus"] - cleared["stored_minus"])
+    injected = (cleared["left_plus"] + cleared["left_minus"]) / 2
+    print(f"clear_left_pct = {100 * left:.3f}")
+    print(f"clear_injection_mv = {1e3 * injected:.3f}")
 
 
 if __name__ == "__main__":

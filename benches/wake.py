@@ -1,16 +1,18 @@
 #!/usr/bin/env python3
-"""Power-down entered mid-conversion, its current, then wake-up onto a distant input."""
+"""Wake-up from a cold start, power-down entered mid-conversion, its current, and wake-up onto a distant input."""
 
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from kempas import bench, converter, measure
 
-FIRST_CONVERSION = 246.875e-9
-BEFORE = 3
+# PD is held from the start with every node of the macro discharged, as after a
+# long power-down. Its release at 60 ns acts at cycle 12, and the first
+# conversion follows 74 cycles later.
+COLD_RELEASE = 60e-9
+FIRST_CONVERSION = 540.625e-9
+BEFORE = 12
 DOWN = 500e-9
 WINDOW = 300e-9
 AFTER = 12
@@ -22,17 +24,26 @@ START_CODE = 19
 WAKE_CODE = 237
 
 
+def settled_wake(code_times, codes, release, expected, name):
+    wake = measure.wake_ns(code_times, codes, release, tol_lsb=1.5, settled_count=10)
+    settled = codes[-10:].mean()
+    if abs(settled - expected) > 8:
+        raise measure.MeasureError(f"{name}: settled code {settled:.2f} is far from the input's code {expected}")
+    return wake, settled
+
+
 def main():
     env = bench.environment()
     vdd = float(env["SIGNOFF_VDD"])
     pd_rise = FIRST_CONVERSION + (BEFORE - 1) * converter.CONVERSION + 30e-9
     release = pd_rise + DOWN
     step = pd_rise + 100e-9
-    stop = release + 40 * converter.PERIOD + AFTER * converter.CONVERSION
+    stop = release + 80 * converter.PERIOD + AFTER * converter.CONVERSION
 
     start_level = (START_CODE - 127.5) * LSB
     wake_level = (WAKE_CODE - 127.5) * LSB
-    pd = [(0, 0), (pd_rise, 0), (pd_rise + 50e-12, vdd), (release, vdd), (release + 50e-12, 0)]
+    pd = [(0, vdd), (COLD_RELEASE, vdd), (COLD_RELEASE + 50e-12, 0),
+          (pd_rise, 0), (pd_rise + 50e-12, vdd), (release, vdd), (release + 50e-12, 0)]
     table = converter.run("wake", stop, [(step, wake_level)], start_level, pd)
 
     time = table["time"]
@@ -40,18 +51,20 @@ def main():
     pd_current = measure.mean_current_na(time, currents, release - WINDOW, release)
 
     sampled, code_times, codes, residue = converter.conversions(table, vdd)
-    wake = measure.wake_ns(code_times, codes, release, tol_lsb=1.5, settled_count=10)
-    after = codes[code_times > release]
-    settled = after[-10:].mean()
-    if abs(settled - WAKE_CODE) > 8:
-        raise measure.MeasureError(f"settled code {settled:.2f} is far from the input's code {WAKE_CODE}")
-    before = codes[code_times < pd_rise]
+    first = code_times < release
+    cold, cold_settled = settled_wake(code_times[first], codes[first], COLD_RELEASE, START_CODE, "cold wake")
+    warm, warm_settled = settled_wake(code_times, codes, release, WAKE_CODE, "wake")
 
     print(f"pd_current_na = {pd_current:.2f}")
-    print(f"wake_ns = {wake:.1f}")
-    print(f"settled_code = {settled:.3f}")
-    print(f"codes_before_pd = {len(before)}")
-    for code in after:
+    print(f"wake_ns = {cold:.1f}")
+    print(f"wake_ns = {warm:.1f}")
+    print(f"wake_cold_ns = {cold:.1f}")
+    print(f"wake_from_conversion_ns = {warm:.1f}")
+    print(f"settled_code_cold = {cold_settled:.3f}")
+    print(f"settled_code = {warm_settled:.3f}")
+    for code in codes[first]:
+        print(f"code_after_cold_wake = {code:.0f}")
+    for code in codes[~first]:
         print(f"code_after_wake = {code:.0f}")
 
 

@@ -1,4 +1,4 @@
-* kempas_cdac: one side's binary cap_cmim array, top-plate sampled
+* kempas_cdac: one side's split binary cap_cmim array, top-plate sampled
 
 * unit and doubling groups, every unit its own instance for mismatch
 .subckt kempas_cdac_u1 TOP BOT
@@ -36,21 +36,27 @@ X1 TOP BOT kempas_cdac_u32
 X2 TOP BOT kempas_cdac_u32
 .ends
 
-.subckt kempas_cdac_u128 TOP BOT
-X1 TOP BOT kempas_cdac_u64
-X2 TOP BOT kempas_cdac_u64
-.ends
+.subckt kempas_cdac TOP H7 H6 H5 H4 H3 H2 H1 L7 L6 L5 L4 L3 L2 L1 B0 BD
 
-.subckt kempas_cdac TOP B7 B6 B5 B4 B3 B2 B1 B0 BD
+* upper halves, resting at VREF
+XH7 TOP H7 kempas_cdac_u64
+XH6 TOP H6 kempas_cdac_u32
+XH5 TOP H5 kempas_cdac_u16
+XH4 TOP H4 kempas_cdac_u8
+XH3 TOP H3 kempas_cdac_u4
+XH2 TOP H2 kempas_cdac_u2
+XH1 TOP H1 kempas_cdac_u1
 
-* weights 128 to 1 and the dummy unit
-X7 TOP B7 kempas_cdac_u128
-X6 TOP B6 kempas_cdac_u64
-X5 TOP B5 kempas_cdac_u32
-X4 TOP B4 kempas_cdac_u16
-X3 TOP B3 kempas_cdac_u8
-X2 TOP B2 kempas_cdac_u4
-X1 TOP B1 kempas_cdac_u2
+* lower halves, resting at VSS
+XL7 TOP L7 kempas_cdac_u64
+XL6 TOP L6 kempas_cdac_u32
+XL5 TOP L5 kempas_cdac_u16
+XL4 TOP L4 kempas_cdac_u8
+XL3 TOP L3 kempas_cdac_u4
+XL2 TOP L2 kempas_cdac_u2
+XL1 TOP L1 kempas_cdac_u1
+
+* last half LSB at VREF, dummy at VSS
 X0 TOP B0 kempas_cdac_u1
 XD TOP BD kempas_cdac_u1
 
@@ -58,13 +64,20 @@ XD TOP BD kempas_cdac_u1
 * top-plate tree over the 7,400 um2 array, 2.5% of the DAC
 XCPT TOP 0 cparasitic c=40f
 * bottom plates, Metal5 to substrate, about 0.6 fF a unit
-XCP7 B7 0 cparasitic c=77f
-XCP6 B6 0 cparasitic c=38f
-XCP5 B5 0 cparasitic c=19f
-XCP4 B4 0 cparasitic c=10f
-XCP3 B3 0 cparasitic c=5f
-XCP2 B2 0 cparasitic c=3f
-XCP1 B1 0 cparasitic c=2f
+XCPH7 H7 0 cparasitic c=38f
+XCPH6 H6 0 cparasitic c=19f
+XCPH5 H5 0 cparasitic c=10f
+XCPH4 H4 0 cparasitic c=5f
+XCPH3 H3 0 cparasitic c=3f
+XCPH2 H2 0 cparasitic c=2f
+XCPH1 H1 0 cparasitic c=1f
+XCPL7 L7 0 cparasitic c=38f
+XCPL6 L6 0 cparasitic c=19f
+XCPL5 L5 0 cparasitic c=10f
+XCPL4 L4 0 cparasitic c=5f
+XCPL3 L3 0 cparasitic c=3f
+XCPL2 L2 0 cparasitic c=2f
+XCPL1 L1 0 cparasitic c=1f
 XCP0 B0 0 cparasitic c=1f
 XCPD BD 0 cparasitic c=1f
 .ends

@@ -12,57 +12,114 @@ XPA Y A VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XPB Y B VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 .ends
 
-.subckt kempas_core VDDA VSS CMPCLK RESEN SHARE CLEAR TOPP TOPN OUTP OUTN
+* bootstrapped NMOS switch between A and B, boosted from A
+* Both ends sit near the 0.5 V common mode, so the gate only has to climb one
+* VDDA above it. The pass device is strong, since the switch gets half a
+* clock cycle and its gate must be up within about 0.3 ns.
+.subckt kempas_core_boot VDDA VSS EN A B w=8u ng=4 cboost=11u
 
-* input inverters
-* drives both tails and four resets
+* control inverters
+XI1N enb EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XI1P enb EN VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+XI2N track enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XI2P track enb VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+
+* hold delay
+* The bottom plate is released to VSS three stages after the gate starts to
+* fall, so the input device never drags A down at the end of the pulse.
+XD1N delay1 track VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XD1P delay1 track VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
+XD2N delay2 delay1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XD2P delay2 delay1 VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
+XD3N hold delay2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XD3P hold delay2 VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+XD4N go hold VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XD4P go hold VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
+
+* switch
+XMS A gate B VSS sg13_lv_nmos w={w} l=0.13u ng={ng}
+
+* boost capacitor
+* about ten times the gate side, so the gate reaches 0.9 VDDA above A
+XCB boost bottom cap_cmim w={cboost} l={cboost}
+XMBI A gate bottom VSS sg13_lv_nmos w=1u l=0.13u
+XMBB bottom hold VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMCH boost gate VDDA boost sg13_lv_pmos w=1u l=0.13u
+
+* gate pass device
+XMBP gate pass_gate boost boost sg13_lv_pmos w=2u l=0.13u ng=2
+XMXH pass_gate gate boost boost sg13_lv_pmos w=0.3u l=0.13u
+* starts the boost once the bottom plate is released, stops it at once
+XMXS pass_gate track start VSS sg13_lv_nmos w=1u l=0.13u
+XMXT start go bottom VSS sg13_lv_nmos w=1u l=0.13u
+XMXG pass_gate gate bottom VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* gate pull-down
+* cascode, gate goes above VDDA
+XMGC gate VDDA cascode VSS sg13_lv_nmos w=2u l=0.13u
+XMGP1 cascode enb VSS VSS sg13_lv_nmos w=2u l=0.13u
+.ends
+
+.subckt kempas_core VDDA VSS CMPCLK SHARE CLEAR TOPP TOPN OUTP OUTN
+
+* clock input inverter
+* drives the tail and four resets
 XNCK ckb CMPCLK VSS VSS sg13_lv_nmos w=3u l=0.13u ng=3
 XPCK ckb CMPCLK VDDA VDDA sg13_lv_pmos w=6u l=0.13u ng=6
-XNRE resb RESEN VSS VSS sg13_lv_nmos w=1u l=0.13u
-XPRE resb RESEN VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=2
-XNRN ren resb VSS VSS sg13_lv_nmos w=1u l=0.13u
-XPRN ren resb VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=2
-XISH VDDA VSS SHARE shb kempas_core_inv
-XIC VDDA VSS CLEAR clb kempas_core_inv
 
-* switch gate drivers
-XNSH sh shb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XPSH sh shb VDDA VDDA sg13_lv_pmos w=1u l=0.13u
-XNCL cl clb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XPCL cl clb VDDA VDDA sg13_lv_pmos w=1u l=0.13u
-
-* main pair and tail
-* tail at 4 um keeps the MSB decision at 0.5 V within 2.5 ns at ss
+* tail
+* one tail for both pairs, so the residue weight is set by their widths alone
+* A small tail keeps the pairs near moderate inversion at fast_hot, where their
+* gain during integration sets how much of the latch's offset reaches the input.
 XMT tail ckb VDDA VDDA sg13_lv_pmos w=8u l=0.13u ng=4
-* own well on the tail, less body effect at 0.5 V common mode
-XM1 a TOPP tail tail sg13_lv_pmos w=8u l=0.13u ng=4
-XM2 b TOPN tail tail sg13_lv_pmos w=8u l=0.13u ng=4
 
-* residue pair, twice as wide, with its own tail
-* its tail is clocked in every decision, and the drain switches pass its current
-* only while RESEN is high, so that in decisions 1 to 4 the pair never touches a and b
-XMRT srp ckb VDDA VDDA sg13_lv_pmos w=16u l=0.13u ng=8
-XMR1 dp RESP srp srp sg13_lv_pmos w=16u l=0.13u ng=8
-XMR2 dn RESN srp srp sg13_lv_pmos w=16u l=0.13u ng=8
-* drain switches, NMOS halves on from the start of integration while a and b
-* are near VSS; wider switches keep a steadier over corners, narrower ones keep
-* the MSB decision at slow_cold within the clock phase
-XMD1 a ren dp VSS sg13_lv_nmos w=32u l=0.13u ng=16
-XMD2 b ren dn VSS sg13_lv_nmos w=32u l=0.13u ng=16
-XMD3 a resb dp VDDA sg13_lv_pmos w=8u l=0.13u ng=4
-XMD4 b resb dn VDDA sg13_lv_pmos w=8u l=0.13u ng=4
+* main pair
+* four 4 / 1.04 um units a side, as long as the 0.1 mV decision at slow_cold
+* allows, since the kit's current mismatch falls with length
+* own well on the tail, less body effect at 0.5 V common mode
+XM1A a TOPP tail tail sg13_lv_pmos w=4u l=1.04u ng=2
+XM1B a TOPP tail tail sg13_lv_pmos w=4u l=1.04u ng=2
+XM1C a TOPP tail tail sg13_lv_pmos w=4u l=1.04u ng=2
+XM1D a TOPP tail tail sg13_lv_pmos w=4u l=1.04u ng=2
+XM2A b TOPN tail tail sg13_lv_pmos w=4u l=1.04u ng=2
+XM2B b TOPN tail tail sg13_lv_pmos w=4u l=1.04u ng=2
+XM2C b TOPN tail tail sg13_lv_pmos w=4u l=1.04u ng=2
+XM2D b TOPN tail tail sg13_lv_pmos w=4u l=1.04u ng=2
+
+* residue pair, eight units a side
+* Its offset counts twice at the input, so it must match at least as well as
+* the main pair, and the same unit keeps the weight at the width ratio.
+XMR1A a RESP tail tail sg13_lv_pmos w=4u l=1.04u ng=2
+XMR1B a RESP tail tail sg13_lv_pmos w=4u l=1.04u ng=2
+XMR1C a RESP tail tail sg13_lv_pmos w=4u l=1.04u ng=2
+XMR1D a RESP tail tail sg13_lv_pmos w=4u l=1.04u ng=2
+XMR1E a RESP tail tail sg13_lv_pmos w=4u l=1.04u ng=2
+XMR1F a RESP tail tail sg13_lv_pmos w=4u l=1.04u ng=2
+XMR1G a RESP tail tail sg13_lv_pmos w=4u l=1.04u ng=2
+XMR1H a RESP tail tail sg13_lv_pmos w=4u l=1.04u ng=2
+XMR2A b RESN tail tail sg13_lv_pmos w=4u l=1.04u ng=2
+XMR2B b RESN tail tail sg13_lv_pmos w=4u l=1.04u ng=2
+XMR2C b RESN tail tail sg13_lv_pmos w=4u l=1.04u ng=2
+XMR2D b RESN tail tail sg13_lv_pmos w=4u l=1.04u ng=2
+XMR2E b RESN tail tail sg13_lv_pmos w=4u l=1.04u ng=2
+XMR2F b RESN tail tail sg13_lv_pmos w=4u l=1.04u ng=2
+XMR2G b RESN tail tail sg13_lv_pmos w=4u l=1.04u ng=2
+XMR2H b RESN tail tail sg13_lv_pmos w=4u l=1.04u ng=2
 
 * latch
-XM3 oa ob a VDDA sg13_lv_pmos w=2u l=0.13u ng=2
-XM4 ob oa b VDDA sg13_lv_pmos w=2u l=0.13u ng=2
-XM5 oa ob VSS VSS sg13_lv_nmos w=1u l=0.13u
-XM6 ob oa VSS VSS sg13_lv_nmos w=1u l=0.13u
+* wide for matching, at minimum length for speed
+XM3 oa ob a VDDA sg13_lv_pmos w=4u l=0.13u ng=4
+XM4 ob oa b VDDA sg13_lv_pmos w=4u l=0.13u ng=4
+XM5 oa ob VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
+XM6 ob oa VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
 
 * reset to VSS while CMPCLK is low
-XMRA a ckb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XMRB b ckb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XMROA oa ckb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XMROB ob ckb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* Longer than minimum, because their mismatch in turn-off and charge was the
+* largest offset left at fast_hot (16 mV in one seed at 0.5 / 0.13 um).
+XMRA a ckb VSS VSS sg13_lv_nmos w=1u l=0.26u
+XMRB b ckb VSS VSS sg13_lv_nmos w=1u l=0.26u
+XMROA oa ckb VSS VSS sg13_lv_nmos w=1u l=0.26u
+XMROB ob ckb VSS VSS sg13_lv_nmos w=1u l=0.26u
 
 * SR latch holds the decision through reset
 * buffered, because its state loading oa and ob showed as 3 mV of hysteresis
@@ -73,24 +130,26 @@ XLN VDDA VSS oab qp qn kempas_core_nand2
 XOP VDDA VSS qn OUTP kempas_core_inv
 XON VDDA VSS qp OUTN kempas_core_inv
 
-* share and clear switches, near VSS at the end of a conversion
-* 0.96 pF shared within 3 ns to 1%
-XMSP RESP sh TOPP VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMSN RESN sh TOPN VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMCL RESP cl RESN VSS sg13_lv_nmos w=2u l=0.13u ng=2
+* share and clear switches
+* 8 um shares about 1 pF in series within 0.3 ns at slow_cold
+XSP VDDA VSS SHARE TOPP RESP kempas_core_boot
+XSN VDDA VSS SHARE TOPN RESN kempas_core_boot
+* Clear is two switches in series, each boosted from its own side. One switch
+* boosted from RESP alone left 1.4 mV of its own charge across the residue
+* capacitors, which showed as a systematic comparator offset.
+XCLP VDDA VSS CLEAR RESP middle kempas_core_boot w=16u ng=8 cboost=16u
+XCLN VDDA VSS CLEAR RESN middle kempas_core_boot w=16u ng=8 cboost=16u
 
-* residue capacitors, trimmed for a near 0.87 at typical (k near 0.49)
-XCRP RESP VSS cap_cmim w=35u l=35u
-XCRN RESN VSS cap_cmim w=35u l=35u
+* residue capacitors
+* trimmed for a near 0.86 at typical (k near 0.43)
+XCRP RESP VSS cap_cmim w=35.8u l=35.8u
+XCRN RESN VSS cap_cmim w=35.8u l=35.8u
 
 * estimated wire loads
 XCP1 RESP 0 cparasitic c=15f
 XCP2 RESN 0 cparasitic c=15f
 XCP3 ckb 0 cparasitic c=15f
-XCP4 resb 0 cparasitic c=5f
-XCP9 ren 0 cparasitic c=5f
-XCP5 sh 0 cparasitic c=5f
-XCP6 cl 0 cparasitic c=3f
+XCP4 tail 0 cparasitic c=10f
 XCP7 TOPP 0 cparasitic c=5f
 XCP8 TOPN 0 cparasitic c=5f
 .ends

@@ -1,63 +1,59 @@
 * kempas_drivers: one side's bottom-plate drivers on VREF
 
-* three inverters a weight: input inverter, predriver, driver
-* D low keeps the bottom plate at VREF, also in power-down
-.subckt kempas_drv_msb VREF VSS D B
+* down driver, three inverters: input, predriver, driver
+* D low keeps the plate at VREF, also in power-down
+.subckt kempas_drv_down VREF VSS D B wn=0.3u wp=0.6u wpre=0.3u
 XN1 x1 D VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XP1 x1 D VREF VREF sg13_lv_pmos w=0.6u l=0.13u
-XN2 x2 x1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XP2 x2 x1 VREF VREF sg13_lv_pmos w=1.2u l=0.13u
-* 0.5 pF through 128 units within 2.5 ns at ss
-XN3 B x2 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
-* holds unswitched plates against the top-plate step
-XP3 B x2 VREF VREF sg13_lv_pmos w=4u l=0.13u ng=4
-XCP1 x2 0 cparasitic c=2f
-.ends
-
-.subckt kempas_drv_b6 VREF VSS D B
-XN1 x1 D VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XP1 x1 D VREF VREF sg13_lv_pmos w=0.6u l=0.13u
-XN2 x2 x1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XP2 x2 x1 VREF VREF sg13_lv_pmos w=0.6u l=0.13u
-* half the MSB load
-XN3 B x2 VSS VSS sg13_lv_nmos w=1u l=0.13u
-XP3 B x2 VREF VREF sg13_lv_pmos w=2u l=0.13u ng=2
+XN2 x2 x1 VSS VSS sg13_lv_nmos w={wpre} l=0.13u
+XP2 x2 x1 VREF VREF sg13_lv_pmos w={2*wpre} l=0.13u
+XN3 B x2 VSS VSS sg13_lv_nmos w={wn} l=0.13u
+XP3 B x2 VREF VREF sg13_lv_pmos w={wp} l=0.13u
 XCP1 x2 0 cparasitic c=1f
 .ends
 
-.subckt kempas_drv_b5 VREF VSS D B
-XN1 x1 D VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XP1 x1 D VREF VREF sg13_lv_pmos w=0.6u l=0.13u
-XN2 x2 x1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XP2 x2 x1 VREF VREF sg13_lv_pmos w=0.6u l=0.13u
-XN3 B x2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XP3 B x2 VREF VREF sg13_lv_pmos w=1u l=0.13u
-XCP1 x2 0 cparasitic c=1f
+* small down driver, one minimum inverter that is its own input stage
+.subckt kempas_drv_down_small VREF VSS D B
+XN1 B D VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XP1 B D VREF VREF sg13_lv_pmos w=0.6u l=0.13u
 .ends
 
-* weights of 16 units and less share one minimum-size driver
-.subckt kempas_drv_small VREF VSS D B
-XN1 x1 D VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XP1 x1 D VREF VREF sg13_lv_pmos w=0.6u l=0.13u
-XN2 x2 x1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XP2 x2 x1 VREF VREF sg13_lv_pmos w=0.6u l=0.13u
-XN3 B x2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XP3 B x2 VREF VREF sg13_lv_pmos w=0.6u l=0.13u
-XCP1 x2 0 cparasitic c=1f
+* up driver, two inverters: input, driver
+* U low keeps the plate at VSS, also in power-down. One stage fewer than the
+* down driver, with a stronger input stage, so both halves of a weight move
+* within a gate delay of each other.
+.subckt kempas_drv_up VREF VSS U B wn=0.3u wp=0.6u win=0.3u
+XN1 x1 U VSS VSS sg13_lv_nmos w={win} l=0.13u
+XP1 x1 U VREF VREF sg13_lv_pmos w={2*win} l=0.13u
+XN2 B x1 VSS VSS sg13_lv_nmos w={wn} l=0.13u
+XP2 B x1 VREF VREF sg13_lv_pmos w={wp} l=0.13u
+XCP1 x1 0 cparasitic c=1f
 .ends
 
-.subckt kempas_drivers VREF VSS D7 D6 D5 D4 D3 D2 D1 D0 B7 B6 B5 B4 B3 B2 B1 B0 BD
-X7 VREF VSS D7 B7 kempas_drv_msb
-X6 VREF VSS D6 B6 kempas_drv_b6
-X5 VREF VSS D5 B5 kempas_drv_b5
-X4 VREF VSS D4 B4 kempas_drv_small
-X3 VREF VSS D3 B3 kempas_drv_small
-X2 VREF VSS D2 B2 kempas_drv_small
-X1 VREF VSS D1 B1 kempas_drv_small
-X0 VREF VSS D0 B0 kempas_drv_small
+.subckt kempas_drivers VREF VSS D7 D6 D5 D4 D3 D2 D1 D0 U7 U6 U5 U4 U3 U2 U1
++ H7 H6 H5 H4 H3 H2 H1 L7 L6 L5 L4 L3 L2 L1 B0
 
-* dummy unit held at VREF through a driver like the LSB's
-XD VREF VSS VSS BD kempas_drv_small
+* upper halves and B0 down
+* 0.4 pF through 64 units within 2.5 ns at ss
+XD7 VREF VSS D7 H7 kempas_drv_down wn=1u wp=2u wpre=0.6u
+XD6 VREF VSS D6 H6 kempas_drv_down wn=0.5u wp=1u wpre=0.3u
+* 16 units and less on one minimum inverter each
+XD5 VREF VSS D5 H5 kempas_drv_down_small
+XD4 VREF VSS D4 H4 kempas_drv_down_small
+XD3 VREF VSS D3 H3 kempas_drv_down_small
+XD2 VREF VSS D2 H2 kempas_drv_down_small
+XD1 VREF VSS D1 H1 kempas_drv_down_small
+XD0 VREF VSS D0 B0 kempas_drv_down_small
+
+* lower halves up
+* the PMOS pulls up, so it takes the width that the down driver gives its NMOS, doubled
+XU7 VREF VSS U7 L7 kempas_drv_up wn=1u wp=2u win=0.6u
+XU6 VREF VSS U6 L6 kempas_drv_up wn=0.5u wp=1u win=0.3u
+XU5 VREF VSS U5 L5 kempas_drv_up wn=0.3u wp=0.6u
+XU4 VREF VSS U4 L4 kempas_drv_up
+XU3 VREF VSS U3 L3 kempas_drv_up
+XU2 VREF VSS U2 L2 kempas_drv_up
+XU1 VREF VSS U1 L1 kempas_drv_up
 
 * VREF decoupling, 0.94 pF
 XCR VREF VSS cap_cmim w=25u l=25u

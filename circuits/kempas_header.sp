@@ -18,43 +18,43 @@ XMPU gate enable VDD VDD sg13_lv_pmos w=5u l=0.13u ng=1
 XCP3 gate VSS cparasitic c=10f
 
 * soft-start
-* The long NMOS sinks about 5 uA from the header gate, and the VDDA ramp is set by
-* that current against the gate charge of the header.
+* The long NMOS sinks a small current from the header gate, and the VDDA ramp is
+* set by that current against the gate charge of the header.
 * switch only
 XMSS1 gate enable soft VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-* 130 ns ramp at typ
-XMSS2 soft enable VSS VSS sg13_lv_nmos w=0.3u l=9.5u ng=1
+* 185 ns ramp at ss, 1.08 V, 85 C, 2 mA inrush at ff, 1.32 V, -40 C
+XMSS2 soft enable VSS VSS sg13_lv_nmos w=0.3u l=4.5u ng=1
 
-* VDDA-high detect
-* trips near VDD minus PMOS threshold
-XMDT1P sense_b VDDA VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-* weak stack, low leakage
-XMDT1N sense_b VDDA sense1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMDT1M sense1 VDDA sense2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMDT1S sense2 VDDA VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-* long PMOS: PD leakage
-XMDT2P ready sense_b VDD VDD sg13_lv_pmos w=0.5u l=0.3u ng=1
-XMDT2N ready sense_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+* gate-low detect
+* We sense the header gate rather than VDDA. The gate stays on its Miller plateau
+* until VDDA is up, so a finish pull-down that trips below the plateau adds no inrush.
+* trips 30 to 200 mV below the plateau
+XMDTP ready gate VDD VDD sg13_lv_pmos w=0.3u l=0.4u ng=1
+XMDTN ready gate VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1
+XCP6 ready VSS cparasitic c=2f
 
 * finish pull-down
-* Once VDDA is nearly up, this stack takes the header gate the rest of the way to
-* VSS, so the header reaches its full conductance before the first conversion.
+* Once VDDA is up, this stack takes the header gate the rest of the way to VSS, so
+* the header reaches its full conductance before the first conversion.
 * switch only
 XMFN1 gate enable finish1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-* inrush under 2 mA at ff
+* gate under 50 mV within 65 ns of the trip
 XMFN2 finish1 ready finish2 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMFN3 finish2 ready VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * header
-* The header sets both the VDDA ripple (about 2 mA times 9.6 ohm) and the power-down
-* leakage. L = 0.4 um gives the least leakage for that resistance, and fingers stay
-* at the model's 10 um limit.
+* The header sets the power-down leakage, so it is kept at 9.6 ohm and the
+* comparator's current edges are taken by the decoupling. L = 0.4 um gives the
+* least leakage for that resistance, and fingers stay at the model's 10 um limit.
 * 9.6 ohm on, 192 nA off at ff
 XMH VDDA gate VDD VDD sg13_lv_pmos w=640u l=0.4u ng=64
 
 * decoupling
-* 5 pF, PMOS for low gate leakage
-XMDC VDDA VSS VDDA VDDA sg13_lv_pmos w=200u l=2u ng=20
+* Each comparator decision takes up to 0.75 pC from VDDA within about 150 ps,
+* mostly to charge the tail and the input pairs' wells. The header, kept small for
+* leakage, supplies only part of that edge, so the droop is set mostly here.
+* 50 pF, 9.4 mV droop at ff, PMOS for low gate leakage
+XMDC VDDA VSS VDDA VDDA sg13_lv_pmos w=2000u l=2u ng=200
 XCP4 VDDA VSS cparasitic c=10f
 
 * clamp inputs
@@ -68,6 +68,6 @@ XMDS2S clamp_stack discharge_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XCP5 clamp VSS cparasitic c=2f
 
 * clamp
-* VDDA to 12 mV in 40 ns
-XMCL VDDA clamp VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* 50 pF to 12 mV in 20 ns
+XMCL VDDA clamp VSS VSS sg13_lv_nmos w=10u l=0.13u ng=1
 .ends

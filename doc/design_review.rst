@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who saw only the specification, the plan and the locked rows, and worked failing cases through it. A second reading of the plan added five cases (R1 to R5 below). Each finding is kept here with what was done about it and the test or run that covers it. The figures in the failing cases are the reviewers' own, from reading and from ideal loop models, and none comes from this project's runs. "Now" means the test or run exists in this repository, "later" that it comes with a part that is not built yet and stands on the pending list.
+The plan was reviewed before design work by reviewers who saw only the specification, the plan and the locked rows, and worked failing cases through it. A second reading of the first plan added five cases (R1 to R5). The first whole converter then showed that the comparator's threshold moved between decisions, and the plan was changed to a split DAC that keeps the common mode constant. A second review of the changed plan and the first-cut circuits gave findings 9 to 15. Each finding is kept here with what was done about it and the test or run that covers it. The figures in the failing cases are the reviewers' own, from reading, ideal loop models and trial runs on copies of the circuits, and none of them is a figure of this repository's benches. "Now" means the test or run exists in this repository, "later" that it comes with a part that is not built yet and stands on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -20,8 +20,8 @@ The plan was reviewed before design work by reviewers who saw only the specifica
    * - 2
      - The residue nodes sit at the end-of-conversion common mode while the main pair starts at 0.5 V, so with one shared tail the residue pair would swamp the first decisions (weight 37 at the MSB at slow_cold).
      - high
-     - The residue pair takes part only in decisions 5 to 8 (RESEN). Its tail is clocked with CMPCLK and its drain switches follow RESEN, so in decisions 1 to 4 it carries no current into the latch.
-     - Now: residue bench prints a at decisions 1, 4, 5 and 8 at every corner and sample (a_d1 and a_d4 must stay near zero). Later: model with one weight a decision.
+     - First version: the residue pair took part only in decisions 5 to 8 (RESEN). Second version: the split DAC keeps every input at the input common mode, so the residue pair takes part in all eight decisions on the main pair's tail, and the wake restores the residue nodes to the input common mode.
+     - Now: residue bench prints a at decisions 1 and 8 at every corner and sample (row residue_a), and the offset's change over 0.5 V plus and minus 50 mV of common mode. Wake bench wakes from discharged residue nodes (row wakeup).
    * - 3
      - A noiseless loop locks a DC input near a code centre onto that code, so a step mean depends on where the step sits (0.57 LSB on an ideal converter for steps a quarter LSB off centre).
      - high
@@ -31,7 +31,7 @@ The plan was reviewed before design work by reviewers who saw only the specifica
      - Whole-converter runs and a residue search made of whole conversions would take 57 to 99 minutes of CI on 8 cores.
      - high
      - The residue search runs on the core and DAC alone, bisection inside one ngspice process. dcstep keeps 26 conversions plus one six-conversion step, and wake keeps 0.5 us of power-down.
-     - Now: CPU time of every bench recorded in the README.
+     - Now: CPU time of every bench recorded in the README. The second version's larger converter is timed again there (finding 13).
    * - 5
      - At a = 0.95 with 1 mV of comparator noise the residue peaks at over 4 LSB, and untrimmed offset can push it past 5 LSB.
      - medium
@@ -41,7 +41,7 @@ The plan was reviewed before design work by reviewers who saw only the specifica
      - An over-range input leaves the noiseless loop in a limit cycle that never decays.
      - medium
      - The sequencer skips SHARE after a clipped conversion (code 0 or 255).
-     - Now: sequencer smoke test checks the skipped share. Later: sequencer bench, and the model's over-range burst.
+     - Now: sequencer smoke test checks the skipped share after codes 0 and 255. Later: sequencer bench, and the model's over-range burst.
    * - 7
      - In power-down VDDA floats for tens of microseconds, and a latch output at mid-rail drives the sequencer's gates into crowbar current.
      - medium
@@ -55,13 +55,13 @@ The plan was reviewed before design work by reviewers who saw only the specifica
    * - R1
      - The comparator threshold can move between decision 4 (RESEN low) and decision 5 (RESEN high) by the residue pair's offset and the change of common mode. No redundancy absorbs the step, so an input near a 16-code segment boundary picks up an error that the loop cannot correct, and rows with one offset in the model would not see it.
      - high
-     - The residue bench simulates the offset at decisions 1, 4, 5 and 8 in every mismatch sample and prints the shift between decisions 4 and 5.
-     - Now: residue bench (offset_d4_mv, offset_d5_mv, offset_shift_d4_d5_mv). Later: the model takes one offset a decision.
+     - Shown by the first converter's residue bench (a step of up to 70 mV). Fixed in the second version by the constant-common-mode DAC, see finding 9.
+     - Now: as finding 9.
    * - R2
      - With its tail off, a residue pair on a shared floating source would join the latch's internal nodes during decisions 1 to 4, once those nodes rise a threshold above the residue gates.
      - high
-     - The residue pair reaches the internal nodes only through transmission gates that RESEN opens, so in decisions 1 to 4 its common source cannot join them. Separate tail switches, tried first behind a gate that follows CMPCLK and RESEN, came on after the latch had fired (a of -0.1), and a shared tail also keeps the switches' resistance out of the pair's differential gain.
-     - Now: residue bench, trip points with RESEN low at decisions 1 and 4 (a_d1, a_d4, and the offsets).
+     - First version: drain transmission gates opened by RESEN. The second version has no RESEN, since the residue pair works in every decision on the main pair's tail, so the case is gone.
+     - Now: residue bench, a at decisions 1 and 8 (row residue_a).
    * - R3
      - DC steps on code centres pass with a dead or inverted loop, because a noiseless converter gives the centre code whatever the loop does.
      - high
@@ -77,3 +77,52 @@ The plan was reviewed before design work by reviewers who saw only the specifica
      - medium
      - The wake bench moves the input from near -85 % to near +85 % of full scale during power-down, and checks the settled code against the new input.
      - Now: wake bench (row wakeup).
+
+
+Second review, constant common mode
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - With monotonic switching the comparator's common mode falls from 0.5 V to about 30 mV, and the threshold moved by up to 70 mV between decisions 4 and 5 in the first converter's mismatch samples at typical (up to 104 mV at fast_hot). A binary SAR cannot absorb a threshold that moves between decisions.
+     - high
+     - Split DAC: weights 128 to 2 in halves resting at VREF and at VSS, moved in opposite directions, so the top plates stay at the input common mode. The residue pair works in all eight decisions, and RESEN and its drain switches are gone.
+     - Now: dcstep prints the spread of the top-plate common mode over the eight decisions of every kept conversion (own row cm_spread, at most 5 mV, every corner). The residue bench prints the offset (own row offset) and its change over 0.5 V plus and minus 50 mV of common mode (offset_cm_change_mv) in every corner and sample.
+   * - 10
+     - Share and clear now switch nodes at 0.5 V in half a cycle each, where a transmission gate has its PMOS half below threshold at slow_cold and settles only 8% of the share.
+     - high
+     - Bootstrapped NMOS share and clear switches of their own (4 um, gate up in about 0.3 ns), faster than the sampling switch's bootstrap. The clear switch is two switches in series, each boosted from its own side, to keep it symmetric.
+     - Now: residue bench at every corner and sample prints a and the residue left after CLEAR (clear_left_pct) with the charge CLEAR injects (clear_injection_mv). Crossing runs: the residue bench at ss, 1.08 V, 85 C, and with SHARE and CLEAR held a whole cycle (doc/crossings.md).
+   * - 11
+     - WORD as the output of a second-order sinc droops at the band edge and folds noise near fs/2 into the band (53.5 dB at 0.93 MHz in an ideal loop model while the code record gives 59 dB).
+     - medium
+     - WORD from a linear-phase FIR decimation filter flat to half the band, with the same integer coefficients in logic and model.
+     - Later: sequencer with WORD, model bench (word_sndr_db), sequencer bench checks WORD bit-exactly.
+   * - 12
+     - The 32-cycle wake wait is shorter than the header's ramp at ss, 85 C, 1.08 V, and after a long power-down the residue nodes sit near VSS, where a is above 1 for the first conversions.
+     - medium
+     - A 64-cycle wait (400 ns) with every analog control low, then a residue restore: SAMPLE and SHARE together for four cycles, then CLEAR, then the first conversion. The header's ramp is held within 200 ns.
+     - Now: wake bench wakes from a discharged macro (residue nodes, top plates and VDDA at VSS) and from a power-down entered mid-conversion (row wakeup, every corner). Header bench holds the ramp within 200 ns at both ends of supply and temperature on every process corner (own row header_ramp). Sequencer smoke test checks the wait and the restore pulses. Crossing run: wake at ss, 1.08 V, 85 C.
+   * - 13
+     - Two drivers a weight take the whole converter from about 226 to about 300 MOS, so dcstep grows to about 16 minutes a corner, and CI would pass 30 minutes.
+     - low
+     - BD is tied to VSS without a driver. The whole-converter benches were timed on the new circuit before CI was set up.
+     - Now: the CPU time of each bench, recorded in the README.
+   * - 14
+     - With a tail for each pair, w is the ratio of two independent tail currents, and a spread by 0.06 sigma at fast_hot, four of eight seeds above 1.02.
+     - high
+     - One tail for both pairs, so the current splits by the pair widths alone. Both pairs are made of one 4 / 1.04 um unit, four a side for the main pair and eight for the residue pair.
+     - Now: residue bench, row residue_a, eight seeds at every corner.
+   * - 15
+     - With both pairs at minimum length the untrimmed offset reached 40.2 mV sigma at fast_hot (up to 83 mV), because the kit's current mismatch at 0.13 um is large.
+     - medium
+     - Pairs at 1.04 um on the shared tail, a smaller tail that keeps them nearer moderate inversion, and a wider latch. The trials are in doc/failures.md.
+     - Now: residue bench, own row offset within plus and minus 16 mV at every corner and seed.

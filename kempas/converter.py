@@ -15,7 +15,7 @@ CODE_BITS = ["v(code%d)" % bit for bit in range(7, -1, -1)]
 EDGE = 1e-9
 
 SAVED = ["v(code_valid)"] + CODE_BITS + [
-    "v(sample)", "v(clear)", "v(hdr_en)", "v(disch)", "v(ready)",
+    "v(sample)", "v(cmpclk)", "v(clear)", "v(hdr_en)", "v(disch)", "v(ready)",
     "v(xadc.topp)", "v(xadc.topn)", "v(xadc.vdda)", "i(vdd)", "i(vref)", "i(vinp)", "i(vinn)"]
 
 DECK = """
@@ -33,15 +33,18 @@ Vinn inn_src 0 pwl({inn})
 Rinp inp_src inp 50
 Rinn inn_src inn 50
 
-XADC vdd vref 0 inp inn sample cmpclk resen clear share hdr_en disch
+XADC vdd vref 0 inp inn sample cmpclk clear share hdr_en disch
 + dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 outp outn kempas_adc
-Xseq clk rst_n pd outp outn sample cmpclk resen clear share hdr_en disch
+Xseq clk rst_n pd outp outn sample cmpclk clear share hdr_en disch
 + dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + code7 code6 code5 code4 code3 code2 code1 code0 code_valid ready kempas_seq
 
 .include circuits/kempas_adc.sp
 .include circuits/kempas_seq.sp
-.option method=gear reltol=1e-4
+{initial}
+* reltol 1e-3 took three quarters of the CPU time of 1e-4 over the first
+* 0.9 us of dcstep at typ
+.option method=gear reltol=1e-3
 .save {saved}
 .control
 tran 200p {stop}
@@ -66,14 +69,21 @@ def input_points(changes, start):
     return points
 
 
-def run(name, stop, input_changes, vin_start, pd_points):
+# Every node of the macro discharged at the start, as after a long power-down,
+# since the sequencer leaves both HDR_EN and DISCH low until its first event
+# and the operating point would otherwise have floating nodes.
+DISCHARGED = (".ic v(xadc.vdda)=0 v(xadc.topp)=0 v(xadc.topn)=0"
+              " v(xadc.xcore.resp)=0 v(xadc.xcore.resn)=0")
+
+
+def run(name, stop, input_changes, vin_start, pd_points, initial=DISCHARGED):
     """Builds and runs the deck; input_changes are (time, differential volts)."""
     env = bench.environment()
     folder = Path(env["SIGNOFF_DIR"])
     inp = input_points([(t, 0.5 + v / 2) for t, v in input_changes], 0.5 + vin_start / 2)
     inn = input_points([(t, 0.5 - v / 2) for t, v in input_changes], 0.5 - vin_start / 2)
     body = DECK.format(first_rise="%gn" % (FIRST_RISE * 1e9), pd=pwl(pd_points),
-                       inp=pwl(inp), inn=pwl(inn), saved=" ".join(SAVED),
+                       inp=pwl(inp), inn=pwl(inn), saved=" ".join(SAVED), initial=initial,
                        stop="%gn" % (stop * 1e9), table=name + ".txt")
     deck = bench.write_deck(folder, name + ".sp", "KEMPAS whole converter, " + name, body)
     bench.run_ngspice(deck, name + ".log")
@@ -95,8 +105,9 @@ def conversions(table, vdd):
 
 WEIGHTS_DECK = """
 * the macro with every control from the bench: sample a zero input, then switch
-* one weight at a time, MSB first, on the sides that a conversion of a zero
-* input would use, so that both top plates stay above VSS
+* one weight at a time, MSB first, as a conversion of a zero input would
+* SAMPLE starts low, because a bootstrapped switch that is on has no defined
+* operating point
 Vdd vdd 0 {{vdd}}
 Vref vref_src 0 {{vref}}
 Rref vref_src vref 10
@@ -105,21 +116,24 @@ Rinp in_src inp 50
 Rinn in_src inn 50
 Vhdr hdr_en 0 {{vdd}}
 Vlow low 0 0
-Vsample sample 0 pwl(0 {{vdd}} 30n {{vdd}} 30.1n 0)
+Vsample sample 0 pwl(0 0 0.5n 0 0.6n {{vdd}} 30n {{vdd}} 30.1n 0)
 {drives}
-XADC vdd vref 0 inp inn sample low low low low hdr_en low
+XADC vdd vref 0 inp inn sample low low low hdr_en low
 + dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 outp outn kempas_adc
 .include circuits/kempas_adc.sp
+.ic v(xadc.topp)=0.5 v(xadc.topn)=0.5 v(xadc.xcore.resp)=0.5 v(xadc.xcore.resn)=0.5
 .option method=gear reltol=1e-4
 .control
 tran 100p {stop}
+let differential = v(xadc.topp) - v(xadc.topn)
 {measures}
 .endc
 """
 
 
 def dac_weights(folder, first):
-    """Top-plate steps, MSB first, in volts: the MSB on side `first`, the rest on the other."""
+    """Differential steps, MSB first, in volts: the MSB decided on side `first`, the
+    rest on the other. A decision of 1 (DP) lowers TOPP - TOPN, one of 0 (DN) raises it."""
     other = "n" if first == "p" else "p"
     drives, measures = [], []
     for index, bit in enumerate(range(7, -1, -1)):
@@ -129,16 +143,21 @@ def dac_weights(folder, first):
         drives.append("Vd%s%d d%s%d 0 0" % (held, bit, held, bit))
         for name, at in (("before", switch - 0.5e-9), ("after", switch + 9e-9)):
             label = "%s_%d" % (name, bit)
-            measures.append("meas tran %s find v(xadc.top%s) at=%gn" % (label, side, at * 1e9))
+            measures.append("meas tran %s find differential at=%gn" % (label, at * 1e9))
             measures.append('echo "weight_%s = $&%s"' % (label, label))
     body = WEIGHTS_DECK.format(drives="\n".join(drives), measures="\n".join(measures),
                                stop="%gn" % (35 + 10 * 8))
     deck = bench.write_deck(folder, "weights_%s.sp" % first, "KEMPAS DAC weights", body)
     values = bench.echoed(bench.run_ngspice(deck, "weights_%s.log" % first), "weight_")
-    try:
-        return np.array([values["before_%d" % bit] - values["after_%d" % bit] for bit in range(7, -1, -1)])
-    except KeyError as missing:
-        raise measure.MeasureError("no DAC weight measured for bit %s" % missing)
+    steps = []
+    for index, bit in enumerate(range(7, -1, -1)):
+        side = first if bit == 7 else other
+        try:
+            step = values["after_%d" % bit] - values["before_%d" % bit]
+        except KeyError as missing:
+            raise measure.MeasureError("no DAC weight measured for bit %s" % missing)
+        steps.append(-step if side == "p" else step)
+    return np.array(steps)
 
 
 def side_weights(folder):

@@ -409,3 +409,35 @@ def residue_a(trip_plus, trip_minus, stored_plus, stored_minus):
         raise MeasureError(f"the stored errors are equal ({stored_plus} V)")
 
     return -(trip_plus - trip_minus) / (stored_plus - stored_minus)
+
+
+# Common mode over the decisions
+
+def decision_spread(t, v, edges, windows, count=8):
+    """Worst peak-to-peak of v read at the edges inside each (start, stop) window.
+
+    Every window must hold exactly count edges, one for each decision of its
+    conversion.
+    """
+    t = _time_axis(t)
+    v = _vector("signal", v)
+    _same_length({"time": t, "signal": v})
+    edges = _vector("edges", edges)
+    count = _count("count", count, 2)
+    windows = _listed("windows", windows)
+
+    worst = 0.0
+    for k, window in enumerate(windows):
+        try:
+            start, stop = (_scalar(f"window {k} start", window[0]), _scalar(f"window {k} stop", window[1]))
+        except (TypeError, IndexError):
+            raise MeasureError(f"window {k} is not a (start, stop) pair") from None
+        if stop <= start:
+            raise MeasureError(f"window {k} [{start}, {stop}] s is empty or reversed")
+        inside = edges[(edges > start) & (edges < stop)]
+        if inside.size != count:
+            raise MeasureError(f"window {k} holds {inside.size} edges, {count} expected")
+        if inside[0] < t[0] or inside[-1] > t[-1]:
+            raise MeasureError(f"window {k} edges fall outside the record")
+        worst = max(worst, float(np.ptp(np.interp(inside, t, v))))
+    return worst

@@ -1,11 +1,11 @@
 // d_cosim wrapper with one input and one output vector, MSB first
 module kempas_seq_cosim (
     input  logic [4:0]  inputs,
-    output logic [32:0] outputs
+    output logic [31:0] outputs
 );
 
     logic       clk, rst_n, pd, cmpp, cmpn;
-    logic       sample, cmpclk, resen, clear, share, hdr_en, disch;
+    logic       sample, cmpclk, clear, share, hdr_en, disch;
     logic [7:0] dp, dn, code;
     logic       code_valid, ready;
 
@@ -21,7 +21,6 @@ module kempas_seq_cosim (
         .CMPN      (cmpn),
         .SAMPLE    (sample),
         .CMPCLK    (cmpclk),
-        .RESEN     (resen),
         .CLEAR     (clear),
         .SHARE     (share),
         .HDR_EN    (hdr_en),
@@ -33,7 +32,7 @@ module kempas_seq_cosim (
         .READY     (ready)
     );
 
-    assign outputs = {sample, cmpclk, resen, clear, share, hdr_en, disch,
+    assign outputs = {sample, cmpclk, clear, share, hdr_en, disch,
                       dp, dn, code, code_valid, ready};
 
 endmodule

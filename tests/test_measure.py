@@ -8,6 +8,7 @@ from kempas.measure import (
     average_power_uw,
     code_error_lsb,
     crossings,
+    decision_spread,
     ideal_code,
     inl_lsb,
     mean_current_na,
@@ -464,3 +465,45 @@ def test_residue_a_cancels_offset():
 def test_residue_a_rejects_bad_input(arguments, message):
     with pytest.raises(MeasureError, match=message):
         residue_a(*arguments)
+
+
+# Common mode over the decisions
+
+def _staircase():
+    """A 1 mV step at each edge of the first window, 3 mV steps in the second."""
+    t = np.linspace(0, 200e-9, 2001)
+    edges = np.concatenate([10e-9 + 10e-9 * np.arange(8), 110e-9 + 10e-9 * np.arange(8)])
+    v = np.zeros_like(t)
+    for k, edge in enumerate(edges):
+        v += np.where(t >= edge - 5e-9, 1e-3 if k < 8 else 3e-3, 0.0)
+    return t, v, edges
+
+
+@pytest.mark.parametrize("windows", [[(5e-9, 95e-9), (105e-9, 195e-9)], [(105e-9, 195e-9), (5e-9, 95e-9)]])
+def test_decision_spread_takes_worst_window(windows):
+    t, v, edges = _staircase()
+    # eight edges see 7 further steps: 7 mV in the first window, 21 mV in the second
+    assert decision_spread(t, v, edges, windows) == pytest.approx(21e-3, abs=1e-9)
+
+
+def test_decision_spread_of_one_window():
+    t, v, edges = _staircase()
+    assert decision_spread(t, v, edges, [(5e-9, 95e-9)]) == pytest.approx(7e-3, abs=1e-9)
+
+
+def test_decision_spread_of_flat_signal_is_zero():
+    t, _, edges = _staircase()
+    assert decision_spread(t, np.full(t.size, 0.5), edges, [(5e-9, 95e-9)]) == 0.0
+
+
+@pytest.mark.parametrize("edges, windows, message", [
+    (np.arange(7) * 10e-9 + 10e-9, [(5e-9, 95e-9)], "7 edges"),
+    (np.arange(8) * 10e-9 + 10e-9, [(95e-9, 5e-9)], "reversed"),
+    (np.arange(8) * 10e-9 + 10e-9, [(5e-9,)], "pair"),
+    (np.arange(8) * 10e-9 + 10e-9, [], "no windows"),
+    ([np.nan] * 8, [(5e-9, 95e-9)], "non-finite"),
+])
+def test_decision_spread_rejects_bad_input(edges, windows, message):
+    t, v, _ = _staircase()
+    with pytest.raises(MeasureError, match=message):
+        decision_spread(t, v, edges, windows)

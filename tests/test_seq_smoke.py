@@ -16,9 +16,12 @@ VDD = 1.2
 TOLERANCE = 0.5e-9
 CODES_BEFORE = [0xA5, 0xFF, 0x5A, 0x00, 0x81]
 CODES_AFTER = [0x01, 0xFE, 0x6D]
-OUTPUTS = ["sample", "cmpclk", "resen", "clear", "share", "hdr_en", "disch"] + \
-    [f"dp{bit}" for bit in range(8)] + [f"dn{bit}" for bit in range(8)] + \
-    [f"code{bit}" for bit in range(8)] + ["code_valid", "ready"]
+PLATES = [f"{side}{bit}" for side in ("dp", "dn") for bit in range(8)]
+ANALOG = ["sample", "cmpclk", "clear", "share"] + PLATES
+OUTPUTS = ANALOG + ["hdr_en", "disch"] + [f"code{bit}" for bit in range(8)] + ["code_valid", "ready"]
+GAP_CYCLES = 2
+RAMP_CYCLES = 64
+RESTORE_CYCLES = 8
 LOG_PROBLEM = re.compile(r"error|warning|cannot open|message:|mismatched", re.I)
 
 
@@ -73,13 +76,15 @@ class Timeline:
         pd_high = self.acted(waves.edges("pd", True)[0])
         pd_low = self.acted(waves.edges("pd", False)[0])
 
-        # DISCH falls on a wake edge, and the conversions start 34 cycles later
+        # Wake edges (DISCH falls), restores and conversion starts
         self.wakes = [rst_n, pd_low]
-        self.starts_before = [rst_n + 34]
+        self.restores = [wake + GAP_CYCLES + RAMP_CYCLES for wake in self.wakes]
+        first = [restore + RESTORE_CYCLES for restore in self.restores]
+        self.starts_before = [first[0]]
         while self.starts_before[-1] + 16 < pd_high:
             self.starts_before.append(self.starts_before[-1] + 16)
         self.down = self.starts_before[-1] + 16
-        self.starts_after = [pd_low + 34 + 16 * index for index in range(len(CODES_AFTER))]
+        self.starts_after = [first[1] + 16 * index for index in range(len(CODES_AFTER))]
         self.starts = self.starts_before + self.starts_after
         self.codes = CODES_BEFORE + CODES_AFTER
         self.window = (self.rise[0] + TOLERANCE, self.rising(self.starts[-1] + 16) + 1e-9)
@@ -141,11 +146,15 @@ def test_stimulus_is_as_planned(run):
     _, waves, plan = run
     assert np.allclose(np.diff(plan.rise), 6.25e-9, atol=1e-12)
     assert len(plan.starts_before) == len(CODES_BEFORE)
+    assert plan.starts[0] == 79
+    assert abs(plan.rising(plan.starts[0]) - 496.875e-9) < 0.1e-9
+    assert plan.starts_after[0] - plan.wakes[1] == 74
 
 
 def test_sample(run):
     _, waves, plan = run
-    check_pulses(waves, plan, "sample", [(plan.falling(k), plan.falling(k + 5)) for k in plan.starts])
+    wanted = [(plan.falling(k), plan.falling(k + 5)) for k in plan.starts + plan.restores]
+    check_pulses(waves, plan, "sample", sorted(wanted))
 
 
 def test_cmpclk_eight_pulses(run):
@@ -156,15 +165,10 @@ def test_cmpclk_eight_pulses(run):
         assert len(inside) == 8
 
 
-def test_resen(run):
-    _, waves, plan = run
-    check_pulses(waves, plan, "resen", [(plan.falling(k + 9), plan.falling(k + 13)) for k in plan.starts])
-
-
 def test_clear(run):
     _, waves, plan = run
     wanted = [(plan.rising(k + 14), plan.falling(k + 14)) for k in plan.starts] + \
-        [(plan.rising(k + 2), plan.rising(k + 34)) for k in plan.wakes]
+        [(plan.rising(r + 6), plan.falling(r + 6)) for r in plan.restores]
     check_pulses(waves, plan, "clear", sorted(wanted))
 
 
@@ -172,12 +176,32 @@ def test_share_skipped_after_clipped_code(run):
     _, waves, plan = run
     wanted = [(plan.rising(k + 15), plan.falling(k + 15)) for k, code in zip(plan.starts, plan.codes) if code not in (0x00, 0xFF)]
     assert len(wanted) == len(plan.codes) - 2
-    check_pulses(waves, plan, "share", wanted)
+    wanted += [(plan.rising(r + 1), plan.falling(r + 4)) for r in plan.restores]
+    check_pulses(waves, plan, "share", sorted(wanted))
 
 
-def test_share_and_sample_never_overlap(run):
+def test_share_and_sample_never_switch_together(run):
     _, waves, _ = run
-    assert not np.any((waves.columns["share"] > 0.1 * VDD) & (waves.columns["sample"] > 0.1 * VDD))
+    samples = waves.crossings("sample")[0]
+    for when in waves.crossings("share")[0]:
+        assert np.min(np.abs(samples - when)) > TOLERANCE, f"SHARE and SAMPLE both switch at {when * 1e9:.3f} ns"
+
+
+def test_share_and_sample_never_overlap_in_conversions(run):
+    _, waves, plan = run
+    both = (waves.columns["share"] > 0.1 * VDD) & (waves.columns["sample"] > 0.1 * VDD)
+    for k in plan.starts:
+        inside = (waves.time >= plan.rising(k)) & (waves.time <= plan.rising(k + 16))
+        assert not np.any(both & inside), f"SHARE and SAMPLE overlap in the conversion at {plan.rising(k) * 1e9:.3f} ns"
+
+
+def test_analog_controls_low_until_restore(run):
+    _, waves, plan = run
+    for wake, restore in zip(plan.wakes, plan.restores):
+        quiet = (waves.time > plan.rising(wake) - TOLERANCE) & (waves.time < plan.falling(restore) - TOLERANCE)
+        for name in ANALOG:
+            assert np.all(waves.columns[name][quiet] < 0.1 * VDD), \
+                f"{name} is high between the wake at {plan.rising(wake) * 1e9:.3f} ns and the restore"
 
 
 def test_code_follows_cmpp(run):

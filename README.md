@@ -40,23 +40,25 @@ The design review and the cases found since are kept with their coverage in doc/
 
 ## How it works
 
-The input is sampled on the DAC top plates by bootstrapped NMOS switches while every bottom plate sits at VREF (1.0 V). Eight decisions follow, MSB first, and after each one the weight of that bit is switched from VREF to VSS on the side that compared higher (monotonic switching). The eighth decision also switches its one-unit weight, so the top plates end each conversion holding the whole conversion error E(N) within half an LSB.
+The input is sampled on the DAC top plates by bootstrapped NMOS switches. Each side's array has 256 unit capacitors. Every weight from 128 down to 2 units is split into two halves, an upper half whose bottom plate rests at VREF (1.0 V) and a lower half that rests at VSS, and one more unit rests at VREF (B0) beside a dummy tied to VSS. Eight decisions follow, MSB first. After each one the side that compared higher takes the upper half of that weight down to VSS and the other side takes its lower half up to VREF, so the differential step equals the weight while the top plates stay at the sampled 0.5 V common mode. The eighth decision moves B0 on the higher side alone, half an LSB, so the top plates end each conversion holding the whole conversion error E(N) within half an LSB.
 
-After the last decision the residue capacitors are shorted together (CLEAR) and then shared with the top plates (SHARE), so they keep k E(N). During decisions 5 to 8 of the next conversion a second PMOS input pair, twice as wide as the main pair, adds that stored error to the comparison with weight a = w k. The code is then D(N) = Vin(N) + q(N) - a E(N-1), and the noise transfer 1 / (1 + a z^-1) attenuates the band. We keep a near 0.87 so that the pole at -a stays well inside the unit circle. After a clipped conversion (code 0 or 255) SHARE is skipped.
+After the last decision the residue capacitors are shorted together (CLEAR) and then shared with the top plates (SHARE), so they keep k E(N). A second PMOS input pair, twice as wide as the main pair and on the same tail, sees the residue capacitors in every decision of the next conversion and adds the stored error with weight a = w k. The code is then D(N) = Vin(N) + q(N) - a E(N-1), and the noise transfer 1 / (1 + a z^-1) attenuates the band. We keep a near 0.86 so that the pole at -a stays well inside the unit circle. After a clipped conversion (code 0 or 255) SHARE is skipped.
 
-The residue pair has its own tail, clocked with the main tail, and reaches the latch's integration nodes only through drain switches that RESEN opens. In decisions 1 to 4 it therefore draws no current and cannot join the two integration nodes. The comparator's SR latch is buffered from the latch outputs, because its state otherwise shows up as hysteresis. The failures that led to these choices are in [doc/failures.md](doc/failures.md).
+Because every comparator input sits at the input common mode in every decision, the comparator's offset is the same in all eight decisions and only shifts the transfer. Both pairs are built from one 4 / 1.04 um unit (four a side for the main pair, eight for the residue pair), so the weight w is 2 by construction. The share and clear switches are bootstrapped NMOS switches of their own, and the clear switch is two switches in series, each boosted from its own side, so that it leaves no charge of its own across the residue capacitors. The comparator's SR latch is buffered from the latch outputs, because its state otherwise shows up as hysteresis. The failures that led to these choices are in [doc/failures.md](doc/failures.md).
 
-In power-down the sequencer finishes the conversion, turns the header off and, two cycles later, clamps VDDA to VSS. Every analog control is held low, so the drivers keep the bottom plates at VREF. On release the clamp opens, the header turns on two cycles later with a soft-started gate, and CLEAR is held for 32 cycles before the first conversion.
+In power-down the sequencer finishes the conversion, turns the header off and, two cycles later, clamps VDDA to VSS. Every analog control is held low, so the drivers keep the bottom plates at rest. On release the clamp opens, the header turns on two cycles later with a soft-started gate, and the sequencer waits 64 cycles (400 ns) with every analog control low. It then holds SAMPLE and SHARE together for four cycles, which brings the residue capacitors back to the input common mode after a long power-down, clears them, and starts converting. The first code comes 88 cycles (550 ns) after the clamp opens.
 
 | Block | File | Contents |
 |---|---|---|
 | kempas_bootsw | circuits/kempas_bootsw.sp | Bootstrapped NMOS sampling switch, one side |
-| kempas_cdac | circuits/kempas_cdac.sp | One side's binary cap_cmim array, 256 units of 2 x 2 um, each its own instance |
-| kempas_drivers | circuits/kempas_drivers.sp | One side's bottom-plate inverters on VREF, with VREF decoupling |
-| kempas_core | circuits/kempas_core.sp | StrongARM comparator with main and residue PMOS pairs, SR latch, clear and share switches, residue capacitors |
+| kempas_cdac | circuits/kempas_cdac.sp | One side's split binary cap_cmim array, 256 units of 2 x 2 um, each its own instance |
+| kempas_drivers | circuits/kempas_drivers.sp | One side's bottom-plate inverters on VREF, two a weight, with VREF decoupling |
+| kempas_core | circuits/kempas_core.sp | StrongARM comparator with main and residue PMOS pairs on one tail, SR latch, bootstrapped clear and share switches, residue capacitors |
 | kempas_header | circuits/kempas_header.sp | PMOS header with gate soft-start, VDDA decoupling and clamp |
 | kempas_adc | circuits/kempas_adc.sp | Top level of the macro, with estimated wire loads on the control lines |
 | kempas_seq | rtl/kempas_seq.sv | Sequencer, run inside ngspice through d_cosim and Verilator (circuits/kempas_seq.sp) |
+
+At the top level the P side's drivers take D = DP and U = DN, and the N side's D = DN and U = DP, so a decision of 1 moves the P side down and the N side up.
 
 ## Use
 

@@ -46,15 +46,49 @@ The first dcstep placed its steps on the ideal code centres. In a run at typical
 
 Fix: dcstep first simulates the DAC weights of both sides on the macro and places every step on the code centre, or the code edge, that those weights predict. A rerun on the same scratch setup then gave inl_lsb = 0.014 and midway_error_lsb = 0.1.
 
-## Comparator offset in mismatch samples (open)
+## Comparator threshold moving between decisions
 
-The residue bench at typical over the eight fixed-seed mismatch samples gives offsets of -5 to 6 mV at decision 1, -20 to 18 mV at decision 4 and -40 to 91 mV at decisions 5 and 8, so the threshold moves between decisions 4 and 5 by -38 to 70 mV (up to 9 LSB, sigma 38 mV). Without redundancy the last four decisions cannot absorb such a step, so an input near the edge of a 16-code segment picks up an error that the loop does not correct. a itself stays within 0.836 to 0.933 in the same samples. In decisions 5 to 8 every input of the comparator sits within about 50 mV of VSS, so both PMOS pairs run far into strong inversion, where the current-factor mismatch times half the overdrive sets the offset. The residue pair's share is multiplied by its weight.
+With monotonic switching, the residue bench at typical over the eight fixed-seed mismatch samples gave offsets of -5 to 6 mV at decision 1, -20 to 18 mV at decision 4 and -40 to 91 mV at decisions 5 and 8, so the threshold moved between decisions 4 and 5 by -38 to 70 mV (up to 9 LSB). In decisions 5 to 8 every input of the comparator sat within about 50 mV of VSS, so both PMOS pairs ran far into strong inversion, where the current-factor mismatch times half the overdrive sets the offset. A binary SAR has no redundancy to absorb a threshold that moves. Three trials on the core (a larger latch, a longer residue pair, a limited residue tail) moved the offset by no more than a factor of three and cost most of a.
 
-In a first run the bench's bisection bracket of 70 mV was too narrow for these offsets, and a trip point pinned at the end of the bracket was taken as a measurement, which gave a = 0.13 in one sample. The bracket is now 150 mV, and a bisection that never turned fails the run.
+In a first run the bench's bisection bracket of 70 mV was too narrow for these offsets, and a trip point pinned at the end of the bracket was taken as a measurement, which gave a = 0.13 in one sample. A bisection that never turned now fails the run.
 
-Trials so far, each on seeds 1 and 3 of the mismatch models at typical (residue bench, decisions 4 and 5):
-- latch devices twice as large (M3 and M4 4 um, M5 and M6 4 / 0.26 um): offset at decision 5 unchanged in one seed (53 to 60 mV), 61 to 18 mV in the other;
-- residue pair at twice the length: offset at decision 5 23 to 26 mV, but a fell to 0.41;
-- residue tail limited (8 / 0.4 um): offset at decision 5 15 to 17 mV, but a fell to 0.14.
+Fix: the DAC was split so that the top plates stay at the input common mode in every decision. Each weight from 128 to 2 units is two halves, one resting at VREF and one at VSS, and a decision moves one half on each side in opposite directions. The residue pair now takes part in every decision on the main pair's tail, so RESEN, its drain switches and their loss of weight went away. The residue bench shows the offset moving by 0.05 to 0.07 mV over 0.5 V plus and minus 50 mV of common mode (typ and fast_hot, no mismatch), and dcstep holds the top-plate common mode within a few mV over the eight decisions.
 
-None of these is adopted. The comparator needs its pairs nearer moderate inversion at the low common mode of decisions 5 to 8 without losing the MSB decision at slow_cold. That is the next piece of work on the core, and the offset step stands on the pending list until then.
+## Random comparator offset at fast_hot
+
+With one tail and the pairs at 0.26 um the offset reached 14.2 mV sigma at fast_hot, against a budget of 16 mV in every sample. Making the pair units four times larger in area (4 / 0.52 um) only brought the eight samples at fast_hot to -10 to 25 mV, because at 1.32 V the pairs run in strong inversion and integrate for a short time, so the latch's own mismatch reaches the input with little gain in front of it.
+
+Trials, each on the same eight seeds at fast_hot (residue bench, decision 1 only):
+
+| Change from 4 / 0.52 um pairs, 24 um tail | Offset range | Worst sample |
+|---|---|---|
+| none | -10.3 to 24.7 mV | 24.7 mV |
+| tail 12 um | -7.5 to 20.4 mV | 20.4 mV |
+| latch at 0.26 um length, twice as wide | -25.5 to 28.9 mV | 28.9 mV |
+| pairs at 1.04 um | -7.4 to 21.3 mV | 21.3 mV |
+| tail 8 um | -6.1 to 18.0 mV | 18.0 mV |
+| tail 8 um, latch twice as wide at 0.13 um, symmetric clear | -7.1 to 16.6 mV | 16.6 mV |
+| tail 8 um, pairs at 1.04 um, symmetric clear | -5.6 to 16.0 mV | 16.0 mV |
+| all three | -9.4 to 16.4 mV | 16.4 mV |
+
+The longer latch was slower to start, which lost more than its matching gained. Every other change helped, most of all the smaller tail, which keeps the pairs nearer moderate inversion and lengthens the integration. Seed 5 stays near 16 mV in every variant. Turning the kit's mismatch off device by device to find its source does not work, because a device with mismatch off draws no random number and every later device gets another draw.
+
+The last row is the design. The 0.1 mV decision at slow_cold takes 2.70 ns in the decision bench, within the 3.125 ns clock phase and the plan's 3.0 ns.
+
+## Clear switch offset
+
+A single bootstrapped clear switch boosted from RESP drew the charge for its bottom plate from RESP alone and left 1.4 mV across the residue capacitors after every CLEAR (residue bench, clear_injection_mv, typ). Through the residue pair that is a systematic comparator offset of about 1.5 mV.
+
+Fix: the clear switch is two switches in series, each boosted from its own side, so the charge is drawn symmetrically.
+
+## Bootstrapped switches in an operating point
+
+The first residue bench and the DAC-weight deck started with SAMPLE high. A bootstrapped switch that is on has no defined operating point, since its gate sits on a capacitor that DC ignores, and ngspice stopped with "timestep too small" at time zero. The old DAC-weight deck had passed by chance.
+
+Fix: every bench starts with the switches off and the floating nodes set by .ic, and turns SAMPLE on after 0.2 to 0.5 ns.
+
+## VDDA droop, inrush and ramp of the header
+
+The header bench (the header loaded by the core and both sampling switches) gave 15.5 to 30.6 mV of VDDA droop under conversions with 5 pF of decoupling. Each decision draws up to 0.75 pC from VDDA within about 150 ps, mostly to charge the tail and the input pairs, and the header is held at 9.6 ohm by its power-down leakage. The VDDA-high detect tripped about a threshold below VDD, and the finish pull-down then slewed the rest of VDDA at once, 2.4 to 2.7 mA at ff once the decoupling was larger. The ramp took 211 ns at ss, 1.08 V, 85 C.
+
+Fix: 50 pF of MOS decoupling, a detect on the header gate leaving its Miller plateau in place of the VDDA detect, and a shorter soft-start device (4.5 um). A wider header removed only 0.4 mV of droop for 30 nA more power-down current.
