@@ -23,10 +23,10 @@ all: setup signoff
 
 # Python packages of the benches, the model and the tests
 setup:
-	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest
+	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check numpy pytest
 
 # Sign-off of every configuration, then the open items
-signoff: cosim
+signoff: cosim layout
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
@@ -78,9 +78,9 @@ $(COSIM_MODEL): FORCE
 clean:
 	rm -rf $(COSIM_DIR)
 
-# Comparator core layout, drawn by Magic from the kit's generators, and the
-# netlist that LVS compares it with: the schematic less its estimated wire
-# loads, which signoff refuses as ideal elements.
+# Comparator core layout, drawn in batch Magic from the kit's generators. LVS
+# compares it with the schematic less its estimated wire loads, since signoff
+# refuses those as ideal elements.
 PDK_ROOT ?= /opt/pdk
 MAGIC    ?= magic
 MAGIC_RC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

@@ -16,7 +16,7 @@ Rtn tn_src topn 100
 XDP topp vref vref vref vref vref vref vref 0 0 0 0 0 0 0 vref 0 kempas_cdac
 XDN topn vref vref vref vref vref vref vref 0 0 0 0 0 0 0 vref 0 kempas_cdac
 XC vdda 0 ck low low topp topn outp outn kempas_core
-.ic v(xc.resp)=0.5 v(xc.resn)=0.5
+.ic v(xc.resp)=0.5 v(xc.resn)=0.5 v(xc.middle)=0.5
 
 .option method=gear reltol=1e-4
 .control

@@ -32,8 +32,8 @@ SHIFT_EIGHT = sum((1 if bit == "1" else -1) * 2.0 ** (6 - index) * LSB
 HALF_PHASE = 3.0
 FULL_PHASE = 6.15
 
-# The second CLEAR of the clear check waits past the end of every search run,
-# so that its source keeps one PWL length when the check moves it in.
+# The second CLEAR pulse of the source waits past the end of every run, so
+# that the source keeps one PWL length when the clear check moves it in.
 PARKED = 200.0
 
 
@@ -45,7 +45,7 @@ def timeline(phase):
     t["share_end"] = t["share"] + phase
     t["move"] = t["share_end"] + 0.1
     t["sample"] = t["move"] + 1.1
-    t["sample_end_x"] = t["sample"] + 6.0
+    t["sample_end_x"] = t["sample"] + 12.0
     t["switch"] = t["sample_end_x"] + 0.4
     t["decide"] = t["switch"] + 2.0
     t["read"] = t["decide"] + 3.0
@@ -90,8 +90,10 @@ XDP topp hp7 hp6 hp5 hp4 hp3 hp2 hp1 lp7 lp6 lp5 lp4 lp3 lp2 lp1 bp0 0 kempas_cd
 XDN topn hn7 hn6 hn5 hn4 hn3 hn2 hn1 ln7 ln6 ln5 ln4 ln3 ln2 ln1 bn0 0 kempas_cdac
 
 XC vdda 0 ck sh cl topp topn outp outn kempas_core
-.param residue_cm = {common}
-.ic v(xc.resp)={{residue_cm}} v(xc.resn)={{residue_cm}} v(topp)={common} v(topn)={common}
+* The top plates start at E, because the sampling switches need about 12 ns to
+* settle a step at slow_cold.
+.param residue_cm = {common} top_p = {common} top_n = {common}
+.ic v(xc.resp)={{residue_cm}} v(xc.resn)={{residue_cm}} v(xc.middle)={{residue_cm}} v(topp)={{top_p}} v(topn)={{top_n}}
 .option method=gear reltol=1e-4
 .control
 """
@@ -139,6 +141,8 @@ def search(name, bits, common, stored, centre, bracket, vdd, vref, t):
     half, steps = bracket
     return f"""
 alterparam residue_cm = {common}
+alterparam top_p = {common + stored / 2}
+alterparam top_n = {common - stored / 2}
 reset
 {bottom_state(bits, vref, t)}
 let centre_{name} = {centre}
@@ -166,17 +170,24 @@ echo "centre_{name} = $&centre_{name}"
 
 
 def clear_check(vdd, vref, t):
-    """A large error of either sign stored by CLEAR and SHARE, then a second CLEAR alone."""
-    spans = [(t["clear"], t["clear_end"]), (t["clear_again"], t["clear_again_end"])]
+    """A large error of either sign stored by SHARE, then CLEAR.
+
+    The usual CLEAR before SHARE is left out, because a bootstrapped switch
+    needs more than the 4 ns between them at slow_cold to recharge, where the
+    converter gives it a whole conversion.
+    """
+    spans = [(t["clear_again"], t["clear_again_end"]), (PARKED, PARKED + 3)]
     pwl = pulses(str(vdd), spans)[4:-1]
-    text = f"""
+    text = ""
+    for sign, stored in (("plus", 16 * LSB), ("minus", -16 * LSB)):
+        text += f"""
 alterparam residue_cm = {COMMON}
+alterparam top_p = {COMMON + stored / 2}
+alterparam top_n = {COMMON - stored / 2}
 reset
 {bottom_state("", vref, t)}
 alter @vcl[pwl] = [ {pwl} ]
-"""
-    for sign, stored in (("plus", 16 * LSB), ("minus", -16 * LSB)):
-        text += f"""{inputs(COMMON, stored, 0, t)}
+{inputs(COMMON, stored, 0, t)}
 tran 20p {t['clear_again_end'] + 0.6:.4g}n 0 100p
 let residue = v(xc.resp) - v(xc.resn)
 meas tran stored_{sign} find residue at={t['clear_again'] - 0.1:.4g}n

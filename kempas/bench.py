@@ -29,7 +29,7 @@ def write_deck(folder, name, title, body):
     return path
 
 
-def run_ngspice(deck, log_name, timeout=1800):
+def run_ngspice(deck, log_name, timeout=3600):
     folder = deck.parent
     log = folder / log_name
     with open(log, "w") as out:
@@ -40,8 +40,11 @@ def run_ngspice(deck, log_name, timeout=1800):
         raise MeasureError("ngspice exited %d on %s" % (result.returncode, deck.name))
     for line in text.splitlines():
         lowered = line.lower()
+        # d_cosim only warns when it cannot load the sequencer, and the run goes
+        # on with every sequencer output held low
         if lowered.startswith("error") or "simulation interrupted" in lowered \
-                or "timestep too small" in lowered or "doanalyses: " in lowered:
+                or "timestep too small" in lowered or "doanalyses: " in lowered \
+                or "cannot open shared library" in lowered or "failed to load" in lowered:
             raise MeasureError("ngspice failed on %s: %s" % (deck.name, line.strip()))
     return text
 

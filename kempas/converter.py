@@ -42,9 +42,7 @@ Xseq clk rst_n pd outp outn sample cmpclk clear share hdr_en disch
 .include circuits/kempas_adc.sp
 .include circuits/kempas_seq.sp
 {initial}
-* reltol 1e-3 took three quarters of the CPU time of 1e-4 over the first
-* 0.9 us of dcstep at typ
-.option method=gear reltol=1e-3
+.option method=gear reltol=1e-4
 .save {saved}
 .control
 tran 200p {stop}
@@ -73,7 +71,7 @@ def input_points(changes, start):
 # since the sequencer leaves both HDR_EN and DISCH low until its first event
 # and the operating point would otherwise have floating nodes.
 DISCHARGED = (".ic v(xadc.vdda)=0 v(xadc.topp)=0 v(xadc.topn)=0"
-              " v(xadc.xcore.resp)=0 v(xadc.xcore.resn)=0")
+              " v(xadc.xcore.resp)=0 v(xadc.xcore.resn)=0 v(xadc.xcore.middle)=0")
 
 
 def run(name, stop, input_changes, vin_start, pd_points, initial=DISCHARGED):
@@ -122,6 +120,7 @@ XADC vdd vref 0 inp inn sample low low low hdr_en low
 + dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 outp outn kempas_adc
 .include circuits/kempas_adc.sp
 .ic v(xadc.topp)=0.5 v(xadc.topn)=0.5 v(xadc.xcore.resp)=0.5 v(xadc.xcore.resn)=0.5
++ v(xadc.xcore.middle)=0.5
 .option method=gear reltol=1e-4
 .control
 tran 100p {stop}

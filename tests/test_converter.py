@@ -101,3 +101,23 @@ def test_a_failing_bench_exits_non_zero():
     with pytest.raises(SystemExit) as stop:
         bench.command("dcstep", main)
     assert stop.value.code == 1
+
+
+def test_a_sequencer_that_does_not_load_fails_the_run(tmp_path):
+    deck = tmp_path / "missing.sp"
+    deck.write_text("""missing sequencer library
+Vclk clk 0 pulse(0 1.2 1n 50p 50p 3n 6.25n)
+Ain [clk] [d_clk] bridge
+.model bridge adc_bridge (in_low=0.6 in_high=0.6)
+Alogic [d_clk] [d_out] nowhere
+.model nowhere d_cosim (simulation="%s")
+Aout [d_out] [out] back
+.model back dac_bridge (out_low=0 out_high=1.2)
+Rout out 0 1k
+.control
+tran 100p 20n
+.endc
+.end
+""" % (tmp_path / "absent.so"))
+    with pytest.raises(MeasureError, match="shared library|failed to load"):
+        bench.run_ngspice(deck, "missing.log")

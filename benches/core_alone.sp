@@ -1,0 +1,110 @@
+KEMPAS comparator core alone: decision time at 0.1 mV
+* One DAC side of cap_cmim (1.62 pF) on each top plate, driven through 100 ohm,
+* and the residue nodes at 0.5 V. A large decision sets the SR latch, then the
+* input steps to 0.05 mV past the comparator's own threshold, either way.
+* The drawn core has a systematic offset of some hundred uV, far more than the
+* 0.1 mV it must resolve, so each threshold is found first by bisection, after
+* a large decision of the same sign as in the timed run.
+
+.param big=-20m step=0
+Vdd vdda 0 {vdd}
+Vck ck 0 pulse(0 {vdd} 2n 50p 50p 3.075n 6.25n)
+Vlow low 0 0
+Vtp tp_src 0 pwl(0 {0.5+big} 4n {0.5+big} 4.1n {0.5+step} 12n {0.5+step})
+Vtn tn_src 0 0.5
+Rtp tp_src topp 100
+Rtn tn_src topn 100
+
+* four 16.4 um squares a side, as much as 256 units of 2 x 2 um with their perimeter
+XLP1 topp 0 cap_cmim w=16.4u l=16.4u
+XLP2 topp 0 cap_cmim w=16.4u l=16.4u
+XLP3 topp 0 cap_cmim w=16.4u l=16.4u
+XLP4 topp 0 cap_cmim w=16.4u l=16.4u
+XLN1 topn 0 cap_cmim w=16.4u l=16.4u
+XLN2 topn 0 cap_cmim w=16.4u l=16.4u
+XLN3 topn 0 cap_cmim w=16.4u l=16.4u
+XLN4 topn 0 cap_cmim w=16.4u l=16.4u
+
+XC vdda 0 ck low low topp topn outp outn kempas_core
+.ic v(xc.resp)=0.5 v(xc.resn)=0.5
+
+* The node between the two halves of the clear switch floats while CLEAR is
+* low. Without this hint the operating point of the extracted core fails at
+* slow_cold, and the transient that stands in for it drops the .ic above.
+.nodeset v(xc.middle)=0.1
+
+.option method=gear reltol=1e-4
+.control
+* Results are kept in shell variables, since each run makes a new plot and
+* hides the vectors of the one before.
+
+* Threshold after a large decision for N: the second clock edge decides P
+* above it. The latch nodes are read just before the clock falls, so that a
+* slow decision still counts on its own side.
+alterparam big = -20m
+set low = -3m
+set high = 3m
+repeat 10
+  let mid = ($low + $high) / 2
+  set mid = "$&mid"
+  alterparam step = $mid
+  reset
+  tran 10p 11.3n
+  let final = v(xc.ob)[length(v(xc.ob)) - 1] - v(xc.oa)[length(v(xc.oa)) - 1]
+  if final > 0
+    set high = $mid
+  else
+    set low = $mid
+  end
+end
+let trip = ($low + $high) / 2
+set trip_n = "$&trip"
+
+* the same after a large decision for P
+alterparam big = 20m
+set low = -3m
+set high = 3m
+repeat 10
+  let mid = ($low + $high) / 2
+  set mid = "$&mid"
+  alterparam step = $mid
+  reset
+  tran 10p 11.3n
+  let final = v(xc.ob)[length(v(xc.ob)) - 1] - v(xc.oa)[length(v(xc.oa)) - 1]
+  if final > 0
+    set high = $mid
+  else
+    set low = $mid
+  end
+end
+let trip = ($low + $high) / 2
+set trip_p = "$&trip"
+
+* timed decisions 0.05 mV past each threshold
+let over = $trip_n + 50u
+set over = "$&over"
+alterparam big = -20m
+alterparam step = $over
+reset
+tran 10p 11.5n
+let half = vecmax(v(vdda)) / 2
+meas tran rise_p trig v(ck) val=$&half rise=2 targ v(outp) val=$&half rise=1 td=8n
+set delay_p = "$&rise_p"
+let over = $trip_p - 50u
+set over = "$&over"
+alterparam big = 20m
+alterparam step = $over
+reset
+tran 10p 11.5n
+let half = vecmax(v(vdda)) / 2
+meas tran rise_n trig v(ck) val=$&half rise=2 targ v(outn) val=$&half rise=1 td=8n
+set delay_n = "$&rise_n"
+
+let worst = 1e9 * max($delay_p, $delay_n)
+echo "core_decision_ns = $&worst"
+let offset = 1e6 * $trip_n
+echo "core_offset_uv = $&offset"
+let hysteresis = 1e6 * ($trip_p - $trip_n)
+echo "core_hysteresis_uv = $&hysteresis"
+.endc
+.end

@@ -1,0 +1,926 @@
+# kempas_core layout, run by `make layout` in batch Magic with the kit's rc file
+
+# Device sizes as in circuits/kempas_core.sp: total width, length and fingers,
+# or nmos and pmos widths at 0.13 um (um)
+set size(residue_cap) 35.8      ;# XCRP, XCRN, square
+set size(main_units) 4          ;# XM1A-D and XM2A-D
+set size(residue_units) 8       ;# XMR1A-H and XMR2A-H
+set size(pair) {4.0 1.04 2}     ;# every pair unit
+set size(tail) {8.0 0.13 4}     ;# XMT
+set size(clock_n) {3.0 0.13 3}  ;# XNCK
+set size(clock_p) {6.0 0.13 6}  ;# XPCK
+set size(latch_p) {4.0 0.13 4}  ;# XM3, XM4
+set size(latch_n) {2.0 0.13 2}  ;# XM5, XM6
+set size(reset) {1.0 0.26}      ;# XMRA, XMRB, XMROA, XMROB
+set size(inv) {0.3 0.6}         ;# kempas_core_inv: nmos, pmos
+set size(nand) {0.6 0.6}        ;# kempas_core_nand2: nmos, pmos
+
+# kempas_core_boot; its inverters are named after their outputs
+set boot(enb) {0.5 1.0}         ;# XI1N, XI1P
+set boot(track) {0.5 1.0}       ;# XI2N, XI2P
+set boot(delay1) {0.3 0.5}      ;# XD1N, XD1P
+set boot(delay2) {0.3 0.5}      ;# XD2N, XD2P
+set boot(hold) {0.5 1.0}        ;# XD3N, XD3P
+set boot(go) {0.3 0.5}          ;# XD4N, XD4P
+set boot(share) {8.0 0.13 4 11.0}   ;# XMS and XCB in XSP, XSN (the defaults)
+set boot(clear) {16.0 0.13 8 16.0}  ;# XMS and XCB in XCLP, XCLN
+set boot(bottom_in) {1.0 0.13}  ;# XMBI
+set boot(charge) {1.0 0.13}     ;# XMCH
+set boot(pass) {2.0 0.13 2}     ;# XMBP
+set boot(hold_off) {0.3 0.13}   ;# XMXH
+set boot(start) {1.0 0.13}      ;# XMXS, XMXT, XMBB: one diffusion, one size
+set boot(pass_off) {0.5 0.13}   ;# XMXG
+set boot(cascode) {2.0 0.13}    ;# XMGC
+set boot(pulldown) {2.0 0.13}   ;# XMGP1
+
+# floorplan (um): x = 0 is the comparator's centre line, y = 0 the bottom
+# of the residue capacitors
+array set place {
+    pins 0.3 plate_tie 0.35 clock_line 0.9 logic 1.5 latch 7.5 well_tie 13.5
+    column 2.4 clock -10.6
+}
+
+set output [file join build layout kempas_core.gds]
+
+# drawing helpers
+
+proc f {value} {format %.3f $value}
+
+proc box_um {x1 y1 x2 y2} {
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    box values [f $x1]um [f $y1]um [f $x2]um [f $y2]um
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box_um $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# wires between two points, with square ends half a width past them
+proc hwire {layer y x1 x2 {width 0.2}} {
+    set half [expr {$width / 2.0}]
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    rect $layer [expr {$x1 - $half}] [expr {$y - $half}] [expr {$x2 + $half}] [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 {width 0.2}} {
+    set half [expr {$width / 2.0}]
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    rect $layer [expr {$x - $half}] [expr {$y1 - $half}] [expr {$x + $half}] [expr {$y2 + $half}]
+}
+
+proc pad {layer x y dir across} {
+    if {$dir eq "h"} {
+        rect $layer [expr {$x - 0.155}] [expr {$y - $across / 2.0}] [expr {$x + 0.155}] [expr {$y + $across / 2.0}]
+    } else {
+        rect $layer [expr {$x - $across / 2.0}] [expr {$y - 0.155}] [expr {$x + $across / 2.0}] [expr {$y + 0.155}]
+    }
+}
+
+# One cut from metal n to n+1. Each pad takes the end enclosure along its
+# own direction (h or v); the wires leaving it cover the rest.
+proc via {n x y {below v} {above v}} {
+    pad m$n $x $y $below [expr {$n == 1 ? 0.26 : 0.2}]
+    pad m[expr {$n + 1}] $x $y $above 0.2
+    square via$n $x $y 0.1
+}
+
+# Cuts from metal `from` up to metal `to` at one point. The middle pads are
+# tall enough for the minimum area rule.
+proc stack {from to x y {below v} {above v}} {
+    for {set n $from} {$n < $to} {incr n} {
+        via $n $x $y [expr {$n == $from ? $below : "v"}] [expr {$n + 1 == $to ? $above : "v"}]
+    }
+    for {set n [expr {$from + 1}]} {$n < $to} {incr n} {
+        rect m$n [expr {$x - 0.12}] [expr {$y - 0.31}] [expr {$x + 0.12}] [expr {$y + 0.31}]
+    }
+}
+
+# M3 onto an M2 input pad, which alone is under the minimum area
+proc land {x y} {
+    square m2 $x $y 0.2
+    stack 2 3 $x $y
+}
+
+# TopVia1 from an M5 island up to TopMetal1
+proc topvia {x y} {
+    square m5 $x $y 0.5
+    square via5 $x $y 0.31
+    square m6 $x $y 0.82
+}
+
+# ties under a rail centred on y
+proc ptap {x1 x2 y} {
+    rect psd $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+    rect psc [expr {$x1 + 0.07}] [expr {$y - 0.08}] [expr {$x2 - 0.07}] [expr {$y + 0.08}]
+    rect m1 $x1 [expr {$y - 0.08}] $x2 [expr {$y + 0.08}]
+}
+
+proc ntap {x1 x2 y} {
+    rect nsd $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+    rect nsc [expr {$x1 + 0.07}] [expr {$y - 0.08}] [expr {$x2 - 0.07}] [expr {$y + 0.08}]
+    rect m1 $x1 [expr {$y - 0.08}] $x2 [expr {$y + 0.08}]
+}
+
+proc pin {name layer x y} {
+    box_um $x $y $x $y
+    label $name c $layer
+}
+
+# devices
+
+# Each size is generated once in a scratch cell, renamed after its
+# parameters and placed by name.
+proc generated {name generator args} {
+    if {[lsearch -exact [cellname list allcells] $name] < 0} {
+        set here [box values]
+        set edit [cellname list self]
+        load kempas_scratch -silent
+        box values 0 0 0 0
+        magic::gencell sg13g2::$generator scratch {*}$args
+        cellname rename [instance list celldef scratch] $name
+        select cell scratch
+        delete
+        load $edit -silent
+        box values {*}$here
+    }
+    return $name
+}
+
+proc put {cell x y {orient ""}} {
+    box_um $x $y $x $y
+    if {$orient eq ""} {
+        getcell $cell child 0 0
+    } else {
+        getcell $cell $orient child 0 0
+    }
+    select clear
+}
+
+# The generator centres poly and diffusion together, so a device with one
+# gate contact row has its diffusion 0.095 um off its origin, away from it.
+proc mos {kind x y wf l {nf 1} {topc 1} {botc 1} {conn 1}} {
+    set name [string map {. p} "${kind}_w${wf}_l${l}_nf${nf}_t${topc}b${botc}c${conn}"]
+    generated $name sg13_lv_$kind w $wf l $l nf $nf topc $topc botc $botc \
+        conn_gates $conn guard 0 viasrc 0 viadrn 0 viagate 0
+    put $name $x [expr {$y + 0.095 * ($topc - $botc)}]
+}
+
+# The generator stops cap_cmim at 30 um a side. The kit's own limit is an
+# area of 5625 um2 (MIM.g), so the bound is lifted to 75 um.
+proc capacitor {side} {
+    generated [string map {. p} "cmim_${side}"] cap_cmim w $side l $side wmax 75 lmax 75
+}
+
+# strip k (0..nf) of a device centred on x
+proc strip {x l nf k} {expr {$x + ($k - $nf / 2.0) * ($l + 0.38)}}
+# finger j (0..nf-1)
+proc finger {x l nf j} {expr {$x + ($j + 0.5 - $nf / 2.0) * ($l + 0.38)}}
+# half length of a source or drain strip
+proc reach {wf} {expr {$wf / 2.0 - 0.07}}
+# gate contact row above (+1) or below (-1) the diffusion
+proc gaterow {y wf side} {expr {$y + $side * ($wf / 2.0 + 0.22)}}
+
+# Via onto a source or drain strip, next to its end on side g (+1 top,
+# -1 bottom). The M1 pad runs 0.36 um inward from that end, so on a short
+# strip g must be the gate side.
+proc strip_via {x y wf g {above v}} {
+    set end [expr {$y + $g * [reach $wf]}]
+    rect m1 [expr {$x - 0.13}] $end [expr {$x + 0.13}] [expr {$end - $g * 0.36}]
+    set at [expr {$end - $g * 0.155}]
+    via 1 $x $at v $above
+    return $at
+}
+
+# M1 stub from a gate contact row out to `to`
+proc gate_stub {x ygate to} {
+    set g [expr {$to > $ygate ? 1 : -1}]
+    rect m1 [expr {$x - 0.13}] [expr {$ygate - $g * 0.08}] [expr {$x + 0.13}] [expr {$to + $g * 0.155}]
+}
+
+# logic row rails: VSS at y0, VDDA at y0 + h, n-well from y0 + wellfrom
+proc logic_rails {x1 x2 y0 h wellfrom} {
+    hwire m1 $y0 $x1 $x2 0.3
+    hwire m1 [expr {$y0 + $h}] $x1 $x2 0.3
+    ptap $x1 $x2 $y0
+    ntap $x1 $x2 [expr {$y0 + $h}]
+    rect nwell [expr {$x1 - 0.3}] [expr {$y0 + $wellfrom}] [expr {$x2 + 0.3}] [expr {$y0 + $h + 0.45}]
+}
+
+# Inverter column: nmos below, pmos above, input pad on M2 at side -s and
+# output on an M2 line at side +s.
+proc inverter {x s y0 h wn wp} {
+    set yn [expr {$y0 + 0.5 + $wn / 2.0}]
+    set yp [expr {$y0 + $h - 0.5 - $wp / 2.0}]
+    mos nmos $x $yn $wn 0.13 1 1 0
+    mos pmos $x $yp $wp 0.13 1 0 1
+    set xs [expr {$x - $s * 0.255}]
+    set xd [expr {$x + $s * 0.255}]
+    rect m1 [expr {$xs - 0.13}] $y0 [expr {$xs + 0.13}] $yn
+    rect m1 [expr {$xs - 0.13}] $yp [expr {$xs + 0.13}] [expr {$y0 + $h}]
+    set low [strip_via $xd $yn $wn 1]
+    set high [strip_via $xd $yp $wp -1]
+    vwire m2 $xd $low $high
+    set gn [gaterow $yn $wn 1]
+    set gp [gaterow $yp $wp -1]
+    rect m1 [expr {$x - 0.13}] [expr {$gn - 0.08}] [expr {$x + 0.13}] [expr {$gp + 0.08}]
+    set yin [expr {($gn + $gp) / 2.0}]
+    set xin [expr {$x - $s * 0.6}]
+    hwire m1 $yin $x [expr {$x - $s * 0.755}] 0.26
+    via 1 $xin $yin h h
+    return [dict create in [list $xin $yin] out $xd low $low high $high]
+}
+
+# NAND2: series nmos and parallel pmos, each one two-finger device. Input A
+# is at side -s, B at side +s.
+proc nand2 {x s y0 h wn wp} {
+    set yn [expr {$y0 + 0.5 + $wn / 2.0}]
+    set yp [expr {$y0 + $h - 0.5 - $wp / 2.0}]
+    mos nmos $x $yn $wn 0.13 2 1 0 0
+    mos pmos $x $yp $wp 0.13 2 0 1 0
+    set xy [expr {$x - $s * 0.51}]
+    set xo [expr {$x + $s * 0.51}]
+    rect m1 [expr {$xo - 0.13}] $y0 [expr {$xo + 0.13}] $yn
+    rect m1 [expr {$x - 0.13}] $yp [expr {$x + 0.13}] [expr {$y0 + $h}]
+    set low [strip_via $xy $yn $wn 1]
+    set high [strip_via $xy $yp $wp -1]
+    strip_via $xo $yp $wp -1
+    vwire m2 $xy $low $high
+    hwire m2 $high $xy $xo
+    set gn [gaterow $yn $wn 1]
+    set gp [gaterow $yp $wp -1]
+    set yin [expr {($gn + $gp) / 2.0}]
+    foreach side {-1 1} {
+        set xg [expr {$x + $s * $side * 0.255}]
+        rect m1 [expr {$xg - 0.13}] [expr {$gn - 0.08}] [expr {$xg + 0.13}] [expr {$gp + 0.08}]
+        hwire m1 $yin $xg [expr {$x + $s * $side * 1.155}] 0.26
+        via 1 [expr {$x + $s * $side * 1.0}] $yin h h
+    }
+    return [dict create a [list [expr {$x - $s * 1.0}] $yin] b [list [expr {$x + $s * 1.0}] $yin] \
+        out $xy low $low high $high far $xo]
+}
+
+# Bootstrapped switch, one cell for each size of its switch and capacitor.
+# Local frame: the inverter chain on the bottom row (VSS at 0, VDDA at 4), the
+# boost-well pmos above it, the nmos row under the VSS rail at 12.5, and the
+# boost capacitor from y = 3.5 up, over the upper two rows. EN, A and B leave
+# on M3 between y = 10.2 and 11.6. Everything right of the switch moves over
+# by its extra fingers. Returns the cell's width.
+proc boot_cell {name sizes} {
+    global boot
+    load $name -silent
+    set h 4.0
+    lassign $sizes ws ls ns cap
+    set d [expr {($ns - 2) * ($ls + 0.38)}]
+    set wf [expr {$ws / $ns}]
+    foreach {key x} {bi 5.3 xg 6.45 st 8.3 bp 5.3 xh 6.6} {set at($key) [expr {$x + $d}]}
+    set right [expr {10.2 + $d}]
+
+    # inverter chain EN > enb > track > delay1 > delay2 > hold > go
+    logic_rails 0 $right 0 $h 2.0
+    set names {enb track delay1 delay2 hold go}
+    set chain {}
+    foreach stage $names {
+        lassign $boot($stage) wn wp
+        lappend chain [inverter [expr {1.0 + 1.6 * [llength $chain]}] 1 0 $h $wn $wp]
+    }
+    for {set i 1} {$i < 6} {incr i} {
+        lassign [dict get [lindex $chain $i] in] xin yin
+        hwire m2 $yin [dict get [lindex $chain [expr {$i - 1}]] out] $xin
+    }
+    foreach stage $names cell $chain {
+        set out($stage) [dict get $cell out]
+        set top($stage) [dict get $cell high]
+    }
+    lassign [dict get [lindex $chain 0] in] xen yen
+
+    # boost rail and well
+    set yb 5.6
+    hwire m1 $yb 0.3 [expr {$right + 1.0}] 0.3
+    ntap 0.3 [expr {$right + 1.0}] $yb
+    rect nwell 0 5.1 [expr {$right + 1.3}] 7.45
+
+    # boost-well pmos, gate contacts on top
+    lassign $boot(charge) w l
+    mos pmos 3.3 [expr {6.1 + $w / 2.0}] $w $l 1 1 0
+    lassign $boot(pass) w l nf
+    set wp [expr {$w / $nf}]
+    mos pmos $at(bp) [expr {6.1 + $wp / 2.0}] $wp $l $nf 1 0 1
+    lassign $boot(hold_off) w l
+    mos pmos $at(xh) [expr {6.1 + $w / 2.0}] $w $l 1 1 0
+    foreach x [list 3.555 $at(bp) [expr {$at(xh) - 0.255}]] ytop {6.6 6.6 6.25} {
+        rect m1 [expr {$x - 0.13}] $yb [expr {$x + 0.13}] $ytop
+    }
+    vwire m2 3.045 [strip_via 3.045 6.6 1.0 -1] $h
+    via 1 3.045 $h h v
+
+    # nmos row, gate contacts below
+    set yt 11.1
+    set yv 12.5
+    hwire m1 $yv 0 $right 0.3
+    ptap 0.3 [expr {$right - 0.3}] $yv
+    lassign $boot(pulldown) w l
+    mos nmos 1.255 [expr {$yt - $w / 2.0}] $w $l 1 0 1
+    lassign $boot(cascode) w l
+    mos nmos 2.5 [expr {$yt - $w / 2.0}] $w $l 1 0 1
+    set xs [expr {4.0 + $d / 2.0}]
+    mos nmos $xs [expr {$yt - $wf / 2.0}] $wf $ls $ns 0 1 1
+    lassign $boot(bottom_in) wbi l
+    mos nmos $at(bi) [expr {$yt - $wbi / 2.0}] $wbi $l 1 0 1
+    lassign $boot(pass_off) wxg l
+    mos nmos $at(xg) [expr {$yt - $wxg / 2.0}] $wxg $l 1 0 1
+
+    # XMXS, XMXT and XMBB share one diffusion: pass_gate, start, bottom, VSS
+    lassign $boot(start) w3 l
+    mos nmos $at(st) [expr {$yt - $w3 / 2.0}] $w3 $l 3 0 1 0
+    foreach x [list 1.0 [expr {$at(st) + 0.765}]] {rect m1 [expr {$x - 0.13}] 10.5 [expr {$x + 0.13}] $yv}
+
+    # cascode node
+    foreach x {1.51 2.245} {rect m1 [expr {$x - 0.13}] 10.5 [expr {$x + 0.13}] 11.45}
+    rect m1 1.38 11.19 2.375 11.45
+
+    # gate bus
+    set yg 7.85
+    gate_stub 3.3 7.32 $yg
+    via 1 3.3 $yg v h
+    foreach x [list [expr {$at(bp) - 0.51}] [expr {$at(bp) + 0.51}]] {
+        vwire m2 $x [strip_via $x 6.6 1.0 -1] $yg
+    }
+    set xgb [expr {$at(xg) - 0.1}]
+    gate_stub $at(xh) 6.62 $yg
+    gate_stub $at(xg) [gaterow [expr {$yt - $wxg / 2.0}] $wxg -1] $yg
+    rect m1 [expr {$xgb - 0.13}] [expr {$yg - 0.155}] [expr {$at(xh) + 0.13}] [expr {$yg + 0.155}]
+    via 1 $xgb $yg v h
+    vwire m2 2.755 [strip_via 2.755 [expr {$yt - 1.0}] 2.0 -1] $yg
+    gate_stub 4.0 [gaterow [expr {$yt - $wf / 2.0}] $wf -1] $yg
+    via 1 4.0 $yg v h
+    set xb [expr {$at(bp) + 0.51}]
+    gate_stub $at(bi) [gaterow [expr {$yt - $wbi / 2.0}] $wbi -1] 9.45
+    rect m1 [expr {$at(bi) - 0.13}] 9.32 [expr {$xb + 0.13}] 9.58
+    gate_stub $xb 9.45 $yg
+    via 1 $xb $yg v h
+    hwire m2 $yg 2.755 $xgb
+
+    # pass_gate
+    set yp 8.35
+    set xpg [expr {$at(xg) + 0.255}]
+    set xph [expr {$at(xh) + 0.255}]
+    set x3 [expr {$at(st) - 0.765}]
+    gate_stub $at(bp) 7.32 $yp
+    via 1 $at(bp) $yp v h
+    vwire m2 $xpg [strip_via $xpg [expr {$yt - $wxg / 2.0}] $wxg -1] $yp
+    vwire m2 $xph [strip_via $xph 6.25 0.3 1] $yp
+    vwire m2 $x3 [strip_via $x3 [expr {$yt - $w3 / 2.0}] $w3 -1] $yp
+    hwire m2 $yp $at(bp) $x3
+
+    # Chain outputs to the nmos gates: enb straight up, VDDA from the rail,
+    # track, go and hold through M4 jogs, since go and hold cross.
+    set yl [gaterow [expr {$yt - 1.0}] 2.0 -1]
+    gate_stub 1.255 $yl 8.3
+    stack 1 3 1.255 8.3
+    stack 2 3 $out(enb) $top(enb)
+    vwire m3 1.255 $top(enb) 8.3
+    gate_stub 2.5 $yl 8.3
+    rect m1 1.87 8.17 2.63 8.43
+    stack 1 3 2.0 8.3
+    stack 1 3 2.0 $h h v
+    vwire m3 2.0 $h 8.3
+    set y3 [gaterow [expr {$yt - $w3 / 2.0}] $w3 -1]
+    foreach stage {track go hold} j {0 1 2} jog {5.3 3.9 4.6} {
+        set x [finger $at(st) 0.13 3 $j]
+        gate_stub $x $y3 7.6
+        stack 1 3 $x 7.6
+        vwire m3 $x $jog 7.6
+        stack 3 4 $x $jog v h
+        stack 2 3 $out($stage) $top($stage)
+        vwire m3 $out($stage) $top($stage) $jog
+        stack 3 4 $out($stage) $jog v h
+        hwire m4 $jog $out($stage) $x
+        if {abs($x - $out($stage)) < 0.6} {
+            hwire m4 $jog [expr {($x + $out($stage)) / 2.0 - 0.3}] [expr {($x + $out($stage)) / 2.0 + 0.3}]
+        }
+    }
+
+    # switch terminals: A on the even strips and XMBI, B on the odd strips
+    set xa [expr {$at(bi) - 0.255}]
+    for {set k 0} {$k <= $ns} {incr k 2} {
+        set x [strip $xs $ls $ns $k]
+        vwire m2 $x [strip_via $x [expr {$yt - $wf / 2.0}] $wf 1] 11.6
+    }
+    vwire m2 $xa [strip_via $xa [expr {$yt - $wbi / 2.0}] $wbi 1] 11.6
+    hwire m2 11.6 3.0 $xa
+    stack 2 3 3.0 11.6
+    vwire m3 3.0 10.2 11.6
+    for {set k 1} {$k <= $ns} {incr k 2} {
+        stack 1 3 [strip $xs $ls $ns $k] [expr {$yt - 0.155}]
+    }
+    hwire m3 [expr {$yt - 0.155}] 4.0 [strip $xs $ls $ns [expr {$ns - 1}]]
+    vwire m3 4.0 10.2 11.6
+
+    # boost capacitor, its top plate out to an island on the boost rail and its
+    # bottom plate met on a tab at the side, since Via4 keeps 0.81 um from the
+    # MIM (Magic's MIM.i)
+    set plate [expr {$cap + 1.2}]
+    set x0 0.3
+    set cx [expr {$x0 + $plate / 2.0}]
+    put [capacitor $cap] $cx [expr {3.5 + $plate / 2.0}]
+    set xi [expr {$x0 + $plate + 1.1}]
+    hwire m1 $yb [expr {$right + 1.0}] $xi 0.3
+    stack 1 5 $xi $yb h v
+    topvia $xi $yb
+    rect m6 [expr {$cx + $cap / 2.0 - 0.5}] [expr {$yb - 0.82}] $xi [expr {$yb + 0.82}]
+    set ybp 12.4
+    set xbp [expr {$x0 + $plate + 0.45}]
+    foreach x [list [expr {$at(bi) + 0.255}] [expr {$at(xg) - 0.255}] [expr {$at(st) + 0.255}]] \
+            w [list $wbi $wxg $w3] g {1 -1 1} {
+        vwire m2 $x [strip_via $x [expr {$yt - $w / 2.0}] $w $g] $ybp
+    }
+    hwire m2 $ybp [expr {$at(bi) + 0.255}] $xbp
+    stack 2 5 $xbp $ybp v h
+    rect m5 [expr {$x0 + $plate - 0.1}] [expr {$ybp - 0.3}] [expr {$xbp + 0.3}] [expr {$ybp + 0.3}]
+
+    # the two VSS rails joined past the island, and EN up beside A and B
+    set xj [expr {$xi + 0.6}]
+    foreach y [list 0 $yv] {
+        hwire m1 $y $right [expr {$xj + 0.2}] 0.3
+        stack 1 3 $xj $y h v
+    }
+    vwire m3 $xj 0 $yv
+    land $xen $yen
+    vwire m3 $xen $yen 11.6
+    return [expr {$xi + 0.82}]
+}
+
+# Clock inverter on the logic row at x0, ckb on M2. Its three-finger nmos
+# cannot be mirror-symmetric, so it stays off the centre line.
+proc clock_inverter {x0 y0 h} {
+    global size
+    lassign $size(clock_n) w l nf
+    set wn [expr {$w / $nf}]
+    set yn [expr {$y0 + 0.5 + $wn / 2.0}]
+    mos nmos $x0 $yn $wn $l $nf 1 0 1
+    lassign $size(clock_p) w l mf
+    set wp [expr {$w / $mf}]
+    set yp [expr {$y0 + $h - 0.5 - $wp / 2.0}]
+    mos pmos $x0 $yp $wp $l $mf 0 1 1
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [strip $x0 $l $nf $k]
+        if {$k % 2} {
+            rect m1 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] $yn
+        } else {
+            set low [strip_via $x $yn $wn 1 h]
+        }
+    }
+    hwire m2 $low [strip $x0 $l $nf 0] [strip $x0 $l $nf [expr {$nf - 1 + $nf % 2}]]
+    for {set k 0} {$k <= $mf} {incr k} {
+        set x [strip $x0 $l $mf $k]
+        if {$k % 2} {
+            rect m1 [expr {$x - 0.13}] $yp [expr {$x + 0.13}] [expr {$y0 + $h}]
+        } else {
+            set high [strip_via $x $yp $wp -1 h]
+        }
+    }
+    hwire m2 $high [strip $x0 $l $mf 0] [strip $x0 $l $mf $mf]
+    vwire m2 [strip $x0 $l $nf 0] $low $high
+    set gn [gaterow $yn $wn 1]
+    set gp [gaterow $yp $wp -1]
+    rect m1 [expr {$x0 - 0.4}] [expr {$gn - 0.08}] [expr {$x0 + 0.4}] [expr {$gp + 0.08}]
+    set yin [expr {($gn + $gp) / 2.0}]
+    via 1 $x0 $yin h h
+    return [dict create in [list $x0 $yin] out [list $x0 $high]]
+}
+
+# Input pairs: the main pair's row between two rows of the residue pair, with
+# a dummy at either end of each row, all in one well on the tail. A units
+# drain to a and B units to b. ABBABAAB is common-centroid, and its mirror
+# image about the centre line swaps A and B, so a and b also see the same
+# wiring. Within a row the tracks are b, tail and a, between gate contact rows
+# on both sides, with the P and N gate tracks above. The row pitch puts the
+# next row's b as far from N as a is from P, and a spare pair of gate tracks
+# under the first row completes the pattern.
+proc pair_array {} {
+    global size place
+    lassign $size(pair) w l nf
+    set wf [expr {$w / $nf}]
+    set units [expr {2 * $size(main_units)}]
+    set pattern {0 1 1 0 1 0 0 1}
+    set rows [expr {1 + $size(residue_units) / $size(main_units)}]
+    set middle [expr {$rows / 2}]
+    set pitch [expr {$nf * ($l + 0.38) + 0.6}]
+    set row [expr {$wf + 1.8}]
+    # a and b run as far from the tail track as the strips allow
+    set track [expr {[reach $wf] - 0.155}]
+    set gp [expr {$wf / 2.0 + 0.65}]
+    set gn [expr {$wf / 2.0 + 1.15}]
+    set half [expr {($units + 1) * $pitch / 2.0}]
+    set span [expr {$nf * ($l + 0.38) / 2.0}]
+    set end [expr {$half - $pitch + $span}]
+    set xgate [expr {$half + 1.25}]
+    set ytie $place(well_tie)
+    set first [expr {$ytie + 2.8}]
+    set ylast [expr {$first + ($rows - 1) * $row}]
+
+    ntap [expr {-$half}] $half $ytie
+    rect nwell [expr {-$half - 1.4}] [expr {$ytie - 0.45}] [expr {$half + 1.4}] [expr {$ylast + [reach $wf] + 0.5}]
+    stack 1 3 0 $ytie h v
+
+    set yspare [expr {$first - $row}]
+    hwire m2 [expr {$yspare + $gp}] -$xgate $end
+    hwire m2 [expr {$yspare + $gn}] -$end $xgate
+    stack 2 3 -$xgate [expr {$yspare + $gp}] h v
+    stack 2 3 $xgate [expr {$yspare + $gn}] h v
+
+    for {set r 0} {$r < $rows} {incr r} {
+        set y [expr {$first + $r * $row}]
+        set xg [expr {$r == $middle ? $xgate + 0.5 : $xgate}]
+        set flip [expr {$r > $middle}]
+        for {set i 0} {$i < $units + 2} {incr i} {
+            set x [expr {($i - ($units + 1) / 2.0) * $pitch}]
+            mos pmos $x $y $wf $l $nf 1 1 1
+            set yg [gaterow $y $wf 1]
+            if {$i == 0 || $i == $units + 1} {
+                # dummy: every strip on the tail track, gate tied to the source
+                for {set k 0} {$k <= $nf} {incr k} {
+                    via 1 [strip $x $l $nf $k] $y v h
+                }
+                set xs [strip $x $l $nf [expr {$nf / 2}]]
+                rect m1 [expr {$xs - 0.13}] [expr {$y + [reach $wf] - 0.1}] [expr {$xs + 0.13}] $yg
+                continue
+            }
+            set b [expr {[lindex $pattern [expr {($i - 1) % [llength $pattern]}]] != $flip}]
+            set yd [expr {$b ? $y - $track : $y + $track}]
+            for {set k 0} {$k <= $nf} {incr k} {
+                via 1 [strip $x $l $nf $k] [expr {$k % 2 ? $y : $yd}] v h
+            }
+            set xs [finger $x $l $nf [expr {$b ? $nf - 1 : 0}]]
+            set yt [expr {$y + ($b ? $gn : $gp)}]
+            gate_stub $xs $yg $yt
+            via 1 $xs $yt v h
+        }
+        hwire m2 $y [expr {-$half - $span}] [expr {$half + $span}]
+        hwire m2 [expr {$y + $track}] -$end $end
+        hwire m2 [expr {$y - $track}] -$end $end
+        hwire m2 [expr {$y + $gp}] -$xg $end
+        hwire m2 [expr {$y + $gn}] -$end $xg
+        stack 2 3 0 $y v v
+        stack 2 3 -$place(column) [expr {$y + $track}] h v
+        stack 2 3 $place(column) [expr {$y - $track}] h v
+        stack 2 3 -$xg [expr {$y + $gp}] h v
+        stack 2 3 $xg [expr {$y + $gn}] h v
+    }
+    set place(gate_res) [list $xgate [expr {$yspare + $gp}]]
+    set place(gate_top) [list [expr {$xgate + 0.5}] [expr {$first + $middle * $row + $gp}]]
+    set place(pair_top) [expr {$ylast + $track}]
+    set place(tail) [expr {$ylast + $gn + 2.45}]
+}
+
+# Comparator under the residue capacitors, mirror-symmetric about x = 0.
+# Rows from the bottom: logic, latch, input pairs, tail.
+proc comparator {} {
+    global size place
+    set h 4.0
+    set yl $place(logic)
+
+    # logic row: clock inverter, then buffers, SR latch and output inverters
+    logic_rails -$place(strap) $place(strap) $yl $h 2.0
+    set clock [clock_inverter $place(clock) $yl $h]
+    lassign $size(inv) wn wp
+    lassign $size(nand) nn np
+
+    # the buffers' input pads sit under the latch's drain lines
+    set xbuf [expr {$place(column) + 0.255 * ([lindex $size(latch_n) 2] % 2) + 0.6}]
+    foreach s {-1 1} side {p n} {
+        set buffer($side) [inverter [expr {$s * $xbuf}] $s $yl $h $wn $wp]
+        set nand($side) [nand2 [expr {$s * 5.65}] $s $yl $h $nn $np]
+        set output($side) [inverter [expr {$s * 8.05}] $s $yl $h $wn $wp]
+        lassign [dict get $nand($side) a] xa ya
+        hwire m2 $ya [dict get $buffer($side) out] $xa
+        lassign [dict get $output($side) in] xo yo
+        set yy [dict get $nand($side) high]
+        hwire m2 $yy [dict get $nand($side) far] $xo
+        vwire m2 $xo $yo $yy
+    }
+
+    # SR latch cross-coupling in the channel above the row. The two tracks
+    # swap levels at the centre line, so that the one nearer the latch is qp
+    # on the left and qn on the right, and oa and ob see mirror images.
+    set ylow [expr {$yl + $h + 0.75}]
+    set yhigh [expr {$yl + $h + 1.25}]
+    foreach from {p n} to {n p} {
+        set x1 [dict get $nand($from) far]
+        set y1 [dict get $nand($from) high]
+        lassign [dict get $nand($to) b] x2 y2
+        stack 2 3 $x1 $y1
+        vwire m3 $x1 $y1 $ylow
+        stack 2 3 $x1 $ylow v h
+        land $x2 $y2
+        vwire m3 $x2 $y2 $yhigh
+        stack 2 3 $x2 $yhigh v h
+    }
+    set xq [dict get $nand(p) far]
+    hwire m2 $ylow $xq 0
+    vwire m2 0 $ylow $yhigh
+    hwire m2 $yhigh 0 [lindex [dict get $nand(n) b] 0]
+    hwire m2 $ylow [expr {-$xq}] 0.8
+    stack 2 3 0.8 $ylow v v
+    vwire m3 0.8 $ylow $yhigh
+    hwire m3 $yhigh 0.8 -0.8
+    stack 2 3 -0.8 $yhigh v h
+    hwire m2 $yhigh -0.8 [lindex [dict get $nand(p) b] 0]
+
+    # outputs and clock at the bottom edge
+    foreach side {p n} port {OUTP OUTN} {
+        set x [dict get $output($side) out]
+        set y [dict get $output($side) low]
+        stack 2 3 $x $y
+        vwire m3 $x $place(pins) $y
+        pin $port m3 $x $place(pins)
+    }
+    lassign [dict get $clock in] xc yc
+    land $xc $yc
+    vwire m3 $xc $place(pins) $yc
+    pin CMPCLK m3 $xc $place(pins)
+
+    # ckb leaves under the logic row, then runs up on M4 at -+xck, outside
+    # the latch, since 0.02 fF more from ckb to one output node is an
+    # offset of about 1.5 mV
+    set xck [expr {$place(column) + 1.9}]
+    lassign [dict get $clock out] xk yk
+    stack 2 4 $xk $yk
+    vwire m4 $xk $yk $place(clock_line)
+    hwire m4 $place(clock_line) $xk $xck
+
+    # latch: cross-coupled columns at -+xc, resets outside them. The nmos
+    # drains are its odd strips, the pmos drains its even ones and the pmos
+    # sources (a, b) its odd ones, counted from the outside of each column.
+    set yk $place(latch)
+    set hk 4.4
+    set xc $place(column)
+    logic_rails -$place(strap) $place(strap) $yk $hk 2.2
+    lassign $size(latch_n) w l nn
+    set wn [expr {$w / $nn}]
+    set ynk [expr {$yk + 0.5 + $wn / 2.0}]
+    lassign $size(latch_p) wp lp mf
+    set wf [expr {$wp / $mf}]
+    set ypk [expr {$yk + $hk - 0.5 - $wf / 2.0}]
+    lassign $size(reset) wr lr
+    set yr [expr {$yk + 0.5 + $wr / 2.0}]
+    set y1 [expr {$yk + 1.95}]
+    set y2 [expr {$yk + 2.45}]
+    set ymid [expr {$yk + $hk + 0.5}]
+    set yck [expr {($y1 + $y2) / 2.0}]
+    foreach s {-1 1} side {p n} {
+        set x [expr {$s * $xc}]
+        mos nmos $x $ynk $wn $l $nn 1 0 1
+        mos pmos $x $ypk $wf $lp $mf 0 1 1
+        for {set k 0} {$k <= $nn} {incr k} {
+            set xs [strip $x $l $nn [expr {$s > 0 ? $k : $nn - $k}]]
+            if {$k % 2} {
+                set yn [strip_via $xs $ynk $wn 1 h]
+            } else {
+                rect m1 [expr {$xs - 0.13}] $yk [expr {$xs + 0.13}] $ynk
+            }
+        }
+        set drain($side) [strip $x $l $nn [expr {$s > 0 ? 1 : $nn - 1}]]
+        hwire m2 $yn $drain($side) [strip $x $l $nn [expr {$s > 0 ? $nn - 1 + $nn % 2 : 1 - $nn % 2}]]
+        for {set k 0} {$k <= $mf} {incr k} {
+            set xs [strip $x $lp $mf $k]
+            if {$k % 2} {
+                set ya [strip_via $xs $ypk $wf 1 h]
+            } else {
+                set top [strip_via $xs $ypk $wf -1 h]
+            }
+        }
+        hwire m2 $top [strip $x $lp $mf 0] [strip $x $lp $mf [expr {$mf - $mf % 2}]]
+        pin [expr {$s < 0 ? "oa" : "ob"}] m2 $x $top
+        hwire m2 $ya [strip $x $lp $mf 1] [strip $x $lp $mf [expr {$mf - 1 + $mf % 2}]]
+        vwire m2 $drain($side) [expr {$yr + [reach $wr] - 0.155}] $top
+
+        # gate: both contact rows joined by one M1 block, pad on the inner side
+        set gn [gaterow $ynk $wn 1]
+        set gp [gaterow $ypk $wf -1]
+        set xg [expr {$x - $s * 0.6}]
+        rect m1 [expr {$x + $s * 0.13}] [expr {$gn - 0.08}] [expr {$x - $s * 0.755}] [expr {$gp + 0.08}]
+        via 1 $xg $y2 h h
+        set gate($side) $xg
+
+        # pmos sources, a on the left and b on the right, up on M3
+        stack 2 3 $x $ya v v
+
+        # resets: output node, then pair drain node
+        set xo [expr {$s * ($xc + 1.5)}]
+        set xr [expr {$s * ($xc + 2.7)}]
+        set half [expr {($lr + 0.38) / 2.0}]
+        foreach xd [list $xo $xr] {
+            mos nmos $xd $yr $wr $lr 1 1 0
+            set vss [expr {$xd + $s * $half}]
+            rect m1 [expr {$vss - 0.13}] $yk [expr {$vss + 0.13}] $yr
+            gate_stub $xd [gaterow $yr $wr 1] $yck
+        }
+        hwire m1 $yck $xo $xr 0.26
+        set yo [strip_via [expr {$xo - $s * $half}] $yr $wr 1]
+        hwire m2 $yo [expr {$xo - $s * $half}] $drain($side)
+        set xd [expr {$xr - $s * $half}]
+        set yd [strip_via $xd $yr $wr 1]
+        vwire m2 $xd $yd [expr {$yd + 0.6}]
+        stack 2 3 $xd [expr {$yd + 0.6}]
+        vwire m3 $xd [expr {$yd + 0.6}] $ymid
+        hwire m3 $ymid $xd $x
+        stack 1 4 [expr {$s * $xck}] $yck h h
+    }
+
+    # Cross-coupling: each line leaves its drain on the lower track and
+    # reaches the other gate on the upper one, so the two are mirror images
+    # but for the crossing at the centre, where ob takes M3.
+    hwire m2 $y1 $drain(p) 0
+    vwire m2 0 $y1 $y2
+    hwire m2 $y2 0 $gate(n)
+    hwire m2 $y1 $drain(n) 0.6
+    stack 2 3 0.6 $y1 v v
+    vwire m3 0.6 $y1 $y2
+    hwire m3 $y2 0.6 -0.6
+    stack 2 3 -0.6 $y2 v h
+    hwire m2 $y2 -0.6 $gate(p)
+
+    # buffers take oa and ob from the columns
+    foreach side {p n} {
+        lassign [dict get $buffer($side) in] xb yb
+        land $xb $yb
+        stack 2 3 $xb [expr {$yk + 1.1}]
+        vwire m3 $xb $yb [expr {$yk + 1.1}]
+    }
+
+    pair_array
+
+    # tail device, drains on M2, sources up to its own VDDA rail
+    set yt $place(tail)
+    lassign $size(tail) w l nf
+    set wf [expr {$w / $nf}]
+    mos pmos 0 $yt $wf $l $nf 0 1 1
+    set yv [expr {$yt + $wf / 2.0 + 0.5}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [strip 0 $l $nf $k]
+        if {$k % 2} {
+            rect m1 [expr {$x - 0.13}] $yt [expr {$x + 0.13}] $yv
+        } else {
+            set yd [strip_via $x $yt $wf 1 h]
+        }
+    }
+    hwire m2 $yd [strip 0 $l $nf 0] [strip 0 $l $nf $nf]
+    hwire m1 $yv -$place(strap) $place(strap) 0.3
+    set x1 [strip 0 $l $nf 0]
+    set x2 [strip 0 $l $nf $nf]
+    ntap [expr {$x1 - 0.3}] [expr {$x2 + 0.3}] $yv
+    rect nwell [expr {$x1 - 0.75}] [expr {$yt - $wf / 2.0 - 0.4}] [expr {$x2 + 0.75}] [expr {$yv + 0.45}]
+
+    # ckb to the tail gate
+    set gt [gaterow $yt $wf -1]
+    set yck [expr {$gt - 0.4}]
+    foreach x [list [finger 0 $l $nf 0] [finger 0 $l $nf [expr {$nf - 1}]]] {
+        gate_stub $x $gt $yck
+        stack 1 4 $x $yck
+    }
+    hwire m4 $yck -$xck $xck
+    foreach x [list -$xck $xck] {vwire m4 $x $place(clock_line) $yck}
+
+    # tail, a and b verticals
+    vwire m3 0 $place(well_tie) $yd
+    stack 2 3 0 $yd
+    foreach s {-1 1} {
+        vwire m3 [expr {$s * $xc}] $ya $place(pair_top)
+    }
+
+    # supply rails to the straps
+    foreach y [list $yl $yk] {
+        foreach x [list -$place(vss) $place(vss)] {stack 1 4 $x $y h v}
+    }
+    foreach y [list [expr {$yl + $h}] [expr {$yk + $hk}] $yv] {
+        foreach x [list -$place(vdd) $place(vdd)] {stack 1 4 $x $y h v}
+    }
+}
+
+proc top_cell {} {
+    global size boot place
+
+    # Bootstrapped switches over the top edge of the residue capacitors: the
+    # two halves of CLEAR in the middle, SHARE at either end, all mirrored
+    # about the centre line with their terminals outward. The gap between
+    # them takes the gate nets up from the pairs and the supply straps.
+    set wide(clear) [boot_cell kempas_core_boot_clear $boot(clear)]
+    set wide(share) [boot_cell kempas_core_boot $boot(share)]
+    set xl [expr {1.0 + $wide(clear)}]
+    set place(vss) [expr {$xl + 1.9}]
+    set place(vdd) [expr {$xl + 2.5}]
+    set place(strap) [expr {$place(vdd) + 0.3}]
+    set side $size(residue_cap)
+    set plate [expr {$side + 1.2}]
+    set gap 1.2
+    set edge [expr {max($gap / 2.0 + $plate, $xl + 3.3 + $wide(share))}]
+    set xs [expr {$edge - 0.3}]
+
+    load kempas_core -silent
+
+    # residue capacitors, bottom plates joined across the gap
+    foreach s {-1 1} {
+        put [capacitor $side] [expr {$s * ($gap + $plate) / 2.0}] [expr {$plate / 2.0}]
+    }
+    rect m5 [expr {-$gap / 2.0}] 0 [expr {$gap / 2.0}] $plate
+
+    comparator
+
+    set yb [expr {$plate + 0.6 - 3.5}]
+    put kempas_core_boot_clear -$xl $yb
+    put kempas_core_boot_clear $xl $yb h
+    put kempas_core_boot -$xs $yb
+    put kempas_core_boot $xs $yb h
+    foreach {name x} {EN 0.4 A 3.0 B 4.0} {
+        set share($name) [expr {$xs - $x}]
+        set clear($name) [expr {$xl - $x}]
+    }
+    set yshare [expr {$yb + 10.4}]
+    set ytop [expr {$yb + 10.9}]
+    set yres [expr {$yb + 11.4}]
+
+    # supply straps, and the boot rails run on to them
+    foreach y [list $yb [expr {$yb + 4.0}]] {
+        hwire m1 $y -$xs $xs 0.3
+    }
+    foreach s {-1 1} {
+        set vss [expr {$s * $place(vss)}]
+        set vdd [expr {$s * $place(vdd)}]
+        stack 1 4 $vss $yb h v
+        stack 1 4 $vdd [expr {$yb + 4.0}] h v
+        vwire m4 $vss $place(pins) $yb
+        vwire m4 $vdd $place(pins) [expr {$yb + 4.0}]
+    }
+    pin VSS m4 -$place(vss) $place(pins)
+    pin VDDA m4 $place(vdd) $place(pins)
+
+    # capacitor bottom plates meet VSS in the gap, away from the MIM
+    foreach y [list $place(plate_tie) [expr {$plate - 4.0}]] {
+        hwire m4 $y -$place(vss) $place(vss)
+        via 4 0 $y h v
+    }
+
+    # Residue nodes and inputs. The top plates come out at the bottom edge
+    # onto the residue gate columns of the pair array; those and the main
+    # pair's gate columns turn out to the gaps and up to the switches.
+    lassign $place(gate_res) xr yr
+    lassign $place(gate_top) xt yt
+    foreach s {-1 1} res {RESP RESN} input {TOPP TOPN} {
+        set x1 [expr {$s * $xr}]
+        set x2 [expr {$s * ($xl + 0.5)}]
+        set yhigh [expr {$yb - 0.8}]
+        set ylow [expr {$yb - 1.3}]
+        set xtab [expr {$s * ($xr + 1.8)}]
+        set ytab -1.4
+        rect m6 [expr {$xtab - 0.82}] $ytab [expr {$xtab + 0.82}] 1.8
+        topvia $xtab $ytab
+        stack 4 5 $xtab $ytab h v
+        hwire m4 $ytab $xtab $x1
+        stack 3 4 $x1 $ytab v h
+        vwire m3 $x1 $ytab $yhigh
+        hwire m3 $yhigh $x1 $x2
+        vwire m3 $x2 $yhigh $yres
+        stack 3 4 $x2 $yres v h
+        pin $res m3 $x1 $yr
+
+        set x1 [expr {$s * $xt}]
+        set x3 [expr {$s * ($xl + 1.0)}]
+        vwire m3 $x1 $yt $ylow
+        hwire m3 $ylow $x1 $x3
+        vwire m3 $x3 $ylow $ytop
+        stack 3 4 $x3 $ytop v h
+        hwire m4 $ytop $x3 [expr {$s * $edge}]
+        pin $input m4 [expr {$s * ($edge - 0.1)}] $ytop
+
+        foreach {x y} [list $share(B) $yres $clear(A) $yres $clear(B) $yres $share(A) $ytop \
+                            $clear(EN) $ytop $share(EN) $yshare] {
+            stack 3 4 [expr {$s * $x}] $y v h
+        }
+        hwire m4 $yres [expr {$s * $share(B)}] [expr {$s * $clear(A)}]
+    }
+    hwire m4 $yres -$clear(B) $clear(B)
+    hwire m4 $ytop -$clear(EN) $clear(EN)
+    hwire m4 $yshare -$share(EN) $share(EN)
+    pin middle m4 0 $yres
+    pin CLEAR m4 0 $ytop
+    pin SHARE m4 0 $yshare
+}
+
+if {[catch {
+    top_cell
+    load kempas_core -silent
+    select top cell
+    file mkdir [file dirname $output]
+    gds write $output
+} failure]} {
+    puts stderr $::errorInfo
+    exit 1
+}
+quit -noprompt

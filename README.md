@@ -62,7 +62,7 @@ At the top level the P side's drivers take D = DP and U = DN, and the N side's D
 
 ## Use
 
-Set up and run the main job (builds the sequencer model from source, runs `signoff run` on every configuration in signoff/ and prints the open items):
+Set up and run the main job (installs the Python packages, builds the sequencer model and the core layout from source, runs `signoff run` on every configuration in signoff/ and prints the open items):
 
     make all
 
@@ -70,17 +70,18 @@ Run the tests:
 
     make test
 
-The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45, Verilator and the IHP SG13G2 kit under PDK_ROOT. `signoff run` ends with its verdict, and only a last line of SIGNOFF PASS is signed off. Until then the run ends SIGNOFF OPEN, and every row, part and planted fault that is not yet met or built stands in signoff/pending with its reason.
+The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45, Verilator, Magic, KLayout and the IHP SG13G2 kit under PDK_ROOT. `make all` installs numpy and pytest with pip. `signoff run` ends with its verdict, and only a last line of SIGNOFF PASS is signed off. Until then the run ends SIGNOFF OPEN, and every row, part and planted fault that is not yet met or built stands in signoff/pending with its reason.
+
+`make layout` draws the comparator core on its own (layout/README.md). `make crossings` runs each block's shortest bench at the crossings of supply, temperature and passives and writes doc/crossings.md. It takes about 20 minutes on 8 cores and is not part of CI.
 
 ## Benches
 
-| Bench | What it runs | Figures | Time a run |
-|---|---|---|---|
-| residue | Core with both DACs as load. A stored error of plus and minus 4 LSB is shared onto the residue capacitors through the real switches, then the trip point is found by bisection at decisions 1, 4, 5 and 8 in one ngspice process | a at decisions 5 and 8 (row residue_a), a at decisions 1 and 4, offset at each decision, shift of the offset between decisions 4 and 5 | 2 to 2.5 minutes a sample |
-| dcstep | DAC weights simulated on the macro, then the whole converter with its sequencer: reset, wake, two warm-up conversions and five steps of six conversions (codes 19, 90, 166 and 237 on their predicted centres, and one step on the predicted edge between codes 110 and 111) | code_error_lsb, inl_lsb, power_uw, midway_error_lsb, step means and inputs, DAC gain, top-plate residue of every kept conversion | 11 to 12 minutes |
-| decision | Core with both DACs as load, a large decision to set the latch, then 1 mV each way at 0.5 V common mode | msb_decision_ns (own row msb_decision) | a few seconds |
-| wake | Whole converter: three conversions near -85 % of full scale, power-down entered in the middle of a conversion, the input moved to near +85 % while down, release after 0.5 us, twelve conversions | pd_current_na (last 300 ns before release, supply, reference and both inputs), wake_ns | 5 to 6 minutes |
+| Bench | What it runs | Figures |
+|---|---|---|
+| residue | Core with both DACs as load and both sampling switches from 50 ohm sources. A stored error of plus and minus 4 LSB is shared onto the residue capacitors through the real clear and share switches, then the trip point is found by bisection, all in one ngspice process: at decision 1, at decision 8 after bits 7 to 1 of code 0xAA have switched, and with the common mode 50 mV low and high. A last pair of runs stores 16 LSB of either sign and clears it | a at decisions 1 and 8 (row residue_a), offset_mv (own row offset), offset_cm_change_mv, clear_left_pct, clear_injection_mv |
+| decision | Core with both DACs as load, a large decision to set the latch, then 1 mV and 0.1 mV each way at 0.5 V common mode, with the clock high for 6.2 ns so that a slow decision is still timed | msb_decision_ns, fine_decision_ns (own rows msb_decision, fine_decision) |
+| header | Header loaded by the core and both sampling switches, wake, two conversions, power-down, at both ends of supply and temperature on every process corner | ramp_ns, vdda_droop_mv, gate_mv_at_start (own rows header_ramp, header_droop, header_gate), pd_current_na, inrush_ma |
+| dcstep | DAC weights simulated on the macro, then the whole converter with its sequencer from a discharged start: wake, restore, two warm-up conversions and five steps of six conversions (codes 19, 90, 166 and 237 on their predicted centres, and one step on the predicted edge between codes 110 and 111) | code_error_lsb, inl_lsb, power_uw, midway_error_lsb, cm_spread_mv (own row cm_spread), step means and inputs, DAC gain, top-plate residue of every kept conversion |
+| wake | Whole converter from a discharged start with PD held, release at 60 ns and twelve conversions near -85 % of full scale, power-down entered in the middle of a conversion, the input moved to near +85 % while down, release after 0.5 us, twelve conversions | wake_ns for both releases, pd_current_na (last 300 ns before the second release, supply, reference and both inputs) |
 
-Times are the wall-clock time of one run inside the CI run on 8 cores, one ngspice thread a run, with every corner and sample running at once.
-
-Inputs come from 50 ohm sources with 1 ns edges, VREF from 1.0 V through 10 ohm, and the clock with 50 ps edges. The sequencer's outputs reach the macro through XSPICE bridges with 100 ps edges, which stand for its output cells. Benches hold no ideal element inside or between the analog blocks.
+Inputs come from 50 ohm sources with 1 ns edges, VREF from 1.0 V through 10 ohm, and the clock with 50 ps edges. The sequencer's outputs reach the macro through XSPICE bridges with 100 ps edges, which stand for its output cells. Benches hold no ideal element inside or between the analog blocks. The core alone is also simulated from its layout in signoff/kempas_core.toml (benches/core_alone.sp).

@@ -69,11 +69,27 @@ Trials, each on the same eight seeds at fast_hot (residue bench, decision 1 only
 | tail 8 um | -6.1 to 18.0 mV | 18.0 mV |
 | tail 8 um, latch twice as wide at 0.13 um, symmetric clear | -7.1 to 16.6 mV | 16.6 mV |
 | tail 8 um, pairs at 1.04 um, symmetric clear | -5.6 to 16.0 mV | 16.0 mV |
-| all three | -9.4 to 16.4 mV | 16.4 mV |
+| both of the last two | -9.4 to 16.4 mV | 16.4 mV |
+| the same, latch four times as wide | -10.0 to 16.2 mV | 16.2 mV |
+| the same with a twice-wide latch, resets at 1 / 0.26 um | -8.1 to 12.1 mV | 12.1 mV |
 
-The longer latch was slower to start, which lost more than its matching gained. Every other change helped, most of all the smaller tail, which keeps the pairs nearer moderate inversion and lengthens the integration. Seed 5 stays near 16 mV in every variant. Turning the kit's mismatch off device by device to find its source does not work, because a device with mismatch off draws no random number and every later device gets another draw.
+The longer latch was slower to start, which lost more than its matching gained. The smaller tail helped most among the first changes, since it keeps the pairs nearer moderate inversion and lengthens the integration. Seed 5 stayed near 16 mV until the four reset devices of the latch were made longer: at 0.5 / 0.13 um their mismatch in turn-off and injected charge on the integration nodes was the largest part left. Turning the kit's mismatch off device by device to find such a source does not work, because a device with mismatch off draws no random number and every later device gets another draw.
 
-The last row is the design. The 0.1 mV decision at slow_cold takes 2.70 ns in the decision bench, within the 3.125 ns clock phase and the plan's 3.0 ns.
+The last row is the design. The 0.1 mV decision at slow_cold takes 2.75 ns in the decision bench, within the 3.125 ns clock phase and the plan's 3.0 ns.
+
+## Share and clear too slow at slow_cold
+
+With 4 um share switches and a 0.1 pF boost capacitor, the residue at slow_cold was still 3% short of its final value when SHARE fell (a debug run of the residue bench, no mismatch), and the two 8 um halves of the clear switch left 2.7% of the old residue. a came out at 0.79 at slow_cold against 0.85 at typ.
+
+Fix: 8 um share switches with 0.2 pF, and 16 um clear halves with 0.4 pF of boost capacitance. The boost capacitor is now a parameter of the switch.
+
+## Residue bench artefacts
+
+Three faults of the residue bench itself were found while reading its records at slow_cold.
+
+- A second CLEAR only 4 ns after the first found the clear switches without their boost, since the boost capacitor recharges over more than that at slow_cold, and reported 100% of the residue left in six of eight samples. The converter gives each switch a whole conversion. The clear check now stores its error with SHARE alone and clears once.
+- The top plates took E through the sampling switches from 0.5 V in 6 ns and x in 6 ns, which at slow_cold leaves 3% of each step, and a came out 6% high. The top plates now start at E through .ic, and x gets 12 ns.
+- The node between the two clear switches floats while CLEAR is low, so it now has an .ic in every bench, since an operating point that fails becomes a transient one and drops the other initial conditions.
 
 ## Clear switch offset
 
