@@ -27,7 +27,10 @@ WAKE_CODE = 237
 def settled_wake(code_times, codes, release, expected, name):
     wake = measure.wake_ns(code_times, codes, release, tol_lsb=1.5, settled_count=10)
     settled = codes[-10:].mean()
-    if abs(settled - expected) > 8:
+    # a sampling switch that fails after the release would leave the code near
+    # the old input, about 200 codes away; the untrimmed gain alone moves a code
+    # near full scale by up to 8
+    if abs(settled - expected) > 16:
         raise measure.MeasureError(f"{name}: settled code {settled:.2f} is far from the input's code {expected}")
     return wake, settled
 
