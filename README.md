@@ -16,25 +16,34 @@ KEMPAS is a first-order passive noise-shaping SAR ADC hard macro on IHP SG13G2, 
 
 ## Results
 
-All figures below are from the schematic (transistors with estimated wire loads, no layout drawn yet). They come from `signoff run signoff/kempas.toml`, the run that CI makes, which simulates every row at the corners the row names (typ: tt, 1.2 V, 27 C; slow_cold: ss, 1.08 V, -40 C; fast_hot: ff, 1.32 V, 85 C) and, for residue_a, in eight fixed-seed mismatch samples at each corner. Rows of the model and the sequencer have no figure yet and stand on the pending list.
+All figures below are from the schematic (transistors with estimated wire loads), from `signoff run signoff/kempas.toml` in a run of .ci/run on a clean clone of commit defb639 (the circuits, benches and configuration of this commit), the run that CI makes. It simulates every row at the corners the row names (typ: tt, 1.2 V, 27 C; slow_cold: ss, 1.08 V, -40 C, wcs passives; fast_hot: ff, 1.32 V, 85 C, bcs passives), in eight fixed-seed mismatch samples at each corner for the residue bench, and at both ends of supply and temperature on every process corner for the header. The extracted core is so far only simulated alone, by `signoff run signoff/kempas_core.toml` in the same run. Rows of the model and the sequencer have no figure yet and stand on the pending list.
 
 | Row | Limit | typ | slow_cold | fast_hot | State |
 |---|---|---|---|---|---|
-| residue_a, a at decisions 5 and 8, mismatch | 0.80 to 1.02 | 0.836 to 0.933 | 0.7945 to 0.845 | 0.826 to 0.975, sample 8 not measured | open |
-| function_typ, worst code error | at most 8 LSB | 3.54 LSB | | | met |
-| function, worst code error | at most 8 LSB | 3.54 LSB | 3.54 LSB | 3.57 LSB | met |
-| dc_transfer, inner step means from the line | at most 0.5 LSB | 0.003 LSB | 0.002 LSB | 0.060 LSB | met |
-| power, supply and reference at 10 MS/s | at most 400 uW | 39.9 uW | | | met |
-| pd_current, supply, reference and inputs | at most 1000 nA | 5.8 nA | 0.9 nA | 281 nA | met |
-| wakeup | at most 1000 ns | 314 ns | 314 ns | 314 ns | met |
+| residue_a, a at decisions 1 and 8, 8 mismatch samples | 0.80 to 1.02 | 0.873 to 0.881 | 0.886 to 0.898 | 0.863 to 0.873 | met |
+| offset (own row), untrimmed, 8 mismatch samples | -16 to 16 mV | -3.0 to 5.6 mV | -3.7 to 3.1 mV | -8.7 to 13.0 mV | met |
+| function_typ, worst code error | at most 8 LSB | 6.51 LSB | | | met |
+| function, worst code error | at most 8 LSB | 6.51 LSB | 6.13 LSB | 7.14 LSB | met |
+| dc_transfer, inner step means from the line | at most 0.5 LSB | 0.010 LSB | 0.004 LSB | 0.061 LSB | met |
+| power, supply and reference at 10 MS/s | at most 400 uW | 72.4 uW | | | met |
+| pd_current, supply, reference and inputs | at most 1000 nA | 13.9 nA | 2.5 nA | 230.9 nA | met |
+| wakeup, from a discharged start and from a power-down entered mid-conversion | at most 1000 ns | 568.2 ns | 568.2 ns | 568.2 ns | met |
 | midway_loop (own row), step on a code edge | at most 0.25 LSB | 0.1 LSB | 0.1 LSB | 0.1 LSB | met |
-| msb_decision (own row), 1 mV at 0.5 V common mode | at most 3.125 ns | 0.62 ns | 2.66 ns | 0.35 ns | met |
+| msb_decision (own row), 1 mV at 0.5 V common mode | at most 3.125 ns | 1.10 ns | 2.41 ns | 0.72 ns | met |
+| fine_decision (own row), 0.1 mV at 0.5 V common mode | at most 3.125 ns | 1.19 ns | 2.76 ns | 0.77 ns | met |
+| cm_spread (own row), top-plate common mode over the eight decisions | at most 5 mV | 11.8 mV | 11.0 mV | 14.6 mV | open |
+| header_ramp (own row), worst over 1.08 and 1.32 V, -40 and 85 C | at most 200 ns | 154.2 ns | 183.3 ns | 131.0 ns | met |
+| header_droop (own row), same | at most 10 mV | 8.09 mV | 7.48 mV | 8.87 mV | met |
+| header_gate (own row), same | at most 50 mV | 0.20 mV | 0.31 mV | 0.63 mV | met |
+| core_decision (kempas_core.toml), 0.05 mV past the threshold, extracted core alone | at most 3.125 ns | 1.49 ns | no decision within the phase | 0.95 ns | open |
 | loop_stability, sndr, sfdr, model_agreement | | | | | model not built |
 | sequencer_bench, sequencer_reset, flow rows | | | | | not built |
 
-The worst code error is almost all gain error. Top-plate sampling divides the DAC by the whole top-plate capacitance, so the transfer has a gain of 0.967 (dcstep, DAC weights simulated at typ), and a step near 85 % of full scale sits 3.5 LSB from the ideal code untrimmed. Power-down current at fast_hot is mostly the header's off current (196 nA in a scratch test of the header alone, schematic, not kept in the repository).
+The worst code error is almost all gain error. Top-plate sampling divides the DAC by the whole top-plate capacitance, and the gate capacitance of the longer main pair adds to it, so the simulated DAC gain is 0.94 at typ and a step near 85 % of full scale sits 6.1 to 7.1 LSB from the ideal code untrimmed. The offset is the comparator's, untrimmed, and includes the charge that the sampling, share and clear switches leave. It now mostly shifts the transfer, because the common mode stays near 0.5 V in every decision.
 
-The comparator's offset in mismatch is the main open problem. In the residue bench's mismatch samples its threshold moves between decisions 4 and 5 by -38 to 70 mV at typ and up to 82 mV at fast_hot, because every input sits near VSS in decisions 5 to 8 and the pairs run far into strong inversion. The MSB decision at slow_cold takes 2.66 ns for 1 mV at 0.5 V common mode (decision bench, row msb_decision), inside the 3.125 ns clock phase but over the plan's 2.5 ns budget. See doc/failures.md.
+The common mode still spreads by 11 to 15 mV over a conversion, against the project's own 5 mV row, and the cause is not found yet. The extracted core decides 0.1 mV in 1.49 ns at typ and 0.95 ns at fast_hot, but at slow_cold it does not decide within the 3.125 ns clock phase. A run of the core_alone bench with a 6 ns phase, made while the layout was drawn, timed it at 3.70 ns, because its wiring adds about 1 ns to the schematic's 2.75 ns. Both stand on the pending list. See doc/failures.md for the trials behind the comparator's sizes and doc/crossings.md for the crossing runs.
+
+The core layout is shown in layout/README.md. It is 76.5 x 57.0 um (4,361 um2, kempas_core.area_um2 in the same run), against the plan's 3,600 um2, because the share and clear switches need their own boost capacitors.
 
 The design review and the cases found since are kept with their coverage in doc/design_review.rst.
 
@@ -83,5 +92,7 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 | header | Header loaded by the core and both sampling switches, wake, two conversions, power-down, at both ends of supply and temperature on every process corner | ramp_ns, vdda_droop_mv, gate_mv_at_start (own rows header_ramp, header_droop, header_gate), pd_current_na, inrush_ma |
 | dcstep | DAC weights simulated on the macro, then the whole converter with its sequencer from a discharged start: wake, restore, two warm-up conversions and five steps of six conversions (codes 19, 90, 166 and 237 on their predicted centres, and one step on the predicted edge between codes 110 and 111) | code_error_lsb, inl_lsb, power_uw, midway_error_lsb, cm_spread_mv (own row cm_spread), step means and inputs, DAC gain, top-plate residue of every kept conversion |
 | wake | Whole converter from a discharged start with PD held, release at 60 ns and twelve conversions near -85 % of full scale, power-down entered in the middle of a conversion, the input moved to near +85 % while down, release after 0.5 us, twelve conversions | wake_ns for both releases, pd_current_na (last 300 ns before the second release, supply, reference and both inputs) |
+
+CPU time a run, one ngspice thread, from the runs made while designing on this commit's circuits: dcstep about 23 minutes, wake about 22, residue about 4.5 a sample, core_alone (extracted core) about 2.5, header under one, decision a few seconds. CI runs eight at a time on 8 cores, and the whole of .ci/run took 42 minutes.
 
 Inputs come from 50 ohm sources with 1 ns edges, VREF from 1.0 V through 10 ohm, and the clock with 50 ps edges. The sequencer's outputs reach the macro through XSPICE bridges with 100 ps edges, which stand for its output cells. Benches hold no ideal element inside or between the analog blocks. The core alone is also simulated from its layout in signoff/kempas_core.toml (benches/core_alone.sp).

@@ -52,7 +52,7 @@ With monotonic switching, the residue bench at typical over the eight fixed-seed
 
 In a first run the bench's bisection bracket of 70 mV was too narrow for these offsets, and a trip point pinned at the end of the bracket was taken as a measurement, which gave a = 0.13 in one sample. A bisection that never turned now fails the run.
 
-Fix: the DAC was split so that the top plates stay at the input common mode in every decision. Each weight from 128 to 2 units is two halves, one resting at VREF and one at VSS, and a decision moves one half on each side in opposite directions. The residue pair now takes part in every decision on the main pair's tail, so RESEN, its drain switches and their loss of weight went away. The residue bench shows the offset moving by 0.05 to 0.07 mV over 0.5 V plus and minus 50 mV of common mode (typ and fast_hot, no mismatch), and dcstep holds the top-plate common mode within a few mV over the eight decisions.
+Fix: the DAC was split so that the top plates stay at the input common mode in every decision. Each weight from 128 to 2 units is two halves, one resting at VREF and one at VSS, and a decision moves one half on each side in opposite directions. The residue pair now takes part in every decision on the main pair's tail, so RESEN, its drain switches and their loss of weight went away. The residue bench shows the offset moving by 0.03 mV at typ without mismatch, and by 0.09 to 1.5 mV in the mismatch samples at typ and slow_cold, when the common mode moves 50 mV either way. dcstep finds the top-plate common mode spreading by 12 to 15 mV over the eight decisions, more than the 5 mV aimed at, and that cause is still open. Even so, the threshold moves by well under one LSB between decisions, against up to nine LSB before.
 
 ## Random comparator offset at fast_hot
 
