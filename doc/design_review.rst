@@ -95,12 +95,12 @@ Second review, constant common mode
      - With monotonic switching the comparator's common mode falls from 0.5 V to about 30 mV, and the threshold moved by up to 70 mV between decisions 4 and 5 in the first converter's mismatch samples at typical (up to 104 mV at fast_hot). A binary SAR cannot absorb a threshold that moves between decisions.
      - high
      - Split DAC: weights 128 to 2 in halves resting at VREF and at VSS, moved in opposite directions, so the top plates stay at the input common mode. The residue pair works in all eight decisions, and RESEN and its drain switches are gone.
-     - Now: dcstep prints the spread of the top-plate common mode over the eight decisions of every kept conversion (own row cm_spread, at most 5 mV, every corner). The residue bench prints the offset (own row offset) and its change over 0.5 V plus and minus 50 mV of common mode (offset_cm_change_mv) in every corner and sample.
+     - Now: dcstep prints the spread of the top-plate common mode over the eight decisions of every kept conversion (own row cm_spread, at most 5 mV, every corner; it misses at 11 to 15 mV and stands on the pending list). The residue bench prints the offset (own row offset) and its change over 0.5 V plus and minus 50 mV of common mode (offset_cm_change_mv) in every corner and sample.
    * - 10
      - Share and clear now switch nodes at 0.5 V in half a cycle each, where a transmission gate has its PMOS half below threshold at slow_cold and settles only 8% of the share.
      - high
-     - Bootstrapped NMOS share and clear switches of their own (4 um, gate up in about 0.3 ns), faster than the sampling switch's bootstrap. The clear switch is two switches in series, each boosted from its own side, to keep it symmetric.
-     - Now: residue bench at every corner and sample prints a and the residue left after CLEAR (clear_left_pct) with the charge CLEAR injects (clear_injection_mv). Crossing runs: the residue bench at ss, 1.08 V, 85 C, and with SHARE and CLEAR held a whole cycle (doc/crossings.md).
+     - Bootstrapped NMOS share and clear switches of their own, faster than the sampling switch's bootstrap (8 um share switches, clear halves of 16 um), after 4 um switches left 3% of the share unsettled at slow_cold. The clear switch is two switches in series, each boosted from its own side, to keep it symmetric.
+     - Now: residue bench at every corner and sample prints a and the residue left after CLEAR (clear_left_pct) with the charge CLEAR injects (clear_injection_mv). Crossing run: the residue bench at ss, 1.08 V, 85 C (doc/crossings.md). Later: the run with SHARE and CLEAR held a whole cycle, not made yet (pending corner_crossings).
    * - 11
      - WORD as the output of a second-order sinc droops at the band edge and folds noise near fs/2 into the band (53.5 dB at 0.93 MHz in an ideal loop model while the code record gives 59 dB).
      - medium
@@ -110,7 +110,7 @@ Second review, constant common mode
      - The 32-cycle wake wait is shorter than the header's ramp at ss, 85 C, 1.08 V, and after a long power-down the residue nodes sit near VSS, where a is above 1 for the first conversions.
      - medium
      - A 64-cycle wait (400 ns) with every analog control low, then a residue restore: SAMPLE and SHARE together for four cycles, then CLEAR, then the first conversion. The header's ramp is held within 200 ns.
-     - Now: wake bench wakes from a discharged macro (residue nodes, top plates and VDDA at VSS) and from a power-down entered mid-conversion (row wakeup, every corner). Header bench holds the ramp within 200 ns at both ends of supply and temperature on every process corner (own row header_ramp). Sequencer smoke test checks the wait and the restore pulses. Crossing run: wake at ss, 1.08 V, 85 C.
+     - Now: wake bench wakes from a discharged macro (residue nodes, top plates and VDDA at VSS) and from a power-down entered mid-conversion (row wakeup, every corner). Header bench holds the ramp within 200 ns at both ends of supply and temperature on every process corner (own row header_ramp). Sequencer smoke test checks the wait and the restore pulses. Later: wake at ss, 1.08 V, 85 C, not run yet (pending corner_crossings); the header bench covers that crossing's ramp.
    * - 13
      - Two drivers a weight take the whole converter from about 226 to about 300 MOS, so dcstep grows to about 16 minutes a corner, and CI would pass 30 minutes.
      - low

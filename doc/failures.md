@@ -58,7 +58,7 @@ Fix: the DAC was split so that the top plates stay at the input common mode in e
 
 With one tail and the pairs at 0.26 um the offset reached 14.2 mV sigma at fast_hot, against a budget of 16 mV in every sample. Making the pair units four times larger in area (4 / 0.52 um) only brought the eight samples at fast_hot to -10 to 25 mV, because at 1.32 V the pairs run in strong inversion and integrate for a short time, so the latch's own mismatch reaches the input with little gain in front of it.
 
-Trials, each on the same eight seeds at fast_hot (residue bench, decision 1 only):
+Trials, each on the same eight seeds at fast_hot (residue bench on the schematic, decision 1 only). Adding instances reorders the random draws of the devices after them, so rows with the symmetric clear are not seed for seed comparable with those above them.
 
 | Change from 4 / 0.52 um pairs, 24 um tail | Offset range | Worst sample |
 |---|---|---|
@@ -75,7 +75,7 @@ Trials, each on the same eight seeds at fast_hot (residue bench, decision 1 only
 
 The longer latch was slower to start, which lost more than its matching gained. The smaller tail helped most among the first changes, since it keeps the pairs nearer moderate inversion and lengthens the integration. Seed 5 stayed near 16 mV until the four reset devices of the latch were made longer: at 0.5 / 0.13 um their mismatch in turn-off and injected charge on the integration nodes was the largest part left. Turning the kit's mismatch off device by device to find such a source does not work, because a device with mismatch off draws no random number and every later device gets another draw.
 
-The last row is the design. The 0.1 mV decision at slow_cold takes 2.75 ns in the decision bench, within the 3.125 ns clock phase and the plan's 3.0 ns.
+The last row is the design. The 0.1 mV decision at slow_cold takes 2.76 ns in the decision bench (CI run), within the 3.125 ns clock phase and the plan's 3.0 ns.
 
 ## Share and clear too slow at slow_cold
 
@@ -108,3 +108,19 @@ Fix: every bench starts with the switches off and the floating nodes set by .ic,
 The header bench (the header loaded by the core and both sampling switches) gave 15.5 to 30.6 mV of VDDA droop under conversions with 5 pF of decoupling. Each decision draws up to 0.75 pC from VDDA within about 150 ps, mostly to charge the tail and the input pairs, and the header is held at 9.6 ohm by its power-down leakage. The VDDA-high detect tripped about a threshold below VDD, and the finish pull-down then slewed the rest of VDDA at once, 2.4 to 2.7 mA at ff once the decoupling was larger. The ramp took 211 ns at ss, 1.08 V, 85 C.
 
 Fix: 50 pF of MOS decoupling, a detect on the header gate leaving its Miller plateau in place of the VDDA detect, and a shorter soft-start device (4.5 um). A wider header removed only 0.4 mV of droop for 30 nA more power-down current.
+
+## Sequencer library missing without an error
+
+In one set of wake runs the sequencer's library was being rebuilt when ngspice started. d_cosim printed a warning, went on with every sequencer output held low, and the bench failed later on a record without codes, which hid the cause.
+
+Fix: a bench fails at once when ngspice cannot open a shared library or d_cosim fails to load (kempas/bench.py, with a test that loads a missing library).
+
+## Whole-converter runs too long
+
+dcstep at slow_cold stopped with "timestep too small" at 1.46 us when reltol was relaxed to 1e-3 to save time, so it stays at 1e-4. At 1e-4 dcstep takes about 23 minutes of CPU a corner and wake about 22 on the split DAC, and runs that shared the machine with the mismatch runs passed the benches' own 30-minute limit and were killed.
+
+Fix: the limit of one ngspice run is 60 minutes, in the benches and in the configuration. CI took 42 minutes, which stays open (pending ci_time), together with the cost of the benches.
+
+## Extracted core too slow at slow_cold (open)
+
+The drawn core passes DRC and LVS, but on its extracted netlist it decides 0.05 mV past its threshold in 3.70 ns at slow_cold (core_alone bench with a 6 ns clock phase), against 2.76 ns for the schematic and the 3.125 ns phase. The extracted wiring, about 58 fF on the tail, 29 fF on each integration node and 6 fF on each latch output, adds about 1 ns. Most of it comes from oa and ob. The schematic's estimated wire loads were low. This is not mended yet. The levers are the tail, now at 8 um for the fast_hot offset, the latch load and the latch wiring.

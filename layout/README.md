@@ -47,6 +47,8 @@ The residue capacitors are 35.8 um a side, beyond the 30 um that Magic's generat
 
 ## Results
 
+The checks below come from `signoff run signoff/kempas_core.toml` in the clean-clone CI run named in the top-level README. The decision times at typ and fast_hot come from the same run. The thresholds, the hysteresis and the 3.70 ns at slow_cold come from `signoff sim` runs of core_alone made while the layout was drawn. All of them are on the extracted netlist.
+
 | Check | Result |
 |---|---|
 | DRC (KLayout, kit deck) | no violation |
