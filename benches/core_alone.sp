@@ -39,8 +39,8 @@ XC vdda 0 ck low low topp topn outp outn kempas_core
 * hides the vectors of the one before.
 
 * Threshold after a large decision for N: the second clock edge decides P
-* above it. The latch nodes are read just before the clock falls, so that a
-* slow decision still counts on its own side.
+* above it. The outputs are read just before the clock falls, when the SR
+* latch holds whatever the comparator decided within the phase.
 alterparam big = -20m
 set low = -3m
 set high = 3m
@@ -50,7 +50,7 @@ repeat 10
   alterparam step = $mid
   reset
   tran 10p 11.3n
-  let final = v(xc.ob)[length(v(xc.ob)) - 1] - v(xc.oa)[length(v(xc.oa)) - 1]
+  let final = v(outp)[length(v(outp)) - 1] - v(outn)[length(v(outn)) - 1]
   if final > 0
     set high = $mid
   else
@@ -70,7 +70,7 @@ repeat 10
   alterparam step = $mid
   reset
   tran 10p 11.3n
-  let final = v(xc.ob)[length(v(xc.ob)) - 1] - v(xc.oa)[length(v(xc.oa)) - 1]
+  let final = v(outp)[length(v(outp)) - 1] - v(outn)[length(v(outn)) - 1]
   if final > 0
     set high = $mid
   else

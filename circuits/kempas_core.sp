@@ -1,15 +1,17 @@
-* kempas_core: StrongARM comparator with residue pair, SR latch, residue share and clear
+* kempas_core: double-tail comparator with residue pair, SR latch, residue share and clear
+* Drawn in layout/kempas_core.tcl. The converter benches still simulate this
+* schematic with the estimated wire loads at its end (signoff/pending).
 
 .subckt kempas_core_inv VDD VSS A Y
 XN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XP Y A VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 .ends
 
-.subckt kempas_core_nand2 VDD VSS A B Y
-XNA Y A m VSS sg13_lv_nmos w=0.6u l=0.13u
-XNB m B VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XPA Y A VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XPB Y B VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+.subckt kempas_core_nor2 VDD VSS A B Y
+XNA Y A VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XNB Y B VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XPA m A VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XPB Y B m VDD sg13_lv_pmos w=1.2u l=0.13u
 .ends
 
 * bootstrapped NMOS switch between A and B, boosted from A
@@ -63,7 +65,7 @@ XMGP1 cascode enb VSS VSS sg13_lv_nmos w=2u l=0.13u
 .subckt kempas_core VDDA VSS CMPCLK SHARE CLEAR TOPP TOPN OUTP OUTN
 
 * clock input inverter
-* drives the tail and four resets
+* drives the first-stage tail and its two resets
 XNCK ckb CMPCLK VSS VSS sg13_lv_nmos w=3u l=0.13u ng=3
 XPCK ckb CMPCLK VDDA VDDA sg13_lv_pmos w=6u l=0.13u ng=6
 
@@ -106,29 +108,43 @@ XMR2F b RESN tail tail sg13_lv_pmos w=4u l=1.04u ng=2
 XMR2G b RESN tail tail sg13_lv_pmos w=4u l=1.04u ng=2
 XMR2H b RESN tail tail sg13_lv_pmos w=4u l=1.04u ng=2
 
-* latch
-* wide for matching, at minimum length for speed
-XM3 oa ob a VDDA sg13_lv_pmos w=4u l=0.13u ng=4
-XM4 ob oa b VDDA sg13_lv_pmos w=4u l=0.13u ng=4
-XM5 oa ob VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XM6 ob oa VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
+* second stage: a latch on its own tail (double tail)
+* The first stage only integrates. The latch has VDDA across it, so it is not
+* starved by the slow input pairs at slow_cold, where the single-stage latch
+* stacked on them took 3.7 ns in the extracted layout for a 0.05 mV input.
+* tail: 2 um fires the latch within 1.9 ns at slow_cold
+XMT2 lt CMPCLK VSS VSS sg13_lv_nmos w=2u l=0.13u
+* cross pairs 0.52 um long for matching; at 0.26 um their offset reached
+* 14 mV at the input at fast_hot
+XM3 oa ob VDDA VDDA sg13_lv_pmos w=4u l=0.52u ng=2
+XM4 ob oa VDDA VDDA sg13_lv_pmos w=4u l=0.52u ng=2
+XM5 oa ob lt VSS sg13_lv_nmos w=4u l=0.52u ng=2
+XM6 ob oa lt VSS sg13_lv_nmos w=4u l=0.52u ng=2
 
-* reset to VSS while CMPCLK is low
+* latch inputs: hold the outputs at VDDA while a and b are low
+* Strong and at minimum length, so they let go while a and b are still low
+* (0.5 V at slow_cold). Weak or long ones let go only near VDDA less one
+* threshold, where at fast_hot the input pairs are in triode and their gain
+* has gone, so the latch's offset reached 43 mV at the input.
+XMIA oa a VDDA VDDA sg13_lv_pmos w=6u l=0.13u ng=2
+XMIB ob b VDDA VDDA sg13_lv_pmos w=6u l=0.13u ng=2
+
+* first-stage reset to VSS while CMPCLK is low
 * Longer than minimum, because their mismatch in turn-off and charge was the
 * largest offset left at fast_hot (16 mV in one seed at 0.5 / 0.13 um).
 XMRA a ckb VSS VSS sg13_lv_nmos w=1u l=0.26u
 XMRB b ckb VSS VSS sg13_lv_nmos w=1u l=0.26u
-XMROA oa ckb VSS VSS sg13_lv_nmos w=1u l=0.26u
-XMROB ob ckb VSS VSS sg13_lv_nmos w=1u l=0.26u
 
 * SR latch holds the decision through reset
 * buffered, because its state loading oa and ob showed as 3 mV of hysteresis
+* A decision for N lets a rise first, so oa falls, oab rises and OUTN rises
+* three gates later.
 XBA VDDA VSS oa oab kempas_core_inv
 XBB VDDA VSS ob obb kempas_core_inv
-XLP VDDA VSS obb qn qp kempas_core_nand2
-XLN VDDA VSS oab qp qn kempas_core_nand2
-XOP VDDA VSS qn OUTP kempas_core_inv
-XON VDDA VSS qp OUTN kempas_core_inv
+XLP VDDA VSS obb qn qp kempas_core_nor2
+XLN VDDA VSS oab qp qn kempas_core_nor2
+XOP VDDA VSS qp OUTP kempas_core_inv
+XON VDDA VSS qn OUTN kempas_core_inv
 
 * share and clear switches
 * 8 um shares about 1 pF in series within 0.3 ns at slow_cold
@@ -145,11 +161,17 @@ XCLN VDDA VSS CLEAR RESN middle kempas_core_boot w=16u ng=8 cboost=16u
 XCRP RESP VSS cap_cmim w=35.8u l=35.8u
 XCRN RESN VSS cap_cmim w=35.8u l=35.8u
 
-* estimated wire loads
+* estimated wire loads, near the extraction of the single-stage core
 XCP1 RESP 0 cparasitic c=15f
 XCP2 RESN 0 cparasitic c=15f
 XCP3 ckb 0 cparasitic c=15f
 XCP4 tail 0 cparasitic c=10f
+XCP5 a 0 cparasitic c=25f
+XCP6 b 0 cparasitic c=25f
 XCP7 TOPP 0 cparasitic c=5f
 XCP8 TOPN 0 cparasitic c=5f
+XCP9 oa 0 cparasitic c=5f
+XCP10 ob 0 cparasitic c=5f
+XCP11 qp 0 cparasitic c=5f
+XCP12 qn 0 cparasitic c=5f
 .ends

@@ -9,11 +9,13 @@ set size(pair) {4.0 1.04 2}     ;# every pair unit
 set size(tail) {8.0 0.13 4}     ;# XMT
 set size(clock_n) {3.0 0.13 3}  ;# XNCK
 set size(clock_p) {6.0 0.13 6}  ;# XPCK
-set size(latch_p) {4.0 0.13 4}  ;# XM3, XM4
-set size(latch_n) {2.0 0.13 2}  ;# XM5, XM6
-set size(reset) {1.0 0.26}      ;# XMRA, XMRB, XMROA, XMROB
+set size(latch_tail) {2.0 0.13}  ;# XMT2
+set size(latch_p) {4.0 0.52 2}  ;# XM3, XM4
+set size(latch_n) {4.0 0.52 2}  ;# XM5, XM6
+set size(latch_in) {6.0 0.13 2} ;# XMIA, XMIB
+set size(reset) {1.0 0.26}      ;# XMRA, XMRB
 set size(inv) {0.3 0.6}         ;# kempas_core_inv: nmos, pmos
-set size(nand) {0.6 0.6}        ;# kempas_core_nand2: nmos, pmos
+set size(nor) {0.6 1.2}         ;# kempas_core_nor2: nmos, pmos
 
 # kempas_core_boot; its inverters are named after their outputs
 set boot(enb) {0.5 1.0}         ;# XI1N, XI1P
@@ -36,8 +38,8 @@ set boot(pulldown) {2.0 0.13}   ;# XMGP1
 # floorplan (um): x = 0 is the comparator's centre line, y = 0 the bottom
 # of the residue capacitors
 array set place {
-    pins 0.3 plate_tie 0.35 clock_line 0.9 logic 1.5 latch 7.5 well_tie 13.5
-    column 2.4 clock -10.6
+    pins 0.3 plate_tie 0.35 clock_line 0.9 clock_feed 1.15 logic 1.5 latch 6.35
+    clock -10.6 clock_column 7.0
 }
 
 set output [file join build layout kempas_core.gds]
@@ -236,22 +238,24 @@ proc inverter {x s y0 h wn wp} {
     return [dict create in [list $xin $yin] out $xd low $low high $high]
 }
 
-# NAND2: series nmos and parallel pmos, each one two-finger device. Input A
-# is at side -s, B at side +s.
-proc nand2 {x s y0 h wn wp} {
+# NOR2: parallel nmos and series pmos, each one two-finger device. Input A
+# is at side +s, on the VDDA end of the pmos, and B at side -s, next to the
+# output strip.
+proc nor2 {x s y0 h wn wp} {
     set yn [expr {$y0 + 0.5 + $wn / 2.0}]
     set yp [expr {$y0 + $h - 0.5 - $wp / 2.0}]
     mos nmos $x $yn $wn 0.13 2 1 0 0
     mos pmos $x $yp $wp 0.13 2 0 1 0
     set xy [expr {$x - $s * 0.51}]
-    set xo [expr {$x + $s * 0.51}]
-    rect m1 [expr {$xo - 0.13}] $y0 [expr {$xo + 0.13}] $yn
-    rect m1 [expr {$x - 0.13}] $yp [expr {$x + 0.13}] [expr {$y0 + $h}]
-    set low [strip_via $xy $yn $wn 1]
+    set xv [expr {$x + $s * 0.51}]
+    foreach xs [list $xy $xv] {
+        rect m1 [expr {$xs - 0.13}] $y0 [expr {$xs + 0.13}] $yn
+    }
+    rect m1 [expr {$xv - 0.13}] $yp [expr {$xv + 0.13}] [expr {$y0 + $h}]
+    set low [strip_via $x $yn $wn 1]
     set high [strip_via $xy $yp $wp -1]
-    strip_via $xo $yp $wp -1
-    vwire m2 $xy $low $high
-    hwire m2 $high $xy $xo
+    vwire m2 $x $low $high
+    hwire m2 $high $x $xy
     set gn [gaterow $yn $wn 1]
     set gp [gaterow $yp $wp -1]
     set yin [expr {($gn + $gp) / 2.0}]
@@ -261,8 +265,8 @@ proc nand2 {x s y0 h wn wp} {
         hwire m1 $yin $xg [expr {$x + $s * $side * 1.155}] 0.26
         via 1 [expr {$x + $s * $side * 1.0}] $yin h h
     }
-    return [dict create a [list [expr {$x - $s * 1.0}] $yin] b [list [expr {$x + $s * 1.0}] $yin] \
-        out $xy low $low high $high far $xo]
+    return [dict create a [list [expr {$x + $s * 1.0}] $yin] b [list [expr {$x - $s * 1.0}] $yin] \
+        out $x low $low high $high]
 }
 
 # Bootstrapped switch, one cell for each size of its switch and capacitor.
@@ -497,12 +501,13 @@ proc clock_inverter {x0 y0 h} {
 
 # Input pairs: the main pair's row between two rows of the residue pair, with
 # a dummy at either end of each row, all in one well on the tail. A units
-# drain to a and B units to b. ABBABAAB is common-centroid, and its mirror
-# image about the centre line swaps A and B, so a and b also see the same
-# wiring. Within a row the tracks are b, tail and a, between gate contact rows
-# on both sides, with the P and N gate tracks above. The row pitch puts the
-# next row's b as far from N as a is from P, and a spare pair of gate tracks
-# under the first row completes the pattern.
+# drain to a and B units to b, on their middle strips. ABBABAAB is
+# common-centroid, and its mirror image about the centre line swaps A and B,
+# so a and b also see the same wiring. Within a row the tracks are b, tail and
+# a, between gate contact rows on both sides, with the P and N gate tracks
+# above. The a and b tracks end at their outermost drains. The row pitch puts
+# the next row's b as far from N as a is from P, and a spare pair of gate
+# tracks under the first row completes the pattern.
 proc pair_array {} {
     global size place
     lassign $size(pair) w l nf
@@ -524,6 +529,7 @@ proc pair_array {} {
     set ytie $place(well_tie)
     set first [expr {$ytie + 2.8}]
     set ylast [expr {$first + ($rows - 1) * $row}]
+    set place(column) [expr {$pitch / 2.0}]
 
     ntap [expr {-$half}] $half $ytie
     rect nwell [expr {-$half - 1.4}] [expr {$ytie - 0.45}] [expr {$half + 1.4}] [expr {$ylast + [reach $wf] + 0.5}]
@@ -539,6 +545,8 @@ proc pair_array {} {
         set y [expr {$first + $r * $row}]
         set xg [expr {$r == $middle ? $xgate + 0.5 : $xgate}]
         set flip [expr {$r > $middle}]
+        set drains(0) {}
+        set drains(1) {}
         for {set i 0} {$i < $units + 2} {incr i} {
             set x [expr {($i - ($units + 1) / 2.0) * $pitch}]
             mos pmos $x $y $wf $l $nf 1 1 1
@@ -555,16 +563,19 @@ proc pair_array {} {
             set b [expr {[lindex $pattern [expr {($i - 1) % [llength $pattern]}]] != $flip}]
             set yd [expr {$b ? $y - $track : $y + $track}]
             for {set k 0} {$k <= $nf} {incr k} {
-                via 1 [strip $x $l $nf $k] [expr {$k % 2 ? $y : $yd}] v h
+                via 1 [strip $x $l $nf $k] [expr {$k % 2 ? $yd : $y}] v h
             }
+            lappend drains($b) [strip $x $l $nf 1] [strip $x $l $nf [expr {$nf - 1}]]
             set xs [finger $x $l $nf [expr {$b ? $nf - 1 : 0}]]
             set yt [expr {$y + ($b ? $gn : $gp)}]
             gate_stub $xs $yg $yt
             via 1 $xs $yt v h
         }
         hwire m2 $y [expr {-$half - $span}] [expr {$half + $span}]
-        hwire m2 [expr {$y + $track}] -$end $end
-        hwire m2 [expr {$y - $track}] -$end $end
+        foreach b {0 1} yd [list [expr {$y + $track}] [expr {$y - $track}]] {
+            set xs [lsort -real $drains($b)]
+            hwire m2 $yd [lindex $xs 0] [lindex $xs end]
+        }
         hwire m2 [expr {$y + $gp}] -$xg $end
         hwire m2 [expr {$y + $gn}] -$end $xg
         stack 2 3 0 $y v v
@@ -580,61 +591,50 @@ proc pair_array {} {
 }
 
 # Comparator under the residue capacitors, mirror-symmetric about x = 0.
-# Rows from the bottom: logic, latch, input pairs, tail.
+# Rows from the bottom: logic, latch, input pairs, tail. The left half
+# carries a, oa, oab, qn and OUTN, the right half their mirror images.
 proc comparator {} {
     global size place
     set h 4.0
     set yl $place(logic)
+    set xck $place(clock_column)
 
-    # logic row: clock inverter, then buffers, SR latch and output inverters
-    logic_rails -$place(strap) $place(strap) $yl $h 2.0
+    # logic row: clock inverter, then from the centre out the NOR2 pair,
+    # buffers and output inverters
+    logic_rails -$place(strap) $place(strap) $yl $h 1.9
     set clock [clock_inverter $place(clock) $yl $h]
     lassign $size(inv) wn wp
-    lassign $size(nand) nn np
-
-    # the buffers' input pads sit under the latch's drain lines
-    set xbuf [expr {$place(column) + 0.255 * ([lindex $size(latch_n) 2] % 2) + 0.6}]
-    foreach s {-1 1} side {p n} {
-        set buffer($side) [inverter [expr {$s * $xbuf}] $s $yl $h $wn $wp]
-        set nand($side) [nand2 [expr {$s * 5.65}] $s $yl $h $nn $np]
-        set output($side) [inverter [expr {$s * 8.05}] $s $yl $h $wn $wp]
-        lassign [dict get $nand($side) a] xa ya
+    lassign $size(nor) nn np
+    foreach s {-1 1} side {a b} {
+        set nor($side) [nor2 [expr {$s * 1.45}] $s $yl $h $nn $np]
+        set buffer($side) [inverter [expr {$s * 3.2}] [expr {-$s}] $yl $h $wn $wp]
+        set output($side) [inverter [expr {$s * 5.6}] $s $yl $h $wn $wp]
+        lassign [dict get $nor($side) a] xa ya
         hwire m2 $ya [dict get $buffer($side) out] $xa
+
+        # q over the buffer to its output inverter
+        set xq [dict get $nor($side) out]
+        set yq [expr {$yl + 1.2}]
         lassign [dict get $output($side) in] xo yo
-        set yy [dict get $nand($side) high]
-        hwire m2 $yy [dict get $nand($side) far] $xo
-        vwire m2 $xo $yo $yy
+        stack 2 3 $xq $yq
+        hwire m3 $yq $xq $xo
+        vwire m3 $xo $yq $yo
+        land $xo $yo
     }
 
-    # SR latch cross-coupling in the channel above the row. The two tracks
-    # swap levels at the centre line, so that the one nearer the latch is qp
-    # on the left and qn on the right, and oa and ob see mirror images.
-    set ylow [expr {$yl + $h + 0.75}]
-    set yhigh [expr {$yl + $h + 1.25}]
-    foreach from {p n} to {n p} {
-        set x1 [dict get $nand($from) far]
-        set y1 [dict get $nand($from) high]
-        lassign [dict get $nand($to) b] x2 y2
-        stack 2 3 $x1 $y1
-        vwire m3 $x1 $y1 $ylow
-        stack 2 3 $x1 $ylow v h
-        land $x2 $y2
-        vwire m3 $x2 $y2 $yhigh
-        stack 2 3 $x2 $yhigh v h
-    }
-    set xq [dict get $nand(p) far]
-    hwire m2 $ylow $xq 0
-    vwire m2 0 $ylow $yhigh
-    hwire m2 $yhigh 0 [lindex [dict get $nand(n) b] 0]
-    hwire m2 $ylow [expr {-$xq}] 0.8
-    stack 2 3 0.8 $ylow v v
-    vwire m3 0.8 $ylow $yhigh
-    hwire m3 $yhigh 0.8 -0.8
-    stack 2 3 -0.8 $yhigh v h
-    hwire m2 $yhigh -0.8 [lindex [dict get $nand(p) b] 0]
+    # SR latch cross-coupling: qn crosses the centre at the nmos level and qp
+    # at the pmos level, so the two never run side by side
+    lassign [dict get $nor(b) b] xb yb
+    set y [dict get $nor(a) low]
+    hwire m2 $y [dict get $nor(a) out] $xb
+    vwire m2 $xb $y $yb
+    lassign [dict get $nor(a) b] xb yb
+    set y [dict get $nor(b) high]
+    hwire m2 $y [dict get $nor(b) out] $xb
+    vwire m2 $xb $y $yb
 
     # outputs and clock at the bottom edge
-    foreach side {p n} port {OUTP OUTN} {
+    foreach side {a b} port {OUTN OUTP} {
         set x [dict get $output($side) out]
         set y [dict get $output($side) low]
         stack 2 3 $x $y
@@ -645,117 +645,151 @@ proc comparator {} {
     land $xc $yc
     vwire m3 $xc $place(pins) $yc
     pin CMPCLK m3 $xc $place(pins)
+    set yf $place(clock_feed)
+    stack 2 3 $xc $yf
+    hwire m2 $yf $xc 0
+    stack 2 4 0 $yf
 
-    # ckb leaves under the logic row, then runs up on M4 at -+xck, outside
-    # the latch, since 0.02 fF more from ckb to one output node is an
-    # offset of about 1.5 mV
-    set xck [expr {$place(column) + 1.9}]
+    # ckb leaves under the logic row and runs up on M4 at -+xck, outside the
+    # latch, since 0.02 fF more from ckb to one output node was an offset of
+    # about 1.5 mV. The two columns meet at the tail.
     lassign [dict get $clock out] xk yk
     stack 2 4 $xk $yk
     vwire m4 $xk $yk $place(clock_line)
-    hwire m4 $place(clock_line) $xk $xck
+    hwire m4 $place(clock_line) $xk -$xck
 
-    # latch: cross-coupled columns at -+xc, resets outside them. The nmos
-    # drains are its odd strips, the pmos drains its even ones and the pmos
-    # sources (a, b) its odd ones, counted from the outside of each column.
+    # latch row, heights from the bottom: XMT2, the nmos pair, the gate
+    # channel and the pmos pair with the latch inputs beside it
     set yk $place(latch)
-    set hk 4.4
-    set xc $place(column)
-    logic_rails -$place(strap) $place(strap) $yk $hk 2.2
-    lassign $size(latch_n) w l nn
-    set wn [expr {$w / $nn}]
-    set ynk [expr {$yk + 0.5 + $wn / 2.0}]
-    lassign $size(latch_p) wp lp mf
-    set wf [expr {$wp / $mf}]
-    set ypk [expr {$yk + $hk - 0.5 - $wf / 2.0}]
+    lassign $size(latch_tail) w lt
+    set wt [expr {$w / 2.0}]
+    set yt [expr {$yk + 0.5 + $wt / 2.0}]
+    set gt [gaterow $yt $wt 1]
+    lassign $size(latch_n) w l nf
+    set wn [expr {$w / $nf}]
+    set n2 [expr {2 * $nf}]
+    set y5 [expr {$gt + 0.88 + $wn / 2.0}]
+    set gn [gaterow $y5 $wn 1]
+    set gp [expr {$gn + 1.4}]
+    lassign $size(latch_p) w lp mf
+    set wp [expr {$w / $mf}]
+    set y3 [expr {$gp + $wp / 2.0 + 0.22}]
+    set hk [expr {$y3 + $wp / 2.0 + 0.5 - $yk}]
+    logic_rails -$place(strap) $place(strap) $yk $hk [expr {$gn + 0.2 - $yk}]
+
+    # XMT2 is drawn as two fingers of half its width with lt on the outer
+    # strips, so that it sits on the centre line. Its gate takes CMPCLK
+    # straight up the centre line on M4.
+    mos nmos 0 $yt $wt $lt 2 1 0 1
+    rect m1 -0.13 $yk 0.13 $yt
+    set yclk [expr {$gt + 0.38}]
+    gate_stub 0 $gt $yclk
+    stack 1 4 0 $yclk
+    vwire m4 0 $yf $yclk
+
+    # Cross-coupled pairs: XM5 and XM6 in one nmos, XM3 and XM4 in one pmos
+    # above it, each sharing its middle source strip. The even strips are
+    # sources, the odd ones oa on the left and ob on the right. Both pairs
+    # must have one length, so that the drain lines run straight up.
+    if {$l != $lp} {error "XM3-XM6 must share one length"}
+    mos nmos 0 $y5 $wn $l $n2 1 0 0
+    mos pmos 0 $y3 $wp $lp [expr {2 * $mf}] 0 1 0
+    for {set k 0} {$k <= $n2} {incr k} {
+        set x [strip 0 $l $n2 $k]
+        if {$k % 2} {
+            set side [expr {$x < 0 ? "a" : "b"}]
+            set drain($side) $x
+            set yo [strip_via $x $y3 $wp -1]
+            vwire m2 $x [strip_via $x $y5 $wn 1] $yo
+        } else {
+            set ylt [strip_via $x $y5 $wn -1]
+            rect m1 [expr {$x - 0.13}] $y3 [expr {$x + 0.13}] [expr {$yk + $hk}]
+        }
+    }
+    hwire m2 $ylt [strip 0 $l $n2 0] [strip 0 $l $n2 $n2]
+    foreach k {0 2} {
+        set x [strip 0 $lt 2 $k]
+        vwire m2 $x [strip_via $x $yt $wt 1] $ylt
+    }
+
+    # Gates: each half's finger contacts joined along both rows and down a
+    # bar outside the devices. oa crosses to the right bar just over the nmos
+    # row and ob to the left bar just under the pmos row, at right angles to
+    # each other's drain line.
+    set xbar [expr {[strip 0 $l $n2 $n2] + 0.28}]
+    foreach s {-1 1} {
+        foreach yg [list $gn $gp] {
+            rect m1 [expr {$s * 0.125}] [expr {$yg - 0.08}] [expr {$s * ($xbar + 0.13)}] [expr {$yg + 0.08}]
+        }
+        rect m1 [expr {$s * ($xbar - 0.13)}] [expr {$gn - 0.08}] [expr {$s * ($xbar + 0.13)}] [expr {$gp + 0.08}]
+    }
+    foreach side {a b} y [list [expr {$gn + 0.45}] [expr {$gp - 0.45}]] to [list $xbar -$xbar] {
+        via 1 $drain($side) $y h h
+        hwire m1 $y $drain($side) $to 0.26
+    }
+
+    # Per side: XMIA or XMIB beside the pmos, its reset XMRA or XMRB below
+    # it, and the first-stage node (a, b) in a column at xn outside both.
+    # The inputs are wider than the pmos fingers and hang down from its top
+    # edge into the gate channel, so their drains take oa and ob at the pmos
+    # drain height.
+    lassign $size(latch_in) w li ni
+    set wi [expr {$w / $ni}]
+    set yi [expr {$y3 + $wp / 2.0 - $wi / 2.0}]
+    set gi [gaterow $yi $wi -1]
+    set pi [expr {$li + 0.38}]
+    set ui [expr {$xbar + 0.58 + $ni / 2.0 * $pi}]
+    set un [expr {$ui + $ni / 2.0 * $pi + 0.51}]
     lassign $size(reset) wr lr
-    set yr [expr {$yk + 0.5 + $wr / 2.0}]
-    set y1 [expr {$yk + 1.95}]
-    set y2 [expr {$yk + 2.45}]
-    set ymid [expr {$yk + $hk + 0.5}]
-    set yck [expr {($y1 + $y2) / 2.0}]
-    foreach s {-1 1} side {p n} {
-        set x [expr {$s * $xc}]
-        mos nmos $x $ynk $wn $l $nn 1 0 1
-        mos pmos $x $ypk $wf $lp $mf 0 1 1
-        for {set k 0} {$k <= $nn} {incr k} {
-            set xs [strip $x $l $nn [expr {$s > 0 ? $k : $nn - $k}]]
+    set ystub [expr {[gaterow $y5 $wr 1] + 0.2}]
+    foreach s {-1 1} side {a b} node {oa ob} {
+        mos pmos [expr {$s * $ui}] $yi $wi $li $ni 0 1 1
+        for {set k 0} {$k <= $ni} {incr k} {
+            set x [expr {$s * ($ui + ($k - $ni / 2.0) * $pi)}]
             if {$k % 2} {
-                set yn [strip_via $xs $ynk $wn 1 h]
+                rect m1 [expr {$x - 0.13}] [expr {$yo - 0.18}] [expr {$x + 0.13}] [expr {$yo + 0.18}]
+                via 1 $x $yo
             } else {
-                rect m1 [expr {$xs - 0.13}] $yk [expr {$xs + 0.13}] $ynk
+                rect m1 [expr {$x - 0.13}] $yi [expr {$x + 0.13}] [expr {$yk + $hk}]
             }
         }
-        set drain($side) [strip $x $l $nn [expr {$s > 0 ? 1 : $nn - 1}]]
-        hwire m2 $yn $drain($side) [strip $x $l $nn [expr {$s > 0 ? $nn - 1 + $nn % 2 : 1 - $nn % 2}]]
-        for {set k 0} {$k <= $mf} {incr k} {
-            set xs [strip $x $lp $mf $k]
-            if {$k % 2} {
-                set ya [strip_via $xs $ypk $wf 1 h]
-            } else {
-                set top [strip_via $xs $ypk $wf -1 h]
-            }
-        }
-        hwire m2 $top [strip $x $lp $mf 0] [strip $x $lp $mf [expr {$mf - $mf % 2}]]
-        pin [expr {$s < 0 ? "oa" : "ob"}] m2 $x $top
-        hwire m2 $ya [strip $x $lp $mf 1] [strip $x $lp $mf [expr {$mf - 1 + $mf % 2}]]
-        vwire m2 $drain($side) [expr {$yr + [reach $wr] - 0.155}] $top
+        set xo [expr {$s * ($ui + ($ni / 2.0 - 1) * $pi)}]
+        hwire m2 $yo $drain($side) $xo
+        pin $node m2 $drain($side) $yo
 
-        # gate: both contact rows joined by one M1 block, pad on the inner side
-        set gn [gaterow $ynk $wn 1]
-        set gp [gaterow $ypk $wf -1]
-        set xg [expr {$x - $s * 0.6}]
-        rect m1 [expr {$x + $s * 0.13}] [expr {$gn - 0.08}] [expr {$x - $s * 0.755}] [expr {$gp + 0.08}]
-        via 1 $xg $y2 h h
-        set gate($side) $xg
-
-        # pmos sources, a on the left and b on the right, up on M3
-        stack 2 3 $x $ya v v
-
-        # resets: output node, then pair drain node
-        set xo [expr {$s * ($xc + 1.5)}]
-        set xr [expr {$s * ($xc + 2.7)}]
-        set half [expr {($lr + 0.38) / 2.0}]
-        foreach xd [list $xo $xr] {
-            mos nmos $xd $yr $wr $lr 1 1 0
-            set vss [expr {$xd + $s * $half}]
-            rect m1 [expr {$vss - 0.13}] $yk [expr {$vss + 0.13}] $yr
-            gate_stub $xd [gaterow $yr $wr 1] $yck
-        }
-        hwire m1 $yck $xo $xr 0.26
-        set yo [strip_via [expr {$xo - $s * $half}] $yr $wr 1]
-        hwire m2 $yo [expr {$xo - $s * $half}] $drain($side)
-        set xd [expr {$xr - $s * $half}]
-        set yd [strip_via $xd $yr $wr 1]
-        vwire m2 $xd $yd [expr {$yd + 0.6}]
-        stack 2 3 $xd [expr {$yd + 0.6}]
-        vwire m3 $xd [expr {$yd + 0.6}] $ymid
-        hwire m3 $ymid $xd $x
-        stack 1 4 [expr {$s * $xck}] $yck h h
-    }
-
-    # Cross-coupling: each line leaves its drain on the lower track and
-    # reaches the other gate on the upper one, so the two are mirror images
-    # but for the crossing at the centre, where ob takes M3.
-    hwire m2 $y1 $drain(p) 0
-    vwire m2 0 $y1 $y2
-    hwire m2 $y2 0 $gate(n)
-    hwire m2 $y1 $drain(n) 0.6
-    stack 2 3 0.6 $y1 v v
-    vwire m3 0.6 $y1 $y2
-    hwire m3 $y2 0.6 -0.6
-    stack 2 3 -0.6 $y2 v h
-    hwire m2 $y2 -0.6 $gate(p)
-
-    # buffers take oa and ob from the columns
-    foreach side {p n} {
+        # oa and ob down to the buffer inputs
         lassign [dict get $buffer($side) in] xb yb
+        stack 2 3 $xo $yo
+        vwire m3 $xo $yb $yo
+        hwire m3 $yb $xo $xb
         land $xb $yb
-        stack 2 3 $xb [expr {$yk + 1.1}]
-        vwire m3 $xb $yb [expr {$yk + 1.1}]
+
+        set xn [expr {$s * $un}]
+        rect m1 [expr {$s * ($ui + $ni / 2.0 * $pi)}] [expr {$gi - 0.08}] [expr {$xn + $s * 0.13}] [expr {$gi + 0.08}]
+        stack 1 3 $xn $gi
+        set xr [expr {$s * ($un - ($lr + 0.38) / 2.0)}]
+        mos nmos $xr $y5 $wr $lr 1 1 0
+        set vss [expr {$s * ($un - $lr - 0.38)}]
+        rect m1 [expr {$vss - 0.13}] $yk [expr {$vss + 0.13}] $y5
+        set yd [strip_via $xn $y5 $wr 1]
+        land $xn $yd
+        set foot($side) $yd
+        hwire m1 $ystub $xr [expr {$s * $xck}] 0.26
+        stack 1 4 [expr {$s * $xck}] $ystub h h
     }
 
+    set place(well_tie) [expr {$yk + $hk + 1.6}]
     pair_array
+
+    # a and b up to the array, over the drains of its innermost units
+    set yjog [expr {$yk + $hk + 0.8}]
+    foreach s {-1 1} side {a b} {
+        set xn [expr {$s * $un}]
+        set xa [expr {$s * $place(column)}]
+        vwire m3 $xn $foot($side) $yjog
+        hwire m3 $yjog $xn $xa
+        vwire m3 $xa $yjog $place(pair_top)
+    }
 
     # tail device, drains on M2, sources up to its own VDDA rail
     set yt $place(tail)
@@ -788,12 +822,9 @@ proc comparator {} {
     hwire m4 $yck -$xck $xck
     foreach x [list -$xck $xck] {vwire m4 $x $place(clock_line) $yck}
 
-    # tail, a and b verticals
+    # tail vertical
     vwire m3 0 $place(well_tie) $yd
     stack 2 3 0 $yd
-    foreach s {-1 1} {
-        vwire m3 [expr {$s * $xc}] $ya $place(pair_top)
-    }
 
     # supply rails to the straps
     foreach y [list $yl $yk] {

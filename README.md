@@ -8,7 +8,7 @@ KEMPAS is a first-order passive noise-shaping SAR ADC hard macro on IHP SG13G2, 
  INP ─[kempas_bootsw]─ TOPP ─┬─────────┼──────────── kempas_cdac ── BP7..BP0 ── kempas_drivers ── VREF
                              │  ┌──────┴──────────┐
                              └──┤ kempas_core     ├── OUTP, OUTN ──> kempas_seq (logic)
-                             ┌──┤ comparator,     │     SAMPLE CMPCLK RESEN CLEAR SHARE
+                             ┌──┤ comparator,     │     SAMPLE CMPCLK CLEAR SHARE      
                              │  │ residue C_R x 2 │     DP[7:0] DN[7:0] HDR_EN DISCH <──┘
                              │  └─────────────────┘
  INN ─[kempas_bootsw]─ TOPN ─┴────────────────────── kempas_cdac ── BN7..BN0 ── kempas_drivers ── VREF
@@ -16,34 +16,34 @@ KEMPAS is a first-order passive noise-shaping SAR ADC hard macro on IHP SG13G2, 
 
 ## Results
 
-All figures below are from the schematic (transistors with estimated wire loads), from `signoff run signoff/kempas.toml` in a run of .ci/run on a clean clone of commit defb639 (the circuits, benches and configuration of this commit), the run that CI makes. It simulates every row at the corners the row names (typ: tt, 1.2 V, 27 C; slow_cold: ss, 1.08 V, -40 C, wcs passives; fast_hot: ff, 1.32 V, 85 C, bcs passives), in eight fixed-seed mismatch samples at each corner for the residue bench, and at both ends of supply and temperature on every process corner for the header. The extracted core is so far only simulated alone, by `signoff run signoff/kempas_core.toml` in the same run. Rows of the model and the sequencer have no figure yet and stand on the pending list.
+All converter figures below are from the schematic (transistors with estimated wire loads) of the double-tail comparator, from `signoff run signoff/kempas.toml` as .ci/run runs it on a clean clone with the circuits, benches and configuration of this commit. The core_decision figures are from the extracted layout of the core, from `signoff run signoff/kempas_core.toml` in the same run, which ends SIGNOFF PASS. The run simulates every row at the corners the row names (typ: tt, 1.2 V, 27 C; slow_cold: ss, 1.08 V, -40 C, wcs passives; fast_hot: ff, 1.32 V, 85 C, bcs passives), in eight fixed-seed mismatch samples at each corner for the residue bench, and at both ends of supply and temperature on every process corner for the header. Rows of the model and the sequencer have no figure yet and stand on the pending list.
 
 | Row | Limit | typ | slow_cold | fast_hot | State |
 |---|---|---|---|---|---|
-| residue_a, a at decisions 1 and 8, 8 mismatch samples | 0.80 to 1.02 | 0.873 to 0.881 | 0.886 to 0.898 | 0.863 to 0.873 | met |
-| offset (own row), untrimmed, 8 mismatch samples | -16 to 16 mV | -3.0 to 5.6 mV | -3.7 to 3.1 mV | -8.7 to 13.0 mV | met |
+| residue_a, a at decisions 1 and 8, 8 mismatch samples | 0.80 to 1.02 | 0.873 to 0.886 | 0.897 to 0.916 | 0.862 to 0.873 | met |
+| offset (own row), untrimmed, 8 mismatch samples | -16 to 16 mV | -13.0 to 7.0 mV | -14.1 to 9.0 mV | -11.4 to 7.1 mV | met |
 | function_typ, worst code error | at most 8 LSB | 6.51 LSB | | | met |
-| function, worst code error | at most 8 LSB | 6.51 LSB | 6.13 LSB | 7.14 LSB | met |
-| dc_transfer, inner step means from the line | at most 0.5 LSB | 0.010 LSB | 0.004 LSB | 0.061 LSB | met |
-| power, supply and reference at 10 MS/s | at most 400 uW | 72.4 uW | | | met |
-| pd_current, supply, reference and inputs | at most 1000 nA | 13.9 nA | 2.5 nA | 230.9 nA | met |
+| function, worst code error | at most 8 LSB | 6.51 LSB | 6.13 LSB | 10.14 LSB | open |
+| dc_transfer, inner step means from the line | at most 0.5 LSB | 0.010 LSB | 0.004 LSB | 0.466 LSB | met |
+| power, supply and reference at 10 MS/s | at most 400 uW | 117.5 uW | | | met |
+| pd_current, supply, reference and inputs | at most 1000 nA | 12.3 nA | 3.5 nA | 231.6 nA | met |
 | wakeup, from a discharged start and from a power-down entered mid-conversion | at most 1000 ns | 568.2 ns | 568.2 ns | 568.2 ns | met |
-| midway_loop (own row), step on a code edge | at most 0.25 LSB | 0.1 LSB | 0.1 LSB | 0.1 LSB | met |
-| msb_decision (own row), 1 mV at 0.5 V common mode | at most 3.125 ns | 1.10 ns | 2.41 ns | 0.72 ns | met |
-| fine_decision (own row), 0.1 mV at 0.5 V common mode | at most 3.125 ns | 1.19 ns | 2.76 ns | 0.77 ns | met |
-| cm_spread (own row), top-plate common mode over the eight decisions | at most 5 mV | 11.8 mV | 11.0 mV | 14.6 mV | open |
+| midway_loop (own row), step on a code edge | at most 0.25 LSB | 0.1 LSB | 0.1 LSB | 1.1 LSB | open |
+| msb_decision (own row), 1 mV at 0.5 V common mode | at most 3.125 ns | 1.04 ns | 1.58 ns | 0.75 ns | met |
+| fine_decision (own row), 0.05 mV either side of the threshold | at most 3.125 ns | 1.10 ns | 1.93 ns | 0.76 ns | met |
+| cm_spread (own row), top-plate common mode over the eight decisions | at most 5 mV | 11.8 mV | 11.0 mV | 14.8 mV | open |
 | header_ramp (own row), worst over 1.08 and 1.32 V, -40 and 85 C | at most 200 ns | 154.2 ns | 183.3 ns | 131.0 ns | met |
-| header_droop (own row), same | at most 10 mV | 8.09 mV | 7.48 mV | 8.87 mV | met |
+| header_droop (own row), same | at most 10 mV | 11.69 mV | 10.88 mV | 12.51 mV | open |
 | header_gate (own row), same | at most 50 mV | 0.20 mV | 0.31 mV | 0.63 mV | met |
-| core_decision (kempas_core.toml), 0.05 mV past the threshold, extracted core alone | at most 3.125 ns | 1.49 ns | no decision within the phase | 0.95 ns | open |
+| core_decision (kempas_core.toml), 0.05 mV past the threshold, extracted core alone | at most 3.125 ns | 1.00 ns | 1.84 ns | 0.69 ns | met |
 | loop_stability, sndr, sfdr, model_agreement | | | | | model not built |
 | sequencer_bench, sequencer_reset, flow rows | | | | | not built |
 
-The worst code error is almost all gain error. Top-plate sampling divides the DAC by the whole top-plate capacitance, and the gate capacitance of the longer main pair adds to it, so the simulated DAC gain is 0.94 at typ and a step near 85 % of full scale sits 6.1 to 7.1 LSB from the ideal code untrimmed. The offset is the comparator's, untrimmed, and includes the charge that the sampling, share and clear switches leave. It now mostly shifts the transfer, because the common mode stays near 0.5 V in every decision.
+The worst code error at typ and slow_cold is almost all gain error. Top-plate sampling divides the DAC by the whole top-plate capacitance, and the gate capacitance of the longer main pair adds to it, so the simulated DAC gain is 0.94 and a step near 85 % of full scale sits about 6 LSB from the ideal code untrimmed. The offset is the comparator's, untrimmed, and includes the charge that the sampling, share and clear switches leave.
 
-The common mode still spreads by 11 to 15 mV over a conversion, against the project's own 5 mV row, and the cause is not found yet. The extracted core decides 0.1 mV in 1.49 ns at typ and 0.95 ns at fast_hot, but at slow_cold it does not decide within the 3.125 ns clock phase. A run of the core_alone bench with a 6 ns phase, made while the layout was drawn, timed it at 3.70 ns, because its wiring adds about 1 ns to the schematic's 2.75 ns. Both stand on the pending list. See doc/failures.md for the trials behind the comparator's sizes and doc/crossings.md for the crossing runs.
+Four rows are open on the double tail, each with its figures and probable cause in doc/failures.md and signoff/pending. At fast_hot the stored residue grows from conversion to conversion from the DC step at code 237 on, which costs function and midway_loop there. The residue nodes sit 30 to 42 mV below the top plates' common mode in a scratch converter run, and a residue pair whose gates sit lower takes more of the shared tail current, so the converter's a is larger than the residue bench, which starts the residue nodes at 0.5 V, shows. The top-plate common mode still steps by up to 15 mV after the MSB (cm_spread). The double tail also draws more charge from VDDA in each decision than the StrongARM latch before it, and the VDDA droop exceeds 10 mV at 1.32 V on every process corner.
 
-The core layout is shown in layout/README.md. It is 76.5 x 57.0 um (4,361 um2, kempas_core.area_um2 in the same run), against the plan's 3,600 um2, because the share and clear switches need their own boost capacitors.
+The drawn core (layout/README.md) passes DRC and LVS and decides within the phase at every corner on its extracted netlist. It is 76.5 x 57.0 um (4,361 um2, kempas_core.area_um2 in the same run), against the plan's 3,600 um2, because the share and clear switches need their own boost capacitors. In one whole run of signoff/kempas.toml with the extracted core in every bench, made while designing and not committed, the comparator rows held but the residue grew in the same way already at typ, so the converter benches stay on the schematic for now (pending extracted_core). See doc/failures.md for the trials behind the comparator's sizes and doc/crossings.md for the crossing runs, which were made on the StrongARM core and have not been repeated on the double tail.
 
 The design review and the cases found since are kept with their coverage in doc/design_review.rst.
 
@@ -62,7 +62,7 @@ In power-down the sequencer finishes the conversion, turns the header off and, t
 | kempas_bootsw | circuits/kempas_bootsw.sp | Bootstrapped NMOS sampling switch, one side |
 | kempas_cdac | circuits/kempas_cdac.sp | One side's split binary cap_cmim array, 256 units of 2 x 2 um, each its own instance |
 | kempas_drivers | circuits/kempas_drivers.sp | One side's bottom-plate inverters on VREF, two a weight, with VREF decoupling |
-| kempas_core | circuits/kempas_core.sp | StrongARM comparator with main and residue PMOS pairs on one tail, SR latch, bootstrapped clear and share switches, residue capacitors |
+| kempas_core | circuits/kempas_core.sp | Double-tail comparator with main and residue PMOS pairs on one first-stage tail, SR latch, bootstrapped clear and share switches, residue capacitors |
 | kempas_header | circuits/kempas_header.sp | PMOS header with gate soft-start, VDDA decoupling and clamp |
 | kempas_adc | circuits/kempas_adc.sp | Top level of the macro, with estimated wire loads on the control lines |
 | kempas_seq | rtl/kempas_seq.sv | Sequencer, run inside ngspice through d_cosim and Verilator (circuits/kempas_seq.sp) |
@@ -88,11 +88,11 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 | Bench | What it runs | Figures |
 |---|---|---|
 | residue | Core with both DACs as load and both sampling switches from 50 ohm sources. A stored error of plus and minus 4 LSB is shared onto the residue capacitors through the real clear and share switches, then the trip point is found by bisection, all in one ngspice process: at decision 1, at decision 8 after bits 7 to 1 of code 0xAA have switched, and with the common mode 50 mV low and high. A last pair of runs stores 16 LSB of either sign and clears it | a at decisions 1 and 8 (row residue_a), offset_mv (own row offset), offset_cm_change_mv, clear_left_pct, clear_injection_mv |
-| decision | Core with both DACs as load, a large decision to set the latch, then 1 mV and 0.1 mV each way at 0.5 V common mode, with the clock high for 6.2 ns so that a slow decision is still timed | msb_decision_ns, fine_decision_ns (own rows msb_decision, fine_decision) |
+| decision | Core with both DACs as load, a large decision to set the latch the other way, then 1 mV either way at 0.5 V common mode, and 0.05 mV either side of the comparator's own threshold, found first by bisection after a large decision of either sign, with the clock high for 6.2 ns so that a slow decision is still timed | msb_decision_ns, fine_decision_ns (own rows msb_decision, fine_decision), offset_uv, hysteresis_uv |
 | header | Header loaded by the core and both sampling switches, wake, two conversions, power-down, at both ends of supply and temperature on every process corner | ramp_ns, vdda_droop_mv, gate_mv_at_start (own rows header_ramp, header_droop, header_gate), pd_current_na, inrush_ma |
 | dcstep | DAC weights simulated on the macro, then the whole converter with its sequencer from a discharged start: wake, restore, two warm-up conversions and five steps of six conversions (codes 19, 90, 166 and 237 on their predicted centres, and one step on the predicted edge between codes 110 and 111) | code_error_lsb, inl_lsb, power_uw, midway_error_lsb, cm_spread_mv (own row cm_spread), step means and inputs, DAC gain, top-plate residue of every kept conversion |
 | wake | Whole converter from a discharged start with PD held, release at 60 ns and twelve conversions near -85 % of full scale, power-down entered in the middle of a conversion, the input moved to near +85 % while down, release after 0.5 us, twelve conversions | wake_ns for both releases, pd_current_na (last 300 ns before the second release, supply, reference and both inputs) |
 
-CPU time a run, one ngspice thread, from the runs made while designing on this commit's circuits: dcstep about 23 minutes, wake about 22, residue about 4.5 a sample, core_alone (extracted core) about 2.5, header under one, decision a few seconds. CI runs eight at a time on 8 cores, and the whole of .ci/run took 42 minutes.
+Time of one run, one ngspice thread, as the run folders of the signoff run above show it, with eight runs sharing 8 cores: dcstep about 11.5 minutes a corner, wake about 9, residue about 3 a sample, decision about 1.7, core_alone (extracted core) about 1.5, header about 15 seconds a point. The whole of .ci/run took 26 minutes on 8 cores.
 
 Inputs come from 50 ohm sources with 1 ns edges, VREF from 1.0 V through 10 ohm, and the clock with 50 ps edges. The sequencer's outputs reach the macro through XSPICE bridges with 100 ps edges, which stand for its output cells. Benches hold no ideal element inside or between the analog blocks. The core alone is also simulated from its layout in signoff/kempas_core.toml (benches/core_alone.sp).

@@ -2,7 +2,7 @@
 
 Each block's shortest bench is run once, outside CI, at the crossings of process, supply, temperature and passives that the specification's ranges allow. Slow and cold (ss, 1.08 V, -40 C) is the configuration's own slow_cold corner, which every CI run covers. `make crossings` (crossings/run.py) runs all of them and rewrites this page. The transistor-against-passives corners are defined in crossings/passives.toml, outside signoff/, so that CI does not run them.
 
-The figures below come from one run of `python3 crossings/run.py decision header residue residue_full_cycle`, on the schematic of this commit's circuits, and were transcribed from its logs in build/crossings/. That run was stopped after its decision, header and residue runs at the four crossings, to free the machine for the whole-converter benches. These runs were not made: residue_full_cycle (SHARE and CLEAR held a whole cycle) with its nominal residue runs at typ and slow_cold, dcstep at the four crossings, and wake at ss, 1.08 V, 85 C. They stay on the pending list.
+The figures below come from one run of `python3 crossings/run.py decision header residue residue_full_cycle`, on the schematic of the circuits of commit 729da3a, whose comparator was the single-stage StrongARM latch, and were transcribed from its logs in build/crossings/. They have not been repeated on the double-tail comparator that replaced it, so the decision and residue rows below do not describe the present core. That run was stopped after its decision, header and residue runs at the four crossings, to free the machine for the whole-converter benches. These runs were not made: residue_full_cycle (SHARE and CLEAR held a whole cycle) with its nominal residue runs at typ and slow_cold, dcstep at the four crossings, and wake at ss, 1.08 V, 85 C. They stay on the pending list.
 
 | Crossing | Conditions | Bench | Figures |
 |---|---|---|---|

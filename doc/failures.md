@@ -119,8 +119,52 @@ Fix: a bench fails at once when ngspice cannot open a shared library or d_cosim 
 
 dcstep at slow_cold stopped with "timestep too small" at 1.46 us when reltol was relaxed to 1e-3 to save time, so it stays at 1e-4. At 1e-4 dcstep takes about 23 minutes of CPU a corner and wake about 22 on the split DAC, and runs that shared the machine with the mismatch runs passed the benches' own 30-minute limit and were killed.
 
-Fix: the limit of one ngspice run is 60 minutes, in the benches and in the configuration. CI took 42 minutes, which stays open (pending ci_time), together with the cost of the benches.
+Fix: the limit of one ngspice run is 60 minutes, in the benches and in the configuration. CI then took 42 minutes. A later run of .ci/run on a clean clone, with the double-tail core, took 26 minutes on 8 cores, the spec group of signoff/kempas.toml 22 of them.
 
-## Extracted core too slow at slow_cold (open)
+## Extracted StrongARM core too slow at slow_cold
 
-The drawn core passes DRC and LVS, but on its extracted netlist it decides 0.05 mV past its threshold in 3.70 ns at slow_cold (core_alone bench with a 6 ns clock phase), against 2.76 ns for the schematic and the 3.125 ns phase. The extracted wiring, about 58 fF on the tail, 29 fF on each integration node and 6 fF on each latch output, adds about 1 ns. Most of it comes from oa and ob. The schematic's estimated wire loads were low. This is not mended yet. The levers are the tail, now at 8 um for the fast_hot offset, the latch load and the latch wiring.
+The first drawn core was a StrongARM latch stacked on the input pairs. It passed DRC and LVS, but on its extracted netlist it decided 0.05 mV past its threshold in 3.70 ns at slow_cold (core_alone bench, 6 ns clock phase), against 2.76 ns for the schematic and the 3.125 ns phase. The integration nodes reached 0.4 V within 1.1 ns, but the latch outputs reached the NMOS threshold only at 2.3 ns, since at 1.08 V and -40 C the pairs leave little headroom for the latch above them. In scratch runs on the extracted netlist the wiring of oa and ob cost 0.36 ns and that of the SR latch 0.27 ns. Wider latch devices, a wider tail, stronger clock drive and shorter wiring each gave back 0.1 to 0.4 ns, and the best mix stayed at 3.1 to 3.3 ns.
+
+Fix: a double-tail comparator. The first stage only integrates, and a latch on its own NMOS tail has the whole supply across it. The drawn double-tail core with its first sizes decided in 1.82 ns at slow_cold on its extracted netlist.
+
+## Double-tail offset at fast_hot
+
+With the latch inputs (XMIA, XMIB) at 8 / 0.26 um, the comparator offset at fast_hot spread from -41.6 to 43.0 mV over eight mismatch samples (scratch bisection of the core alone). These devices hold the latch outputs high until the integration nodes come within one PMOS threshold of VDDA, about 1.0 V at fast_hot, and by then the input pairs are in triode, so the first stage no longer has gain to cover the latch's own offset.
+
+Fix: latch inputs at 6 / 0.13 um, which let go earlier, a 2 um latch tail and cross pairs 0.52 um long. The residue bench then gave offsets from -11.4 to 7.1 mV at fast_hot and -14.1 to 9.0 mV at slow_cold in eight samples (schematic with estimated wire loads), with 1.92 ns for the 0.1 mV decision at slow_cold (decision bench, schematic).
+
+## Common mode moving at the MSB (open)
+
+In the CI run of commit defb639 (StrongARM core, schematic), the dcstep bench at typ puts the top plates at 498.5 mV for decision 1 and at 502 to 510 mV after the MSB switches, then within 0.9 mV over decisions 2 to 8. The step grows with the input, from about 4 mV near mid-scale to 11 mV near 85% of full scale. The probable cause is the input pairs' gate capacitance, about 0.4 pF a side against 1.6 pF of DAC, which depends on voltage once the two top plates sit far apart after the MSB. The MSB sees a different common mode only for large inputs, where its decision is easy, but cm_spread measures all eight decisions and stays open.
+
+On the double-tail core (schematic with estimated wire loads, dcstep at typ, signoff sim) the spread is the same, 11.8 mV, and reading the common mode 0.1 ns or 0.3 ns before each clock edge in place of at the edge changes it by under 0.3 mV, so it is no artefact of kickback at the edge. The step after the MSB is 3.7 mV at 0.125 V of differential input, 4.7 mV at 0.28 V and 11.6 mV at 0.8 V, close to 3.4 mV plus 12.5 mV/V2 times the square of the input. Scratch runs of one MSB step with ideal sampling switches and ideal bottom-plate steps (typ, schematic) gave no shift from the two DACs alone, 1.1 mV at 0.8 V of input with the core added and its clock low, and 4.4 mV with its clock running; at zero input the core gave -0.3 mV. The input pairs thus account for about a third of the shift at full scale. With the kit's drivers in place of the ideal steps the shift was 4.5 mV; runs with the bootstrapped sampling switches did not reach an operating point and were not finished. The rest, and the part that does not depend on the input, are not located yet. Read every 0.4 ns through one conversion at 0.8 V of input (the same dcstep record), the top plates sit at -1.5 mV from 0.5 V before decision 1. Each high phase of CMPCLK kicks their common mode up by about 50 mV, as the first-stage tail turns on under the input pair, and it falls back when the clock falls, while the DAC step settles within about 2.5 ns. After decision 1 it comes back only to about 9.5 mV, and after later decisions to within about 1 mV of that, still falling by about 1 mV when decision 3 is taken. So the shift is probably the part of the first kick that does not come back, at the one decision where one transistor of the pair is far off. Nothing has been changed for it yet; candidates are a smaller main pair, neutralising capacitors from the opposite drains, or a small preamplifier ahead of the pair.
+
+## Decision bench on the extracted core
+
+Moved onto the extracted core, the decision bench found no decision for the 0.1 mV step at typ: it stepped the input 0.05 mV either side of zero, and the drawn core has a systematic offset of -0.54 mV with 0.24 mV of hysteresis (decision bench, typ, extracted core, signoff sim). Its probable source is the unequal coupling of CMPCLK onto oa and ob in the layout (0.049 against 0.031 fF in the extraction); that was not tested on its own. The schematic had no systematic offset, so the old bench never showed it.
+
+Fix: the bench first finds the threshold after a large decision of either sign by bisection, as core_alone does, and times the 0.1 mV decision 0.05 mV past each threshold. The 1 mV decision at the MSB stays 1 mV either side of zero. The offset remains well inside the 16 mV of the offset row.
+
+## Tail-length fault not caught on the double tail (open)
+
+The planted fault that gives the first-stage tail the pairs' 1.04 um length made the StrongARM core miss the 0.1 mV decision at slow_cold. On the drawn double tail, with the slip made in both the schematic and the layout script, the decision bench at slow_cold still timed the 0.1 mV decision at 2.74 ns (scratch signoff sim on a patched copy, extracted core), inside the 3.125 ns phase, and the signoff run of signoff/kempas.toml on the schematic did not catch it either, probably because the latch on its own tail no longer waits for the first stage to pull its outputs far. The fault stays in signoff/kempas.toml and on the pending list as a miss. A second slip in both views, the latch inputs XMIA and XMIB drawn at the cross pairs' 0.52 um, leaves the comparator with no decision within the phase at slow_cold in the same kind of run, and is planted beside it.
+
+## Extracted core in the whole converter (open)
+
+With the drawn core's layout key in signoff/kempas.toml, so that every bench simulated its extracted netlist (one whole `signoff run` of that configuration, double-tail core, not committed), the comparator rows held but the converter did not. residue_a stayed within its limits (0.86 to 0.957, against 0.86 to 0.92 for the schematic; at slow_cold 0.94 to 0.96 against 0.90 to 0.92), the offset stayed within -12.5 to 6.5 mV, and the decisions took at most 1.49 ns (1 mV) and 1.88 ns (0.1 mV). But the worst code error of the DC steps was 26.0 LSB at typ and up to 48.6 LSB at slow_cold, the DC transfer was 3.1 to 9.1 LSB off the line, the midway step 1.5 LSB off at fast_hot, the wake bench at fast_hot ended with code 0 against a settled 8.8, and the VDDA droop reached 12.25 mV at ff, 1.32 V, 85 C against 10 mV.
+
+In the dcstep record at typ, the top-plate residue after each conversion already swung by about plus and minus 1 LSB at the first step, where it should stay within half an LSB, then grew by a factor of about -1.35 a conversion through the steps at codes 90 and 166, to 20 LSB, and settled again at code 237. A scratch run of the converter at the code-166 input alone, from the same start, stayed bounded (residue nodes within 1.8 mV), so the growth depends on the history of the record. The extraction couples each top plate to its residue node by 7.8 to 8.3 fF and each first-stage output to the residue node of the same side by 4.9 fF, none of which the schematic has. In that scratch run the residue nodes moved by 0.35 % of each top-plate step, and their common mode drifted to 50 mV below 0.5 V over ten conversions (42 mV on the schematic), while the residue bench sets it to 0.5 V. The schematic later showed the same kind of growth at fast_hot, whose probable cause is given in the next note (Residue common mode below the top plates).
+
+Fix so far: none. signoff/kempas.toml simulates the schematic with its estimated wire loads again, and the extracted core stays on the pending list with these figures. The next runs to make are the residue bench with the residue nodes' common mode 50 mV low, and the dcstep record with the residue nodes saved.
+
+## Residue common mode below the top plates (open)
+
+The first whole run of signoff/kempas.toml with the double-tail schematic (estimated wire loads) missed function at fast_hot (10.14 LSB against 8) and midway_loop there (1.1 LSB against 0.25). In its dcstep record the top-plate residue left after each conversion grew by a factor of about -1.3 a conversion from the step at code 237 on, to 6 LSB, which a loop with a = 0.87 cannot do. The residue bench, which measured a = 0.86 to 0.87 at fast_hot, starts its residue nodes at the 0.5 V common mode of the top plates. In a scratch run of the converter at typ with the residue nodes saved, they sat 30 to 42 mV below the top plates' common mode during the decisions, after ten conversions, and were still falling slowly. The decisions lift them by about 10 mV over a conversion, and CLEAR and SHARE take them down again, so this is probably the charge that the bootstrapped NMOS clear and share switches inject when they open, which SHARE gives back only in part. Both pairs share one tail, so a residue pair whose gates sit lower takes more of the tail current. A scratch residue bench at fast_hot (no mismatch) with the residue nodes started 50 mV low gave a = 0.948, against 0.867 from 0.5 V. The same kind of growth, from the step at code 90 on and at typ too, probably also broke the converter on the extracted core (Extracted core in the whole converter).
+
+Scratch runs of the converter at fast_hot (code-166 input, residue nodes saved, schematic) traced where the charge goes. In steady state the decisions and sampling lift the residue nodes by about 8 mV, CLEAR takes them down by about 35 mV, SHARE averages them with the top plates, which sit within 1 mV of 0.5 V just before it, and SHARE's opening takes another 5 mV. A bootstrapped switch takes its own gate charge from the node its boost capacitor is referred to, and the clear switches are referred to the residue nodes, so every CLEAR draws that charge, about C_gate (VDDA + 0.5 V), from them and gives it to VSS when the gate falls. Two changes were tried (the first at typ, the second at fast_hot) and neither moved the residue nodes by more than 2 mV. With 200 fF on the node between the two clear switches, which otherwise falls to -0.66 V after CLEAR, that node stayed at -0.14 V. With the clear switches' boost referred to the top plates in place of the residue nodes, the top plates lost the charge instead (33 mV just before SHARE), and SHARE, which joins the two, gave the same common mode as before; the differential residue also picked up about 6 mV, which set the loop swinging.
+
+Nothing is changed for it yet. The charge has to come from outside the top plates and residue nodes, or be given back to them. Candidates are a clear switch referred to a VREF/2 node with its own decoupling, a CLEAR that also ties the node between its two switches to VREF/2, or one pair sitting on its own tail. The residue bench should also measure a with the residue nodes where the converter leaves them.
+
+## VDDA droop with the double tail (open)
+
+With the double tail, the header bench found VDDA dipping during conversions by up to 12.5 mV at ff, 11.7 mV at tt and 10.9 mV at ss, each at 1.32 V (signoff run of signoff/kempas.toml, schematic), against at most 8.9 mV with the StrongARM core and the 10 mV of header_droop. Its first stage charges both integration nodes to VDDA in every decision, and the latch has a tail of its own. In one scratch run, 70 pF of decoupling in place of 50 pF gave 10.5 mV there, still over, and stretched the ramp at ss, 1.08 V, 85 C from 183 to 194 ns of its 200 ns, so it was not kept. The droop did not fall in proportion to the capacitance, so part of it is the header's own resistance.
