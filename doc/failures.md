@@ -163,7 +163,9 @@ The first whole run of signoff/kempas.toml with the double-tail schematic (estim
 
 Scratch runs of the converter at fast_hot (code-166 input, residue nodes saved, schematic) traced where the charge goes. In steady state the decisions and sampling lift the residue nodes by about 8 mV, CLEAR takes them down by about 35 mV, SHARE averages them with the top plates, which sit within 1 mV of 0.5 V just before it, and SHARE's opening takes another 5 mV. A bootstrapped switch takes its own gate charge from the node its boost capacitor is referred to, and the clear switches are referred to the residue nodes, so every CLEAR draws that charge, about C_gate (VDDA + 0.5 V), from them and gives it to VSS when the gate falls. Two changes were tried (the first at typ, the second at fast_hot) and neither moved the residue nodes by more than 2 mV. With 200 fF on the node between the two clear switches, which otherwise falls to -0.66 V after CLEAR, that node stayed at -0.14 V. With the clear switches' boost referred to the top plates in place of the residue nodes, the top plates lost the charge instead (33 mV just before SHARE), and SHARE, which joins the two, gave the same common mode as before; the differential residue also picked up about 6 mV, which set the loop swinging.
 
-Nothing is changed for it yet. The charge has to come from outside the top plates and residue nodes, or be given back to them. Candidates are a clear switch referred to a VREF/2 node with its own decoupling, a CLEAR that also ties the node between its two switches to VREF/2, or one pair sitting on its own tail. The residue bench should also measure a with the residue nodes where the converter leaves them.
+A third scratch run at fast_hot referred the clear switches' boost to a 0.5 V node of its own, an ideal source behind 10 kohm with 10 pF, which stands for a VREF/2 divider. The residue nodes then sat 8 to 21 mV below 0.5 V during the decisions, against 41 to 54 mV before. That run, like the one without the change, stayed bounded at this input, so it does not yet show that the growth in the dcstep record is gone. Tying the node between the two clear switches to the same 0.5 V as well left them 11 to 24 mV below, no better. The rest comes mostly from CLEAR's and SHARE's own opening.
+
+Nothing is changed in the circuits yet. The next step is a VREF/2 divider of about 10 kohm with its own decoupling, off in power-down, as the clear switches' boost reference, with the core's layout redrawn for it and the converter benches run again at every corner. The residue bench should also measure a with the residue nodes where the converter leaves them.
 
 ## VDDA droop with the double tail (open)
 
