@@ -38,47 +38,33 @@ XC vdda 0 ck low low topp topn outp outn kempas_core
 * Results are kept in shell variables, since each run makes a new plot and
 * hides the vectors of the one before.
 
-* Threshold after a large decision for N: the second clock edge decides P
+* Threshold after a large decision for N, then for P: the second clock edge decides P
 * above it. The outputs are read just before the clock falls, when the SR
 * latch holds whatever the comparator decided within the phase.
-alterparam big = -20m
-set low = -3m
-set high = 3m
-repeat 10
-  let mid = ($low + $high) / 2
-  set mid = "$&mid"
-  alterparam step = $mid
-  reset
-  tran 10p 11.3n
-  let final = v(outp)[length(v(outp)) - 1] - v(outn)[length(v(outn)) - 1]
-  if final > 0
-    set high = $mid
+foreach big -20m 20m
+  alterparam big = $big
+  set low = -3m
+  set high = 3m
+  repeat 10
+    let mid = ($low + $high) / 2
+    set mid = "$&mid"
+    alterparam step = $mid
+    reset
+    tran 10p 11.3n
+    let final = v(outp)[length(v(outp)) - 1] - v(outn)[length(v(outn)) - 1]
+    if final > 0
+      set high = $mid
+    else
+      set low = $mid
+    end
+  end
+  let trip = ($low + $high) / 2
+  if $big < 0
+    set trip_n = "$&trip"
   else
-    set low = $mid
+    set trip_p = "$&trip"
   end
 end
-let trip = ($low + $high) / 2
-set trip_n = "$&trip"
-
-* the same after a large decision for P
-alterparam big = 20m
-set low = -3m
-set high = 3m
-repeat 10
-  let mid = ($low + $high) / 2
-  set mid = "$&mid"
-  alterparam step = $mid
-  reset
-  tran 10p 11.3n
-  let final = v(outp)[length(v(outp)) - 1] - v(outn)[length(v(outn)) - 1]
-  if final > 0
-    set high = $mid
-  else
-    set low = $mid
-  end
-end
-let trip = ($low + $high) / 2
-set trip_p = "$&trip"
 
 * timed decisions 0.05 mV past each threshold
 let over = $trip_n + 50u

@@ -30,45 +30,31 @@ XC vdda 0 ck low low topp topn outp outn kempas_core
 * makes the decision that counts; the outputs are read at 20.5 ns, just
 * before the clock falls, when the SR latch holds what was decided.
 
-* threshold after a large decision for N
-alterparam big = -20m
-set low = -2m
-set high = 2m
-repeat 9
-  let mid = ($low + $high) / 2
-  set mid = "$&mid"
-  alterparam step = $mid
-  reset
-  tran 10p 20.5n
-  let final = v(outp)[length(v(outp)) - 1] - v(outn)[length(v(outn)) - 1]
-  if final > 0
-    set high = $mid
+* threshold after a large decision for N, then for P
+foreach big -20m 20m
+  alterparam big = $big
+  set low = -2m
+  set high = 2m
+  repeat 9
+    let mid = ($low + $high) / 2
+    set mid = "$&mid"
+    alterparam step = $mid
+    reset
+    tran 10p 20.5n
+    let final = v(outp)[length(v(outp)) - 1] - v(outn)[length(v(outn)) - 1]
+    if final > 0
+      set high = $mid
+    else
+      set low = $mid
+    end
+  end
+  let trip = ($low + $high) / 2
+  if $big < 0
+    set trip_n = "$&trip"
   else
-    set low = $mid
+    set trip_p = "$&trip"
   end
 end
-let trip = ($low + $high) / 2
-set trip_n = "$&trip"
-
-* the same after a large decision for P
-alterparam big = 20m
-set low = -2m
-set high = 2m
-repeat 9
-  let mid = ($low + $high) / 2
-  set mid = "$&mid"
-  alterparam step = $mid
-  reset
-  tran 10p 20.5n
-  let final = v(outp)[length(v(outp)) - 1] - v(outn)[length(v(outn)) - 1]
-  if final > 0
-    set high = $mid
-  else
-    set low = $mid
-  end
-end
-let trip = ($low + $high) / 2
-set trip_p = "$&trip"
 
 * timed decisions: 1 mV either way, then 0.05 mV past each threshold
 alterparam big = -20m
