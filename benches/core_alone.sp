@@ -1,5 +1,5 @@
 KEMPAS comparator core alone: decision time at 0.1 mV
-* One DAC side of cap_cmim (1.62 pF) on each top plate, driven through 100 ohm,
+* One DAC side of cap_cmim (2.70 pF) on each top plate, driven through 100 ohm,
 * and the residue nodes at 0.5 V. A large decision sets the SR latch, then the
 * input steps to 0.05 mV past the comparator's own threshold, either way.
 * The drawn core has a systematic offset of some hundred uV, far more than the
@@ -15,15 +15,15 @@ Vtn tn_src 0 0.5
 Rtp tp_src topp 100
 Rtn tn_src topn 100
 
-* four 16.4 um squares a side, as much as 256 units of 2 x 2 um with their perimeter
-XLP1 topp 0 cap_cmim w=16.4u l=16.4u
-XLP2 topp 0 cap_cmim w=16.4u l=16.4u
-XLP3 topp 0 cap_cmim w=16.4u l=16.4u
-XLP4 topp 0 cap_cmim w=16.4u l=16.4u
-XLN1 topn 0 cap_cmim w=16.4u l=16.4u
-XLN2 topn 0 cap_cmim w=16.4u l=16.4u
-XLN3 topn 0 cap_cmim w=16.4u l=16.4u
-XLN4 topn 0 cap_cmim w=16.4u l=16.4u
+* four 21.2 um squares a side, as much as 256 units of 2.6 x 2.6 um with their perimeter
+XLP1 topp 0 cap_cmim w=21.2u l=21.2u
+XLP2 topp 0 cap_cmim w=21.2u l=21.2u
+XLP3 topp 0 cap_cmim w=21.2u l=21.2u
+XLP4 topp 0 cap_cmim w=21.2u l=21.2u
+XLN1 topn 0 cap_cmim w=21.2u l=21.2u
+XLN2 topn 0 cap_cmim w=21.2u l=21.2u
+XLN3 topn 0 cap_cmim w=21.2u l=21.2u
+XLN4 topn 0 cap_cmim w=21.2u l=21.2u
 
 XC vdda 0 ck low low topp topn outp outn kempas_core
 .ic v(xc.resp)=0.5 v(xc.resn)=0.5

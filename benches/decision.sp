@@ -22,6 +22,7 @@ XDP topp vref vref vref vref vref vref vref 0 0 0 0 0 0 0 vref 0 kempas_cdac
 XDN topn vref vref vref vref vref vref vref 0 0 0 0 0 0 0 vref 0 kempas_cdac
 XC vdda 0 ck low low topp topn outp outn kempas_core
 .ic v(xc.resp)=0.5 v(xc.resn)=0.5 v(xc.middle)=0.5
+.nodeset v(xc.ref)=0.5
 
 .option method=gear reltol=1e-4
 .control

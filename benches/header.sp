@@ -14,9 +14,9 @@ XSWN vdda 0 sample inn topn kempas_bootsw
 XCOP outp 0 cparasitic c=2f
 XCON outn 0 cparasitic c=4f
 
-* DAC arrays as plain 1.6 pF caps, bottom plates quiet
-XCTP topp 0 cap_cmim w=32.6u l=32.6u
-XCTN topn 0 cap_cmim w=32.6u l=32.6u
+* DAC arrays as plain 2.7 pF caps, bottom plates quiet
+XCTP topp 0 cap_cmim w=42.4u l=42.4u
+XCTN topn 0 cap_cmim w=42.4u l=42.4u
 
 * inputs, 50 ohm, 0.5 V common mode
 Vinp inp_src 0 sin(0.5 0.2 1.7meg)

@@ -94,6 +94,7 @@ XC vdda 0 ck sh cl topp topn outp outn kempas_core
 * settle a step at slow_cold.
 .param residue_cm = {common} top_p = {common} top_n = {common}
 .ic v(xc.resp)={{residue_cm}} v(xc.resn)={{residue_cm}} v(xc.middle)={{residue_cm}} v(topp)={{top_p}} v(topn)={{top_n}}
+.nodeset v(xc.ref)=0.5
 .option method=gear reltol=1e-4
 .control
 """

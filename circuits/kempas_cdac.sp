@@ -2,8 +2,10 @@
 
 * unit and doubling groups, every unit its own instance for mismatch
 .subckt kempas_cdac_u1 TOP BOT
-* 2 x 2 um unit, 6.3 fF with perimeter
-XC1 TOP BOT cap_cmim w=2u l=2u
+* 2.6 x 2.6 um unit, 10.6 fF with perimeter
+* The input pair and the wiring add about 0.14 pF to each top plate, and a 2 um
+* unit left the DAC's gain at 0.92, over 8 LSB off the ideal code near full scale.
+XC1 TOP BOT cap_cmim w=2.6u l=2.6u
 .ends
 
 .subckt kempas_cdac_u2 TOP BOT

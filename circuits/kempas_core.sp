@@ -14,11 +14,14 @@ XPA m A VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 XPB Y B m VDD sg13_lv_pmos w=1.2u l=0.13u
 .ends
 
-* bootstrapped NMOS switch between A and B, boosted from A
+* bootstrapped NMOS switch between A and B, boosted from REF
 * Both ends sit near the 0.5 V common mode, so the gate only has to climb one
 * VDDA above it. The pass device is strong, since the switch gets half a
 * clock cycle and its gate must be up within about 0.3 ns.
-.subckt kempas_core_boot VDDA VSS EN A B w=8u ng=4 cboost=11u
+* The boost capacitor's bottom plate is lifted from REF, not from A. Lifted
+* from A, every pulse drew the gate's charge out of the floating residue nodes
+* and left them 30 to 55 mV below the top plates.
+.subckt kempas_core_boot VDDA VSS EN A B REF w=8u ng=4 cboost=11u
 
 * control inverters
 XI1N enb EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
@@ -42,9 +45,9 @@ XD4P go hold VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
 XMS A gate B VSS sg13_lv_nmos w={w} l=0.13u ng={ng}
 
 * boost capacitor
-* about ten times the gate side, so the gate reaches 0.9 VDDA above A
+* about ten times the gate side, so the gate reaches 0.9 VDDA above REF
 XCB boost bottom cap_cmim w={cboost} l={cboost}
-XMBI A gate bottom VSS sg13_lv_nmos w=1u l=0.13u
+XMBI REF gate bottom VSS sg13_lv_nmos w=1u l=0.13u
 XMBB bottom hold VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMCH boost gate VDDA boost sg13_lv_pmos w=1u l=0.13u
 
@@ -146,32 +149,45 @@ XLN VDDA VSS oab qp qn kempas_core_nor2
 XOP VDDA VSS qp OUTP kempas_core_inv
 XON VDDA VSS qn OUTN kempas_core_inv
 
+* boost reference for the share and clear switches
+* Two equal diode-connected NMOS from VDDA, REF near 0.54 V at typical, 0.48 V
+* at slow_cold and 0.60 V at fast_hot with the switches' 1.5 uA average load.
+* The switches' gate then sits about VDDA above their 0.5 V ends. It takes 5 uA
+* and nothing in power-down, where VDDA is clamped.
+* 1 / 4 um: about 16 kohm at REF
+XMRU VDDA VDDA REF VSS sg13_lv_nmos w=1u l=4u
+XMRL REF REF VSS VSS sg13_lv_nmos w=1u l=4u
+* decoupling to VDDA, about 4 pF, holds REF while a clear pulse starts
+XMRC VDDA REF VDDA VDDA sg13_lv_pmos w=64u l=4u ng=8
+
 * share and clear switches
 * 8 um shares about 1 pF in series within 0.3 ns at slow_cold
-XSP VDDA VSS SHARE TOPP RESP kempas_core_boot
-XSN VDDA VSS SHARE TOPN RESN kempas_core_boot
+XSP VDDA VSS SHARE TOPP RESP REF kempas_core_boot
+XSN VDDA VSS SHARE TOPN RESN REF kempas_core_boot
 * Clear is two switches in series, each boosted from its own side. One switch
 * boosted from RESP alone left 1.4 mV of its own charge across the residue
 * capacitors, which showed as a systematic comparator offset.
-XCLP VDDA VSS CLEAR RESP middle kempas_core_boot w=16u ng=8 cboost=16u
-XCLN VDDA VSS CLEAR RESN middle kempas_core_boot w=16u ng=8 cboost=16u
+XCLP VDDA VSS CLEAR RESP middle REF kempas_core_boot w=16u ng=8 cboost=16u
+XCLN VDDA VSS CLEAR RESN middle REF kempas_core_boot w=16u ng=8 cboost=16u
 
 * residue capacitors
-* trimmed for a near 0.86 at typical (k near 0.43)
-XCRP RESP VSS cap_cmim w=35.8u l=35.8u
-XCRN RESN VSS cap_cmim w=35.8u l=35.8u
+* trimmed for a near 0.86 at typical on the schematic
+XCRP RESP VSS cap_cmim w=42.1u l=42.1u
+XCRN RESN VSS cap_cmim w=42.1u l=42.1u
 
-* estimated wire loads, near the extraction of the single-stage core
+* estimated wire loads, near the extraction of the drawn core
 XCP1 RESP 0 cparasitic c=15f
 XCP2 RESN 0 cparasitic c=15f
-XCP3 ckb 0 cparasitic c=15f
-XCP4 tail 0 cparasitic c=10f
-XCP5 a 0 cparasitic c=25f
-XCP6 b 0 cparasitic c=25f
-XCP7 TOPP 0 cparasitic c=5f
-XCP8 TOPN 0 cparasitic c=5f
-XCP9 oa 0 cparasitic c=5f
-XCP10 ob 0 cparasitic c=5f
-XCP11 qp 0 cparasitic c=5f
-XCP12 qn 0 cparasitic c=5f
+XCP3 ckb 0 cparasitic c=18f
+XCP4 tail 0 cparasitic c=54f
+XCP5 a 0 cparasitic c=19f
+XCP6 b 0 cparasitic c=19f
+XCP7 TOPP 0 cparasitic c=25f
+XCP8 TOPN 0 cparasitic c=25f
+XCP9 oa 0 cparasitic c=7f
+XCP10 ob 0 cparasitic c=7f
+XCP11 qp 0 cparasitic c=3f
+XCP12 qn 0 cparasitic c=3f
+XCP13 REF 0 cparasitic c=59f
+
 .ends

@@ -34,11 +34,11 @@ XCP1 x1 0 cparasitic c=1f
 + H7 H6 H5 H4 H3 H2 H1 L7 L6 L5 L4 L3 L2 L1 B0
 
 * upper halves and B0 down
-* 0.4 pF through 64 units within 2.5 ns at ss
-XD7 VREF VSS D7 H7 kempas_drv_down wn=1u wp=2u wpre=0.6u
-XD6 VREF VSS D6 H6 kempas_drv_down wn=0.5u wp=1u wpre=0.3u
-* 16 units and less on one minimum inverter each
-XD5 VREF VSS D5 H5 kempas_drv_down_small
+* 0.68 pF through 64 units within 2.5 ns at ss
+XD7 VREF VSS D7 H7 kempas_drv_down wn=1.7u wp=3.4u wpre=1u
+XD6 VREF VSS D6 H6 kempas_drv_down wn=0.85u wp=1.7u wpre=0.5u
+XD5 VREF VSS D5 H5 kempas_drv_down wn=0.5u wp=1u
+* 8 units and less on one minimum inverter each
 XD4 VREF VSS D4 H4 kempas_drv_down_small
 XD3 VREF VSS D3 H3 kempas_drv_down_small
 XD2 VREF VSS D2 H2 kempas_drv_down_small
@@ -47,14 +47,14 @@ XD0 VREF VSS D0 B0 kempas_drv_down_small
 
 * lower halves up
 * the PMOS pulls up, so it takes the width that the down driver gives its NMOS, doubled
-XU7 VREF VSS U7 L7 kempas_drv_up wn=1u wp=2u win=0.6u
-XU6 VREF VSS U6 L6 kempas_drv_up wn=0.5u wp=1u win=0.3u
-XU5 VREF VSS U5 L5 kempas_drv_up wn=0.3u wp=0.6u
+XU7 VREF VSS U7 L7 kempas_drv_up wn=1.7u wp=3.4u win=1u
+XU6 VREF VSS U6 L6 kempas_drv_up wn=0.85u wp=1.7u win=0.5u
+XU5 VREF VSS U5 L5 kempas_drv_up wn=0.5u wp=1u
 XU4 VREF VSS U4 L4 kempas_drv_up
 XU3 VREF VSS U3 L3 kempas_drv_up
 XU2 VREF VSS U2 L2 kempas_drv_up
 XU1 VREF VSS U1 L1 kempas_drv_up
 
-* VREF decoupling, 0.94 pF
-XCR VREF VSS cap_cmim w=25u l=25u
+* VREF decoupling, 1.6 pF
+XCR VREF VSS cap_cmim w=32.6u l=32.6u
 .ends

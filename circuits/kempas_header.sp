@@ -22,8 +22,8 @@ XCP3 gate VSS cparasitic c=10f
 * set by that current against the gate charge of the header.
 * switch only
 XMSS1 gate enable soft VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-* 185 ns ramp at ss, 1.08 V, 85 C, 2 mA inrush at ff, 1.32 V, -40 C
-XMSS2 soft enable VSS VSS sg13_lv_nmos w=0.3u l=4.5u ng=1
+* 158 ns ramp at ss, 1.08 V, 85 C, 4.5 mA inrush at ff, 1.32 V, -40 C
+XMSS2 soft enable VSS VSS sg13_lv_nmos w=0.3u l=3u ng=1
 
 * gate-low detect
 * We sense the header gate rather than VDDA. The gate stays on its Miller plateau
@@ -53,8 +53,8 @@ XMH VDDA gate VDD VDD sg13_lv_pmos w=640u l=0.4u ng=64
 * Each comparator decision takes up to 0.75 pC from VDDA within about 150 ps,
 * mostly to charge the tail and the input pairs' wells. The header, kept small for
 * leakage, supplies only part of that edge, so the droop is set mostly here.
-* 50 pF, 9.4 mV droop at ff, PMOS for low gate leakage
-XMDC VDDA VSS VDDA VDDA sg13_lv_pmos w=2000u l=2u ng=200
+* 100 pF, 8.3 mV droop at ff, 1.32 V, PMOS for low gate leakage
+XMDC VDDA VSS VDDA VDDA sg13_lv_pmos w=4000u l=2u ng=400
 XCP4 VDDA VSS cparasitic c=10f
 
 * clamp inputs

@@ -51,7 +51,7 @@ The plan was reviewed before design work by reviewers who saw only the specifica
      - The kit's cmim generator puts a 2 x 2 um unit on a 3.8 um pitch, so the DAC needs 7,400 um2 and not 4,600.
      - medium
      - The area estimate is 12,000 um2 in all.
-     - Later: area from the drawn core.
+     - Now: the core is drawn (kempas_core.area_um2 in signoff/kempas_core.toml). The DAC unit has since grown to 2.6 x 2.6 um for its gain (doc/failures.md, DAC gain on the extracted core), about 9,900 um2 for both arrays on a 4.4 um pitch, an estimate, since the DAC is not drawn.
    * - R1
      - The comparator threshold can move between decision 4 (RESEN low) and decision 5 (RESEN high) by the residue pair's offset and the change of common mode. No redundancy absorbs the step, so an input near a 16-code segment boundary picks up an error that the loop cannot correct, and rows with one offset in the model would not see it.
      - high

@@ -71,7 +71,8 @@ def input_points(changes, start):
 # since the sequencer leaves both HDR_EN and DISCH low until its first event
 # and the operating point would otherwise have floating nodes.
 DISCHARGED = (".ic v(xadc.vdda)=0 v(xadc.topp)=0 v(xadc.topn)=0"
-              " v(xadc.xcore.resp)=0 v(xadc.xcore.resn)=0 v(xadc.xcore.middle)=0")
+              " v(xadc.xcore.resp)=0 v(xadc.xcore.resn)=0 v(xadc.xcore.middle)=0"
+              " v(xadc.xcore.ref)=0")
 
 
 def run(name, stop, input_changes, vin_start, pd_points, initial=DISCHARGED):
@@ -121,7 +122,10 @@ XADC vdd vref 0 inp inn sample low low low hdr_en low
 .include circuits/kempas_adc.sp
 .ic v(xadc.topp)=0.5 v(xadc.topn)=0.5 v(xadc.xcore.resp)=0.5 v(xadc.xcore.resn)=0.5
 + v(xadc.xcore.middle)=0.5
-.option method=gear reltol=1e-4
+* The extracted core found no operating point at slow_cold without this hint,
+* and at fast_hot the default solver stopped at 0.9 ns, where KLU goes on.
+.nodeset v(xadc.xcore.ref)=0.5
+.option method=gear reltol=1e-4 klu
 .control
 tran 100p {stop}
 let differential = v(xadc.topp) - v(xadc.topn)

@@ -2,7 +2,7 @@
 
 # Device sizes as in circuits/kempas_core.sp: total width, length and fingers,
 # or nmos and pmos widths at 0.13 um (um)
-set size(residue_cap) 35.8      ;# XCRP, XCRN, square
+set size(residue_cap) 42.1      ;# XCRP, XCRN, square
 set size(main_units) 4          ;# XM1A-D and XM2A-D
 set size(residue_units) 8       ;# XMR1A-H and XMR2A-H
 set size(pair) {4.0 1.04 2}     ;# every pair unit
@@ -16,6 +16,8 @@ set size(latch_in) {6.0 0.13 2} ;# XMIA, XMIB
 set size(reset) {1.0 0.26}      ;# XMRA, XMRB
 set size(inv) {0.3 0.6}         ;# kempas_core_inv: nmos, pmos
 set size(nor) {0.6 1.2}         ;# kempas_core_nor2: nmos, pmos
+set size(ref_divider) {1.0 4.0} ;# XMRU, XMRL
+set size(ref_decap) {64.0 4.0 4} ;# XMRC, drawn as four 16 um fingers
 
 # kempas_core_boot; its inverters are named after their outputs
 set boot(enb) {0.5 1.0}         ;# XI1N, XI1P
@@ -273,8 +275,9 @@ proc nor2 {x s y0 h wn wp} {
 # Local frame: the inverter chain on the bottom row (VSS at 0, VDDA at 4), the
 # boost-well pmos above it, the nmos row under the VSS rail at 12.5, and the
 # boost capacitor from y = 3.5 up, over the upper two rows. EN, A and B leave
-# on M3 between y = 10.2 and 11.6. Everything right of the switch moves over
-# by its extra fingers. Returns the cell's width.
+# on M3 between y = 10.2 and 11.6, and REF at 13.1 above the drain of XMBI.
+# Everything right of the switch moves over by its extra fingers. Returns the
+# cell's width, the x of REF and an M3 track that is free from bottom to top.
 proc boot_cell {name sizes} {
     global boot
     load $name -silent
@@ -410,15 +413,18 @@ proc boot_cell {name sizes} {
         }
     }
 
-    # switch terminals: A on the even strips and XMBI, B on the odd strips
-    set xa [expr {$at(bi) - 0.255}]
+    # switch terminals: A on the even strips, B on the odd strips, and REF
+    # from the drain of XMBI up past the VSS rail
     for {set k 0} {$k <= $ns} {incr k 2} {
         set x [strip $xs $ls $ns $k]
         vwire m2 $x [strip_via $x [expr {$yt - $wf / 2.0}] $wf 1] 11.6
     }
-    vwire m2 $xa [strip_via $xa [expr {$yt - $wbi / 2.0}] $wbi 1] 11.6
-    hwire m2 11.6 3.0 $xa
+    hwire m2 11.6 3.0 [strip $xs $ls $ns $ns]
     stack 2 3 3.0 11.6
+    set xr [expr {$at(bi) - 0.255}]
+    vwire m2 $xr [strip_via $xr [expr {$yt - $wbi / 2.0}] $wbi 1] 11.6
+    stack 2 3 $xr 11.6
+    vwire m3 $xr 11.6 13.1
     vwire m3 3.0 10.2 11.6
     for {set k 1} {$k <= $ns} {incr k 2} {
         stack 1 3 [strip $xs $ls $ns $k] [expr {$yt - 0.155}]
@@ -457,7 +463,7 @@ proc boot_cell {name sizes} {
     vwire m3 $xj 0 $yv
     land $xen $yen
     vwire m3 $xen $yen 11.6
-    return [expr {$xi + 0.82}]
+    return [dict create width [expr {$xi + 0.82}] ref $xr track [expr {$right + 0.25}]]
 }
 
 # Clock inverter on the logic row at x0, ckb on M2. Its three-finger nmos
@@ -778,6 +784,7 @@ proc comparator {} {
         stack 1 4 [expr {$s * $xck}] $ystub h h
     }
 
+    set place(latch_top) [expr {$yk + $hk}]
     set place(well_tie) [expr {$yk + $hk + 1.6}]
     pair_array
 
@@ -833,6 +840,76 @@ proc comparator {} {
     foreach y [list [expr {$yl + $h}] [expr {$yk + $hk}] $yv] {
         foreach x [list -$place(vdd) $place(vdd)] {stack 1 4 $x $y h v}
     }
+    set place(comparator_top) [expr {$yv + 0.15}]
+}
+
+# Boost reference in the two outer corners under the residue capacitors, on
+# the latch row's rails run out to them. Each corner holds half of XMRC, its
+# gate contacts on top, and below it XMRU (left) or XMRL (right), both
+# diode-connected. REF leaves the inner strip of the nmos and the gate row of
+# the pmos for an M3 column at -+xref, which rises through the share switch
+# to the REF line at ytop.
+proc reference {xref ytop} {
+    global size place
+    set ylow $place(latch)
+    set yhigh $place(latch_top)
+    lassign $size(ref_divider) wn ln
+    lassign $size(ref_decap) w lc nf
+    set half [expr {$nf / 2}]
+    set wc [expr {$w / $nf}]
+    set yc [expr {$yhigh + 0.5 + $wc / 2.0}]
+    set gc [gaterow $yc $wc 1]
+    # the nmos stays clear of the decoupling device's well
+    set yn [expr {$yhigh - 1.4 - $wn / 2.0}]
+    set gn [gaterow $yn $wn 1]
+    set span [expr {$half / 2.0 * ($lc + 0.38)}]
+    set uc [expr {$xref + 1.12 + $span}]
+    set step [expr {($ln + 0.38) / 2.0}]
+    set un [expr {$xref + 1.0 + $step}]
+    set outer [expr {$uc + $span + 0.6}]
+
+    foreach s {-1 1} {
+        set column [expr {$s * $xref}]
+
+        # rails and ties
+        foreach y [list $ylow $yhigh] {
+            hwire m1 $y [expr {$s * $place(strap)}] [expr {$s * $outer}] 0.3
+        }
+        lassign [lsort -real [list [expr {$s * ($place(strap) + 0.8)}] [expr {$s * ($outer - 0.15)}]]] x1 x2
+        ptap $x1 $x2 $ylow
+        lassign [lsort -real [list [expr {$s * ($uc - $span - 0.3)}] [expr {$s * ($uc + $span + 0.3)}]]] x1 x2
+        ntap $x1 $x2 $yhigh
+        rect nwell [expr {$x1 - 0.45}] [expr {$yhigh - 0.45}] [expr {$x2 + 0.45}] [expr {$gc + 0.4}]
+
+        # XMRC half: every strip on VDDA, gate row on REF
+        set xc [expr {$s * $uc}]
+        mos pmos $xc $yc $wc $lc $half 1 0 1
+        for {set k 0} {$k <= $half} {incr k} {
+            set x [strip $xc $lc $half $k]
+            rect m1 [expr {$x - 0.13}] $yhigh [expr {$x + 0.13}] $yc
+        }
+        rect m1 [expr {$column - $s * 0.155}] [expr {$gc - 0.08}] [expr {$s * ($xref + 1.12)}] [expr {$gc + 0.08}]
+        stack 1 3 $column $gc
+
+        # XMRU or XMRL, REF on the inner strip
+        set xn [expr {$s * $un}]
+        set inner [expr {$xn - $s * $step}]
+        set far [expr {$xn + $s * $step}]
+        mos nmos $xn $yn $wn $ln 1 1 0 1
+        set y [strip_via $inner $yn $wn 1]
+        hwire m2 $y $inner $column
+        stack 2 3 $column $y
+        vwire m3 $column $y $ytop
+        if {$s < 0} {
+            # XMRU: drain and gate on VDDA
+            rect m1 [expr {$far - 0.13}] $yn [expr {$far + 0.13}] [expr {$gn + 0.08}]
+            gate_stub $xn $gn $yhigh
+        } else {
+            # XMRL: drain and gate on REF, source on VSS
+            rect m1 [expr {$inner - 0.13}] $yn [expr {$inner + 0.13}] [expr {$gn + 0.08}]
+            rect m1 [expr {$far - 0.13}] $ylow [expr {$far + 0.13}] $yn
+        }
+    }
 }
 
 proc top_cell {} {
@@ -842,8 +919,10 @@ proc top_cell {} {
     # two halves of CLEAR in the middle, SHARE at either end, all mirrored
     # about the centre line with their terminals outward. The gap between
     # them takes the gate nets up from the pairs and the supply straps.
-    set wide(clear) [boot_cell kempas_core_boot_clear $boot(clear)]
-    set wide(share) [boot_cell kempas_core_boot $boot(share)]
+    set clear_cell [boot_cell kempas_core_boot_clear $boot(clear)]
+    set share_cell [boot_cell kempas_core_boot $boot(share)]
+    set wide(clear) [dict get $clear_cell width]
+    set wide(share) [dict get $share_cell width]
     set xl [expr {1.0 + $wide(clear)}]
     set place(vss) [expr {$xl + 1.9}]
     set place(vdd) [expr {$xl + 2.5}]
@@ -865,6 +944,9 @@ proc top_cell {} {
     comparator
 
     set yb [expr {$plate + 0.6 - 3.5}]
+    if {$yb - 0.15 < $place(comparator_top) + 0.4} {
+        error "residue capacitors of $side um leave no room for the comparator under the switches"
+    }
     put kempas_core_boot_clear -$xl $yb
     put kempas_core_boot_clear $xl $yb h
     put kempas_core_boot -$xs $yb
@@ -942,6 +1024,20 @@ proc top_cell {} {
     pin middle m4 0 $yres
     pin CLEAR m4 0 $ytop
     pin SHARE m4 0 $yshare
+
+    # REF on one M4 line over the four switches, fed at both ends
+    set yref [expr {$yb + 13.1}]
+    set share(REF) [expr {$xs - [dict get $share_cell ref]}]
+    set clear(REF) [expr {$xl - [dict get $clear_cell ref]}]
+    set xref [expr {$xs - [dict get $share_cell track]}]
+    reference $xref $yref
+    foreach s {-1 1} {
+        foreach x [list $share(REF) $clear(REF) $xref] {
+            stack 3 4 [expr {$s * $x}] $yref v h
+        }
+    }
+    hwire m4 $yref -$share(REF) $share(REF)
+    pin REF m4 0 $yref
 }
 
 if {[catch {

@@ -16,34 +16,34 @@ KEMPAS is a first-order passive noise-shaping SAR ADC hard macro on IHP SG13G2, 
 
 ## Results
 
-All converter figures below are from the schematic (transistors with estimated wire loads) of the double-tail comparator, from `signoff run signoff/kempas.toml` as .ci/run runs it on a clean clone with the circuits, benches and configuration of this commit. The core_decision figures are from the extracted layout of the core, from `signoff run signoff/kempas_core.toml` in the same run, which ends SIGNOFF PASS. The run simulates every row at the corners the row names (typ: tt, 1.2 V, 27 C; slow_cold: ss, 1.08 V, -40 C, wcs passives; fast_hot: ff, 1.32 V, 85 C, bcs passives), in eight fixed-seed mismatch samples at each corner for the residue bench, and at both ends of supply and temperature on every process corner for the header. Rows of the model and the sequencer have no figure yet and stand on the pending list.
+All converter figures below are from the schematic (transistors with estimated wire loads, the comparator core's taken from its extraction) of the double-tail comparator, from one `signoff run signoff/kempas.toml` on the circuits, benches and configuration of this commit, made while designing and repeated by .ci/run. The core_decision figures are from the extracted layout of the core, from `signoff run signoff/kempas_core.toml`, which ends SIGNOFF PASS. The run simulates every row at the corners the row names (typ: tt, 1.2 V, 27 C; slow_cold: ss, 1.08 V, -40 C, wcs passives; fast_hot: ff, 1.32 V, 85 C, bcs passives), in eight fixed-seed mismatch samples at each corner for the residue bench, and at both ends of supply and temperature on every process corner for the header. Rows of the model and the sequencer have no figure yet and stand on the pending list.
 
 | Row | Limit | typ | slow_cold | fast_hot | State |
 |---|---|---|---|---|---|
-| residue_a, a at decisions 1 and 8, 8 mismatch samples | 0.80 to 1.02 | 0.873 to 0.886 | 0.897 to 0.916 | 0.862 to 0.873 | met |
-| offset (own row), untrimmed, 8 mismatch samples | -16 to 16 mV | -13.0 to 7.0 mV | -14.1 to 9.0 mV | -11.4 to 7.1 mV | met |
-| function_typ, worst code error | at most 8 LSB | 6.51 LSB | | | met |
-| function, worst code error | at most 8 LSB | 6.51 LSB | 6.13 LSB | 10.14 LSB | open |
-| dc_transfer, inner step means from the line | at most 0.5 LSB | 0.010 LSB | 0.004 LSB | 0.466 LSB | met |
-| power, supply and reference at 10 MS/s | at most 400 uW | 117.5 uW | | | met |
-| pd_current, supply, reference and inputs | at most 1000 nA | 12.3 nA | 3.5 nA | 231.6 nA | met |
+| residue_a, a at decisions 1 and 8, 8 mismatch samples | 0.80 to 1.02 | 0.875 to 0.888 | 0.854 to 0.872 | 0.897 to 0.906 | met |
+| offset (own row), untrimmed, 8 mismatch samples | -16 to 16 mV | -12.1 to 6.1 mV | -12.5 to 7.3 mV | -11.0 to 7.3 mV | met |
+| function_typ, worst code error | at most 8 LSB | 4.71 LSB | | | met |
+| function, worst code error | at most 8 LSB | 4.71 LSB | 4.47 LSB | 5.10 LSB | met |
+| dc_transfer, inner step means from the line | at most 0.5 LSB | 0.007 LSB | 0.002 LSB | 0.040 LSB | met |
+| power, supply and reference at 10 MS/s | at most 400 uW | 134.5 uW | | | met |
+| pd_current, supply, reference and inputs | at most 1000 nA | | | 294.6 nA | met |
 | wakeup, from a discharged start and from a power-down entered mid-conversion | at most 1000 ns | 568.2 ns | 568.2 ns | 568.2 ns | met |
-| midway_loop (own row), step on a code edge | at most 0.25 LSB | 0.1 LSB | 0.1 LSB | 1.1 LSB | open |
-| msb_decision (own row), 1 mV at 0.5 V common mode | at most 3.125 ns | 1.04 ns | 1.58 ns | 0.75 ns | met |
-| fine_decision (own row), 0.05 mV either side of the threshold | at most 3.125 ns | 1.10 ns | 1.93 ns | 0.76 ns | met |
-| cm_spread (own row), top-plate common mode over the eight decisions | at most 5 mV | 11.8 mV | 11.0 mV | 14.8 mV | open |
-| header_ramp (own row), worst over 1.08 and 1.32 V, -40 and 85 C | at most 200 ns | 154.2 ns | 183.3 ns | 131.0 ns | met |
-| header_droop (own row), same | at most 10 mV | 11.69 mV | 10.88 mV | 12.51 mV | open |
-| header_gate (own row), same | at most 50 mV | 0.20 mV | 0.31 mV | 0.63 mV | met |
-| core_decision (kempas_core.toml), 0.05 mV past the threshold, extracted core alone | at most 3.125 ns | 1.00 ns | 1.84 ns | 0.69 ns | met |
+| midway_loop (own row), step on a code edge | at most 0.25 LSB | 0.1 LSB | 0.1 LSB | 0.1 LSB | met |
+| msb_decision (own row), 1 mV at 0.5 V common mode | at most 3.125 ns | 1.03 ns | 1.55 ns | 0.74 ns | met |
+| fine_decision (own row), 0.05 mV either side of the threshold | at most 3.125 ns | 1.08 ns | 1.96 ns | 0.75 ns | met |
+| cm_spread (own row), top-plate common mode over the eight decisions | at most 5 mV | 7.9 mV | 6.5 mV | 10.0 mV | open |
+| header_ramp (own row), worst over 1.08 and 1.32 V, -40 and 85 C | at most 200 ns | 134.4 ns | 157.7 ns | 115.9 ns | met |
+| header_droop (own row), same | at most 10 mV | 8.30 mV | 7.84 mV | 8.76 mV | met |
+| header_gate (own row), same | at most 50 mV | 0.19 mV | 0.06 mV | 0.60 mV | met |
+| core_decision (kempas_core.toml), 0.05 mV past the threshold, extracted core alone | at most 3.125 ns | 0.99 ns | 1.84 ns | 0.69 ns | met |
 | loop_stability, sndr, sfdr, model_agreement | | | | | model not built |
 | sequencer_bench, sequencer_reset, flow rows | | | | | not built |
 
-The worst code error at typ and slow_cold is almost all gain error. Top-plate sampling divides the DAC by the whole top-plate capacitance, and the gate capacitance of the longer main pair adds to it, so the simulated DAC gain is 0.94 and a step near 85 % of full scale sits about 6 LSB from the ideal code untrimmed. The offset is the comparator's, untrimmed, and includes the charge that the sampling, share and clear switches leave.
+The worst code error is almost all gain error. Top-plate sampling divides the DAC by the whole top-plate capacitance, which the input pair's gates and the wiring raise by about 0.14 pF, so the DAC unit is 2.6 x 2.6 um (doc/failures.md, DAC gain on the extracted core). The offset is the comparator's, untrimmed, and includes the charge that the sampling, share and clear switches leave.
 
-Four rows are open on the double tail, each with its figures and probable cause in doc/failures.md and signoff/pending. At fast_hot the stored residue grows from conversion to conversion from the DC step at code 237 on, which costs function and midway_loop there. The residue nodes sit 30 to 42 mV below the top plates' common mode in a scratch converter run, and a residue pair whose gates sit lower takes more of the shared tail current, so the converter's a is larger than the residue bench, which starts the residue nodes at 0.5 V, shows. The top-plate common mode still steps by up to 15 mV after the MSB (cm_spread). The double tail also draws more charge from VDDA in each decision than the StrongARM latch before it, and the VDDA droop exceeds 10 mV at 1.32 V on every process corner.
+The share and clear switches lift their boost capacitors from REF, a node of the core made by two diode-connected NMOS from VDDA. Lifted from the residue nodes, as before, each pulse drew its gate charge out of them, and the loop grew from conversion to conversion. One row is open on the schematic. The top-plate common mode steps by up to 10 mV after the MSB (cm_spread), because the comparator's tail starts the MSB from a longer rest than the later decisions. Three attempts at it are recorded in doc/failures.md and signoff/pending.
 
-The drawn core (layout/README.md) passes DRC and LVS and decides within the phase at every corner on its extracted netlist. It is 76.5 x 57.0 um (4,361 um2, kempas_core.area_um2 in the same run), against the plan's 3,600 um2, because the share and clear switches need their own boost capacitors. In one whole run of signoff/kempas.toml with the extracted core in every bench, made while designing and not committed, the comparator rows held but the residue grew in the same way already at typ, so the converter benches stay on the schematic for now (pending extracted_core). See doc/failures.md for the trials behind the comparator's sizes and doc/crossings.md for the crossing runs, which were made on the StrongARM core and have not been repeated on the double tail.
+The drawn core (layout/README.md) passes DRC and LVS and decides within the phase at every corner on its extracted netlist. It is 5,572 um2 (kempas_core.area_um2), against the plan's 3,600 um2, because the share and clear switches need their own boost capacitors and the residue capacitors grew with the DAC. With the extracted core in every converter bench (runs made while designing, not committed) the converter held function, dc_transfer and the decision rows, but a fell to 0.80 at slow_cold and the wake bench at slow_cold did not settle after its cold start, so the converter benches stay on the schematic for now (pending extracted_core). See doc/failures.md for the trials behind the sizes and doc/crossings.md for the crossing runs, which were made on the StrongARM core and have not been repeated on the double tail.
 
 The design review and the cases found since are kept with their coverage in doc/design_review.rst.
 
@@ -60,7 +60,7 @@ In power-down the sequencer finishes the conversion, turns the header off and, t
 | Block | File | Contents |
 |---|---|---|
 | kempas_bootsw | circuits/kempas_bootsw.sp | Bootstrapped NMOS sampling switch, one side |
-| kempas_cdac | circuits/kempas_cdac.sp | One side's split binary cap_cmim array, 256 units of 2 x 2 um, each its own instance |
+| kempas_cdac | circuits/kempas_cdac.sp | One side's split binary cap_cmim array, 256 units of 2.6 x 2.6 um, each its own instance |
 | kempas_drivers | circuits/kempas_drivers.sp | One side's bottom-plate inverters on VREF, two a weight, with VREF decoupling |
 | kempas_core | circuits/kempas_core.sp | Double-tail comparator with main and residue PMOS pairs on one first-stage tail, SR latch, bootstrapped clear and share switches, residue capacitors |
 | kempas_header | circuits/kempas_header.sp | PMOS header with gate soft-start, VDDA decoupling and clamp |
@@ -93,6 +93,6 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 | dcstep | DAC weights simulated on the macro, then the whole converter with its sequencer from a discharged start: wake, restore, two warm-up conversions and five steps of six conversions (codes 19, 90, 166 and 237 on their predicted centres, and one step on the predicted edge between codes 110 and 111) | code_error_lsb, inl_lsb, power_uw, midway_error_lsb, cm_spread_mv (own row cm_spread), step means and inputs, DAC gain, top-plate residue of every kept conversion |
 | wake | Whole converter from a discharged start with PD held, release at 60 ns and twelve conversions near -85 % of full scale, power-down entered in the middle of a conversion, the input moved to near +85 % while down, release after 0.5 us, twelve conversions | wake_ns for both releases, pd_current_na (last 300 ns before the second release, supply, reference and both inputs) |
 
-Time of one run, one ngspice thread, as the run folders of the signoff run above show it, with eight runs sharing 8 cores: dcstep about 11.5 minutes a corner, wake about 9, residue about 3 a sample, decision about 1.7, core_alone (extracted core) about 1.5, header about 15 seconds a point. The whole of .ci/run took 26 minutes on 8 cores.
+Time of one run, one ngspice thread, with eight runs sharing 8 cores, as the run folders of an earlier signoff run showed it: dcstep about 11.5 minutes a corner, wake about 9, residue about 3 a sample, decision about 1.7, core_alone (extracted core) about 1.5, header about 15 seconds a point. The signoff run of signoff/kempas.toml above took about 23 minutes on 8 cores; the times of single benches were not measured again for the larger DAC.
 
 Inputs come from 50 ohm sources with 1 ns edges, VREF from 1.0 V through 10 ohm, and the clock with 50 ps edges. The sequencer's outputs reach the macro through XSPICE bridges with 100 ps edges, which stand for its output cells. Benches hold no ideal element inside or between the analog blocks. The core alone is also simulated from its layout in signoff/kempas_core.toml (benches/core_alone.sp).

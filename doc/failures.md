@@ -139,6 +139,14 @@ In the CI run of commit defb639 (StrongARM core, schematic), the dcstep bench at
 
 On the double-tail core (schematic with estimated wire loads, dcstep at typ, signoff sim) the spread is the same, 11.8 mV, and reading the common mode 0.1 ns or 0.3 ns before each clock edge in place of at the edge changes it by under 0.3 mV, so it is no artefact of kickback at the edge. The step after the MSB is 3.7 mV at 0.125 V of differential input, 4.7 mV at 0.28 V and 11.6 mV at 0.8 V, close to 3.4 mV plus 12.5 mV/V2 times the square of the input. Scratch runs of one MSB step with ideal sampling switches and ideal bottom-plate steps (typ, schematic) gave no shift from the two DACs alone, 1.1 mV at 0.8 V of input with the core added and its clock low, and 4.4 mV with its clock running; at zero input the core gave -0.3 mV. The input pairs thus account for about a third of the shift at full scale. With the kit's drivers in place of the ideal steps the shift was 4.5 mV; runs with the bootstrapped sampling switches did not reach an operating point and were not finished. The rest, and the part that does not depend on the input, are not located yet. Read every 0.4 ns through one conversion at 0.8 V of input (the same dcstep record), the top plates sit at -1.5 mV from 0.5 V before decision 1. Each high phase of CMPCLK kicks their common mode up by about 50 mV, as the first-stage tail turns on under the input pair, and it falls back when the clock falls, while the DAC step settles within about 2.5 ns. After decision 1 it comes back only to about 9.5 mV, and after later decisions to within about 1 mV of that, still falling by about 1 mV when decision 3 is taken. So the shift is probably the part of the first kick that does not come back, at the one decision where one transistor of the pair is far off. Nothing has been changed for it yet; candidates are a smaller main pair, neutralising capacitors from the opposite drains, or a small preamplifier ahead of the pair.
 
+Three changes were then tried on the double tail with the REF-boosted switches (dcstep in signoff sim, schematic, 2 um DAC unit). None was kept.
+
+1. One extra CMPCLK pulse in cycle 5, whose decision is thrown away, ending as SAMPLE falls, so that the tail leaves tracking in the state it has between decisions. The spread fell to 6.1 mV at typ and 6.2 mV at fast_hot, so the tail's state at the MSB is most of the step. But the codes near the ends of the range moved by up to 10 LSB (a mean of 9 for the step at code 19 at fast_hot, worst code error 18.1 LSB), probably because that pulse's reset kicks the top plates unequally, with a full-scale input on the pairs, while the sampling switches open.
+2. The same pulse one cycle earlier, so that its reset ends while the plates still track. The spread was 9.9 mV at typ and 11.8 mV at fast_hot, and the worst code error rose to 7.46 and 8.08 LSB (6.46 and 7.08 without the pulse).
+3. A 1 um NMOS that pulls the tail to VSS whenever the clock is low, so that every decision starts from the same tail. The spread fell to 4.05 mV at typ and 5.15 mV at fast_hot. But the pairs' wells sit on the tail, so the pairs were held in accumulation while tracking. That added about 14 fF to each top plate (DAC gain 0.934 against 0.941 at typ), the worst code error at fast_hot rose to 9.08 LSB, the residue weight fell from 0.83 to 0.84 to 0.78 to 0.79 at typ for the same capacitors, and the offset reached -15.7 mV there (residue bench, 8 samples). On the drawn core the 1 V swing of the tail coupled onto a and b through the 7.7 fF between their tracks in the pair array, and the extracted core found no decision at slow_cold in core_alone.
+
+cm_spread therefore stays open with these three records. The residue bench moves the offset by at most 0.66 mV for 50 mV of common mode (signoff run of signoff/kempas.toml, schematic, every corner and sample), so the spread moves the comparator's threshold by well under one LSB. Pulling the tail to a level near the pairs' turn-on, in place of VSS, and a pair array with less coupling from the tail to a and b are the next candidates.
+
 ## Decision bench on the extracted core
 
 Moved onto the extracted core, the decision bench found no decision for the 0.1 mV step at typ: it stepped the input 0.05 mV either side of zero, and the drawn core has a systematic offset of -0.54 mV with 0.24 mV of hysteresis (decision bench, typ, extracted core, signoff sim). Its probable source is the unequal coupling of CMPCLK onto oa and ob in the layout (0.049 against 0.031 fF in the extraction); that was not tested on its own. The schematic had no systematic offset, so the old bench never showed it.
@@ -157,7 +165,13 @@ In the dcstep record at typ, the top-plate residue after each conversion already
 
 Fix so far: none. signoff/kempas.toml simulates the schematic with its estimated wire loads again, and the extracted core stays on the pending list with these figures. The next runs to make are the residue bench with the residue nodes' common mode 50 mV low, and the dcstep record with the residue nodes saved.
 
-## Residue common mode below the top plates (open)
+With the share and clear switches lifted from REF (Residue common mode below the top plates), the growth was gone. dcstep on the extracted core (signoff sim at each corner, 2 um DAC unit, residue capacitors 35.8 um) gave a worst code error of 8.94, 8.43 and 8.71 LSB at typ, slow_cold and fast_hot, almost all of it the DAC's gain (next note), with the step means within 0.2 LSB of their codes and the midway step 0.3 LSB off at typ. The DAC-weight deck found no operating point at slow_cold until REF was given a .nodeset, and at fast_hot it stopped at 0.9 ns with the default solver, where KLU goes on.
+
+After the DAC unit grew to 2.6 um, one whole `signoff run` of signoff/kempas.toml with the extracted core (residue capacitors 44.8 um, not committed) met function_typ (6.08 LSB), function at typ and slow_cold (5.73 LSB), dc_transfer, power (126.4 uW), pd_current (297.6 nA), both decision rows, offset (-11.2 to 14.9 mV) and all three header rows. It missed residue_a, with a = 0.823 to 0.831 at typ, 0.780 to 0.796 at slow_cold and 0.843 to 0.853 at fast_hot against at least 0.80, and the wake bench at slow_cold, and the DAC-weight deck at fast_hot stopped as above. With the residue capacitors at 42.1 um (signoff sim, extracted core), a at slow_cold rose to 0.802 to 0.816, dcstep at fast_hot gave 6.53 LSB with the midway step 0.3 LSB off, and the wake bench at slow_cold still failed. After its cold start the codes near code 14 swung by 4 to 6 codes from one conversion to the next and were still swinging by 4 after twelve conversions. Already the first conversion left 1.8 LSB on the top plates, where a cleared residue should leave at most half an LSB, and the swing follows a loop with a near 1 for its first few conversions. The same bench on the schematic, with wire loads taken from the extraction, settled within 1 code in 568 ns. The cause is not found yet. The extraction couples each top plate to its residue node and each first-stage output to a residue node, which the schematic lacks.
+
+Fix so far: the converter benches stay on the schematic. Its estimated wire loads now follow the extraction of the drawn core, REF included.
+
+## Residue common mode below the top plates
 
 The first whole run of signoff/kempas.toml with the double-tail schematic (estimated wire loads) missed function at fast_hot (10.14 LSB against 8) and midway_loop there (1.1 LSB against 0.25). In its dcstep record the top-plate residue left after each conversion grew by a factor of about -1.3 a conversion from the step at code 237 on, to 6 LSB, which a loop with a = 0.87 cannot do. The residue bench, which measured a = 0.86 to 0.87 at fast_hot, starts its residue nodes at the 0.5 V common mode of the top plates. In a scratch run of the converter at typ with the residue nodes saved, they sat 30 to 42 mV below the top plates' common mode during the decisions, after ten conversions, and were still falling slowly. The decisions lift them by about 10 mV over a conversion, and CLEAR and SHARE take them down again, so this is probably the charge that the bootstrapped NMOS clear and share switches inject when they open, which SHARE gives back only in part. Both pairs share one tail, so a residue pair whose gates sit lower takes more of the tail current. A scratch residue bench at fast_hot (no mismatch) with the residue nodes started 50 mV low gave a = 0.948, against 0.867 from 0.5 V. The same kind of growth, from the step at code 90 on and at typ too, probably also broke the converter on the extracted core (Extracted core in the whole converter).
 
@@ -165,8 +179,20 @@ Scratch runs of the converter at fast_hot (code-166 input, residue nodes saved, 
 
 A third scratch run at fast_hot referred the clear switches' boost to a 0.5 V node of its own, an ideal source behind 10 kohm with 10 pF, which stands for a VREF/2 divider. The residue nodes then sat 8 to 21 mV below 0.5 V during the decisions, against 41 to 54 mV before. That run, like the one without the change, stayed bounded at this input, so it does not yet show that the growth in the dcstep record is gone. Tying the node between the two clear switches to the same 0.5 V as well left them 11 to 24 mV below, no better. The rest comes mostly from CLEAR's and SHARE's own opening.
 
-Nothing is changed in the circuits yet. The next step is a VREF/2 divider of about 10 kohm with its own decoupling, off in power-down, as the clear switches' boost reference, with the core's layout redrawn for it and the converter benches run again at every corner. The residue bench should also measure a with the residue nodes where the converter leaves them.
+A fourth scratch run at fast_hot referred the share switches' boost to the same ideal node as well. The residue nodes then sat within 6.5 mV of the top plates' common mode through every conversion, and the node carried 1.5 uA on average.
 
-## VDDA droop with the double tail (open)
+Fix: every share and clear switch now lifts its boost capacitor from REF, a node of its own in the core, made by two equal diode-connected NMOS (1 / 4 um) from VDDA with about 4 pF of PMOS decoupling to VDDA. REF sits near 0.54 V at typ, 0.48 V at slow_cold and 0.60 V at fast_hot under that load (scratch operating points, schematic). It draws about 5 uA, and nothing in power-down, where VDDA is clamped. A divider from VREF would have needed a switch to stay off in power-down, and the level only sets the switches' gate drive. With the change, dcstep at every corner (signoff sim, schematic with estimated wire loads) gave a worst code error of 6.46, 6.08 and 7.08 LSB at typ, slow_cold and fast_hot, and the midway step within 0.1 LSB everywhere.
+
+## VDDA droop with the double tail
 
 With the double tail, the header bench found VDDA dipping during conversions by up to 12.5 mV at ff, 11.7 mV at tt and 10.9 mV at ss, each at 1.32 V (signoff run of signoff/kempas.toml, schematic), against at most 8.9 mV with the StrongARM core and the 10 mV of header_droop. Its first stage charges both integration nodes to VDDA in every decision, and the latch has a tail of its own. In one scratch run, 70 pF of decoupling in place of 50 pF gave 10.5 mV there, still over, and stretched the ramp at ss, 1.08 V, 85 C from 183 to 194 ns of its 200 ns, so it was not kept. The droop did not fall in proportion to the capacitance, so part of it is the header's own resistance.
+
+The dip is a fast edge at each rising edge of CMPCLK, with a recovery time of about 0.5 ns, the header's 9.6 ohm against the decoupling (scratch header run at ff, 1.32 V, 85 C). It is not set by the decoupling's own channel resistance either, since halving its length moved it by 0.02 mV.
+
+Fix: 100 pF of decoupling (4000 / 2 um), and the soft-start device shortened from 4.5 to 3 um, so that the larger capacitance still ramps in time. The header bench at every corner and crossing (signoff sim, schematic) then gave at most 8.35 mV of droop (ff, 1.32 V, 85 C), at most 157.6 ns of ramp (ss, 1.08 V, 85 C) and at most 4.45 mA of inrush (ff, 1.32 V, -40 C, against 2 mA before). With the larger DAC of the next notes, the signoff run of signoff/kempas.toml (schematic) gave at most 8.76 mV of droop and 157.7 ns of ramp.
+
+## DAC gain on the extracted core
+
+Top-plate sampling divides the DAC's steps by the whole top-plate capacitance. With the 2 um unit (6.3 fF, 1.62 pF a side) the input pair's gates, the switches and the drawn core's wiring left a gain of 0.927 at typ and 0.921 at fast_hot on the extracted core (dcstep, signoff sim), against 0.941 on the schematic. A DC step near code 237 then sat 8 LSB from its ideal code, and the shaped toggling of the codes took the worst code error over the 8 LSB of the function row.
+
+Fix: a 2.6 x 2.6 um unit (10.6 fF, 2.70 pF a side), the drivers of the three largest weights and the VREF decoupling grown by about 1.7 with it, and the residue capacitors grown to keep a, to 42.1 um after one trim on the extracted core. The header and core_alone benches load the core with the new DAC. The DAC's gain became 0.954 at typ and the worst code error 6.1 to 6.5 LSB on the extracted core (signoff run and signoff sim above).
