@@ -171,23 +171,23 @@ XCLP VDDA VSS CLEAR RESP middle REF kempas_core_boot w=16u ng=8 cboost=16u
 XCLN VDDA VSS CLEAR RESN middle REF kempas_core_boot w=16u ng=8 cboost=16u
 
 * residue capacitors
-* trimmed for a near 0.86 at typical on the schematic
+* trimmed once on the extracted core, where a was lowest at slow_cold
 XCRP RESP VSS cap_cmim w=42.1u l=42.1u
 XCRN RESN VSS cap_cmim w=42.1u l=42.1u
 
-* estimated wire loads, near the extraction of the drawn core
-XCP1 RESP 0 cparasitic c=15f
-XCP2 RESN 0 cparasitic c=15f
+* estimated wire loads, each net's total wiring in the extraction of the drawn core
+XCP1 RESP 0 cparasitic c=70f
+XCP2 RESN 0 cparasitic c=70f
 XCP3 ckb 0 cparasitic c=18f
 XCP4 tail 0 cparasitic c=54f
 XCP5 a 0 cparasitic c=19f
 XCP6 b 0 cparasitic c=19f
-XCP7 TOPP 0 cparasitic c=25f
-XCP8 TOPN 0 cparasitic c=25f
+XCP7 TOPP 0 cparasitic c=32f
+XCP8 TOPN 0 cparasitic c=32f
 XCP9 oa 0 cparasitic c=7f
 XCP10 ob 0 cparasitic c=7f
 XCP11 qp 0 cparasitic c=3f
 XCP12 qn 0 cparasitic c=3f
-XCP13 REF 0 cparasitic c=59f
+XCP13 REF 0 cparasitic c=58f
 
 .ends

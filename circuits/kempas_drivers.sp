@@ -34,7 +34,7 @@ XCP1 x1 0 cparasitic c=1f
 + H7 H6 H5 H4 H3 H2 H1 L7 L6 L5 L4 L3 L2 L1 B0
 
 * upper halves and B0 down
-* 0.68 pF through 64 units within 2.5 ns at ss
+* 0.68 pF through 64 units, grown with the DAC unit from the sizes for 0.4 pF
 XD7 VREF VSS D7 H7 kempas_drv_down wn=1.7u wp=3.4u wpre=1u
 XD6 VREF VSS D6 H6 kempas_drv_down wn=0.85u wp=1.7u wpre=0.5u
 XD5 VREF VSS D5 H5 kempas_drv_down wn=0.5u wp=1u

@@ -53,7 +53,7 @@ XMH VDDA gate VDD VDD sg13_lv_pmos w=640u l=0.4u ng=64
 * Each comparator decision takes up to 0.75 pC from VDDA within about 150 ps,
 * mostly to charge the tail and the input pairs' wells. The header, kept small for
 * leakage, supplies only part of that edge, so the droop is set mostly here.
-* 100 pF, 8.3 mV droop at ff, 1.32 V, PMOS for low gate leakage
+* 100 pF, 8.8 mV droop at ff, 1.32 V, PMOS for low gate leakage
 XMDC VDDA VSS VDDA VDDA sg13_lv_pmos w=4000u l=2u ng=400
 XCP4 VDDA VSS cparasitic c=10f
 

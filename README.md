@@ -16,7 +16,7 @@ KEMPAS is a first-order passive noise-shaping SAR ADC hard macro on IHP SG13G2, 
 
 ## Results
 
-All converter figures below are from the schematic (transistors with estimated wire loads, the comparator core's taken from its extraction) of the double-tail comparator, from one `signoff run signoff/kempas.toml` on the circuits, benches and configuration of this commit, made while designing and repeated by .ci/run. The core_decision figures are from the extracted layout of the core, from `signoff run signoff/kempas_core.toml`, which ends SIGNOFF PASS. The run simulates every row at the corners the row names (typ: tt, 1.2 V, 27 C; slow_cold: ss, 1.08 V, -40 C, wcs passives; fast_hot: ff, 1.32 V, 85 C, bcs passives), in eight fixed-seed mismatch samples at each corner for the residue bench, and at both ends of supply and temperature on every process corner for the header. Rows of the model and the sequencer have no figure yet and stand on the pending list.
+All converter figures below are from the schematic (transistors with estimated wire loads) of the double-tail comparator, from one `signoff run signoff/kempas.toml` of commit 6a3a863, made while designing and repeated by its .ci/run. That commit loaded the core's residue nodes with 15 fF and its top plates with 25 fF of estimated wiring. The present commit raises them to the totals that the extraction of the drawn core gives (70 and 32 fF), and its .ci/run on a clean clone met the same rows, but its figures were not transcribed here. The core_decision figures are from the extracted layout of the core, from `signoff run signoff/kempas_core.toml`, which ends SIGNOFF PASS. The run simulates every row at the corners the row names (typ: tt, 1.2 V, 27 C; slow_cold: ss, 1.08 V, -40 C, wcs passives; fast_hot: ff, 1.32 V, 85 C, bcs passives), in eight fixed-seed mismatch samples at each corner for the residue bench, and at both ends of supply and temperature on every process corner for the header. Rows of the model and the sequencer have no figure yet and stand on the pending list.
 
 | Row | Limit | typ | slow_cold | fast_hot | State |
 |---|---|---|---|---|---|
@@ -93,6 +93,6 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 | dcstep | DAC weights simulated on the macro, then the whole converter with its sequencer from a discharged start: wake, restore, two warm-up conversions and five steps of six conversions (codes 19, 90, 166 and 237 on their predicted centres, and one step on the predicted edge between codes 110 and 111) | code_error_lsb, inl_lsb, power_uw, midway_error_lsb, cm_spread_mv (own row cm_spread), step means and inputs, DAC gain, top-plate residue of every kept conversion |
 | wake | Whole converter from a discharged start with PD held, release at 60 ns and twelve conversions near -85 % of full scale, power-down entered in the middle of a conversion, the input moved to near +85 % while down, release after 0.5 us, twelve conversions | wake_ns for both releases, pd_current_na (last 300 ns before the second release, supply, reference and both inputs) |
 
-Time of one run, one ngspice thread, with eight runs sharing 8 cores, as the run folders of an earlier signoff run showed it: dcstep about 11.5 minutes a corner, wake about 9, residue about 3 a sample, decision about 1.7, core_alone (extracted core) about 1.5, header about 15 seconds a point. The signoff run of signoff/kempas.toml above took about 23 minutes on 8 cores; the times of single benches were not measured again for the larger DAC.
+Time of one run, one ngspice thread, with eight runs sharing 8 cores, as the run folders of an earlier signoff run showed it: dcstep about 11.5 minutes a corner, wake about 9, residue about 3 a sample, decision about 1.7, core_alone (extracted core) about 1.5, header about 15 seconds a point. The spec group of signoff/kempas.toml took 1390 s in the .ci/run of the commit before this one; the times of single benches were not measured again for the larger DAC.
 
 Inputs come from 50 ohm sources with 1 ns edges, VREF from 1.0 V through 10 ohm, and the clock with 50 ps edges. The sequencer's outputs reach the macro through XSPICE bridges with 100 ps edges, which stand for its output cells. Benches hold no ideal element inside or between the analog blocks. The core alone is also simulated from its layout in signoff/kempas_core.toml (benches/core_alone.sp).

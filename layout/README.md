@@ -61,14 +61,14 @@ The residue capacitors are 42.1 um a side, beyond the 30 um that Magic's generat
 
 ## Results
 
-The checks and the figures below come from two whole runs of `signoff run signoff/kempas_core.toml` (signoff 1.6c), both ending SIGNOFF PASS, and every simulation in them uses the extracted netlist. The decision figures, the area and the DRC and LVS results are from the run of the present layout, with 42.1 um residue capacitors. The wiring and coupling figures are from the run before it, with 44.8 um capacitors and otherwise the same drawing, and were not summed again.
+The checks and the figures below come from two whole runs of `signoff run signoff/kempas_core.toml` (signoff 1.6c), both ending SIGNOFF PASS, and every simulation in them uses the extracted netlist. All figures are from the run of the present layout, with 42.1 um residue capacitors.
 
 | Check | Result |
 |---|---|
 | DRC (KLayout, kit deck) | no violation |
 | LVS | 153 devices and 9 ports match |
 | Planted fault (tests/faults/core_layout_short_tracks.patch) | caught by LVS, and by DRC (M2.d) when built alone |
-| Extracted wiring | 475 fF in all, tail 53 fF, a and b 19 fF each, oa and ob 6.9 fF each, qp and qn 3.0 fF each, lt 2.3 fF, ckb 18 fF, REF 59 fF |
+| Extracted wiring | 467 fF in all, RESP and RESN 70 fF each, TOPP and TOPN 32 fF each, tail 53 fF, a and b 19 fF each, oa and ob 6.9 fF each, qp and qn 3.0 fF each, lt 2.3 fF, ckb 18 fF, REF 58 fF |
 
 The wiring figures are the sums of the Cw elements on each net in build/signoff/kempas_core/netlists/kempas_core.spice. The largest couplings on the fast nodes are these:
 
@@ -76,6 +76,7 @@ The wiring figures are the sums of the Cw elements on each net in build/signoff/
 |---|---|
 | a to tail (b to tail) | 7.7 fF |
 | a to RESP (b to RESN) | 4.9 fF |
+| TOPP to RESP (TOPN to RESN) | 9.7 fF (10.1 fF) |
 | a to b | 0.54 fF |
 | oa to ob | 1.6 fF |
 | qp to qn | 0.44 fF |
