@@ -16,24 +16,24 @@ KEMPAS is a first-order passive noise-shaping SAR ADC hard macro on IHP SG13G2, 
 
 ## Results
 
-All converter figures below are from the schematic (transistors with estimated wire loads) of the double-tail comparator, from one `signoff run signoff/kempas.toml` of commit 6a3a863, made while designing and repeated by its .ci/run. That commit loaded the core's residue nodes with 15 fF and its top plates with 25 fF of estimated wiring. The present commit raises them to the totals that the extraction of the drawn core gives (70 and 32 fF), and its .ci/run on a clean clone met the same rows, but its figures were not transcribed here. The core_decision figures are from the extracted layout of the core, from `signoff run signoff/kempas_core.toml`, which ends SIGNOFF PASS. The run simulates every row at the corners the row names (typ: tt, 1.2 V, 27 C; slow_cold: ss, 1.08 V, -40 C, wcs passives; fast_hot: ff, 1.32 V, 85 C, bcs passives), in eight fixed-seed mismatch samples at each corner for the residue bench, and at both ends of supply and temperature on every process corner for the header. Rows of the model and the sequencer have no figure yet and stand on the pending list.
+All converter figures below are from the schematic (transistors with estimated wire loads, the comparator core's set to the totals of its extraction) of the double-tail comparator, from the `signoff run signoff/kempas.toml` in the .ci/run of commit ee69279 on a clean clone, whose circuits, benches and configuration this commit keeps. The core_decision figures are from the extracted layout of the core, from `signoff run signoff/kempas_core.toml` made while designing, which ends SIGNOFF PASS. The run simulates every row at the corners the row names (typ: tt, 1.2 V, 27 C; slow_cold: ss, 1.08 V, -40 C, wcs passives; fast_hot: ff, 1.32 V, 85 C, bcs passives), in eight fixed-seed mismatch samples at each corner for the residue bench, and at both ends of supply and temperature on every process corner for the header. Rows of the model and the sequencer have no figure yet and stand on the pending list.
 
 | Row | Limit | typ | slow_cold | fast_hot | State |
 |---|---|---|---|---|---|
-| residue_a, a at decisions 1 and 8, 8 mismatch samples | 0.80 to 1.02 | 0.875 to 0.888 | 0.854 to 0.872 | 0.897 to 0.906 | met |
+| residue_a, a at decisions 1 and 8, 8 mismatch samples | 0.80 to 1.02 | 0.872 to 0.884 | 0.852 to 0.868 | 0.892 to 0.901 | met |
 | offset (own row), untrimmed, 8 mismatch samples | -16 to 16 mV | -12.1 to 6.1 mV | -12.5 to 7.3 mV | -11.0 to 7.3 mV | met |
-| function_typ, worst code error | at most 8 LSB | 4.71 LSB | | | met |
-| function, worst code error | at most 8 LSB | 4.71 LSB | 4.47 LSB | 5.10 LSB | met |
-| dc_transfer, inner step means from the line | at most 0.5 LSB | 0.007 LSB | 0.002 LSB | 0.040 LSB | met |
-| power, supply and reference at 10 MS/s | at most 400 uW | 134.5 uW | | | met |
-| pd_current, supply, reference and inputs | at most 1000 nA | | | 294.6 nA | met |
+| function_typ, worst code error | at most 8 LSB | 4.97 LSB | | | met |
+| function, worst code error | at most 8 LSB | 4.97 LSB | 4.73 LSB | 5.36 LSB | met |
+| dc_transfer, inner step means from the line | at most 0.5 LSB | 0.006 LSB | 0.002 LSB | 0.040 LSB | met |
+| power, supply and reference at 10 MS/s | at most 400 uW | 134.6 uW | | | met |
+| pd_current, supply, reference and inputs | at most 1000 nA | | | 298.5 nA | met |
 | wakeup, from a discharged start and from a power-down entered mid-conversion | at most 1000 ns | 568.2 ns | 568.2 ns | 568.2 ns | met |
 | midway_loop (own row), step on a code edge | at most 0.25 LSB | 0.1 LSB | 0.1 LSB | 0.1 LSB | met |
 | msb_decision (own row), 1 mV at 0.5 V common mode | at most 3.125 ns | 1.03 ns | 1.55 ns | 0.74 ns | met |
 | fine_decision (own row), 0.05 mV either side of the threshold | at most 3.125 ns | 1.08 ns | 1.96 ns | 0.75 ns | met |
-| cm_spread (own row), top-plate common mode over the eight decisions | at most 5 mV | 7.9 mV | 6.5 mV | 10.0 mV | open |
+| cm_spread (own row), top-plate common mode over the eight decisions | at most 5 mV | 7.8 mV | 6.5 mV | 9.9 mV | open |
 | header_ramp (own row), worst over 1.08 and 1.32 V, -40 and 85 C | at most 200 ns | 134.4 ns | 157.7 ns | 115.9 ns | met |
-| header_droop (own row), same | at most 10 mV | 8.30 mV | 7.84 mV | 8.76 mV | met |
+| header_droop (own row), same | at most 10 mV | 8.31 mV | 7.85 mV | 8.77 mV | met |
 | header_gate (own row), same | at most 50 mV | 0.19 mV | 0.06 mV | 0.60 mV | met |
 | core_decision (kempas_core.toml), 0.05 mV past the threshold, extracted core alone | at most 3.125 ns | 0.99 ns | 1.84 ns | 0.69 ns | met |
 | loop_stability, sndr, sfdr, model_agreement | | | | | model not built |
@@ -93,6 +93,6 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 | dcstep | DAC weights simulated on the macro, then the whole converter with its sequencer from a discharged start: wake, restore, two warm-up conversions and five steps of six conversions (codes 19, 90, 166 and 237 on their predicted centres, and one step on the predicted edge between codes 110 and 111) | code_error_lsb, inl_lsb, power_uw, midway_error_lsb, cm_spread_mv (own row cm_spread), step means and inputs, DAC gain, top-plate residue of every kept conversion |
 | wake | Whole converter from a discharged start with PD held, release at 60 ns and twelve conversions near -85 % of full scale, power-down entered in the middle of a conversion, the input moved to near +85 % while down, release after 0.5 us, twelve conversions | wake_ns for both releases, pd_current_na (last 300 ns before the second release, supply, reference and both inputs) |
 
-Time of one run, one ngspice thread, with eight runs sharing 8 cores, as the run folders of an earlier signoff run showed it: dcstep about 11.5 minutes a corner, wake about 9, residue about 3 a sample, decision about 1.7, core_alone (extracted core) about 1.5, header about 15 seconds a point. The spec group of signoff/kempas.toml took 1390 s in the .ci/run of the commit before this one; the times of single benches were not measured again for the larger DAC.
+Time of one run, one ngspice thread, with eight runs sharing 8 cores, as the run folders of an earlier signoff run showed it: dcstep about 11.5 minutes a corner, wake about 9, residue about 3 a sample, decision about 1.7, core_alone (extracted core) about 1.5, header about 15 seconds a point. The spec group of signoff/kempas.toml took 1648 s in the .ci/run of commit ee69279; the times of single benches were not measured again for the larger DAC.
 
 Inputs come from 50 ohm sources with 1 ns edges, VREF from 1.0 V through 10 ohm, and the clock with 50 ps edges. The sequencer's outputs reach the macro through XSPICE bridges with 100 ps edges, which stand for its output cells. Benches hold no ideal element inside or between the analog blocks. The core alone is also simulated from its layout in signoff/kempas_core.toml (benches/core_alone.sp).

@@ -189,10 +189,10 @@ With the double tail, the header bench found VDDA dipping during conversions by 
 
 The dip is a fast edge at each rising edge of CMPCLK, with a recovery time of about 0.5 ns, the header's 9.6 ohm against the decoupling (scratch header run at ff, 1.32 V, 85 C). It is not set by the decoupling's own channel resistance either, since halving its length moved it by 0.02 mV.
 
-Fix: 100 pF of decoupling (4000 / 2 um), and the soft-start device shortened from 4.5 to 3 um, so that the larger capacitance still ramps in time. The header bench at every corner and crossing (signoff sim, schematic) then gave at most 8.35 mV of droop (ff, 1.32 V, 85 C), at most 157.6 ns of ramp (ss, 1.08 V, 85 C) and at most 4.45 mA of inrush (ff, 1.32 V, -40 C, against 2 mA before). With the larger DAC of the next notes, the signoff run of signoff/kempas.toml (schematic) gave at most 8.76 mV of droop and 157.7 ns of ramp.
+Fix: 100 pF of decoupling (4000 / 2 um), and the soft-start device shortened from 4.5 to 3 um, so that the larger capacitance still ramps in time. The header bench at every corner and crossing (signoff sim, schematic) then gave at most 8.35 mV of droop (ff, 1.32 V, 85 C), at most 157.6 ns of ramp (ss, 1.08 V, 85 C) and at most 4.45 mA of inrush (ff, 1.32 V, -40 C, against 2 mA before). With the larger DAC of the next notes, the signoff run of signoff/kempas.toml in the .ci/run of commit ee69279 (schematic) gave at most 8.77 mV of droop and 157.7 ns of ramp.
 
 ## DAC gain on the extracted core
 
 Top-plate sampling divides the DAC's steps by the whole top-plate capacitance. With the 2 um unit (6.3 fF, 1.62 pF a side) the input pair's gates, the switches and the drawn core's wiring left a gain of 0.927 at typ and 0.921 at fast_hot on the extracted core (dcstep, signoff sim), against 0.941 on the schematic. A DC step near code 237 then sat 8 LSB from its ideal code, and the shaped toggling of the codes took the worst code error over the 8 LSB of the function row.
 
-Fix: a 2.6 x 2.6 um unit (10.6 fF, 2.70 pF a side), the drivers of the three largest weights and the VREF decoupling grown by about 1.7 with it, and the residue capacitors grown to keep a, to 42.1 um after one trim on the extracted core. The header and core_alone benches load the core with the new DAC. The DAC's gain became 0.954 at typ and the worst code error 6.1 to 6.5 LSB on the extracted core (signoff run and signoff sim above).
+Fix: a 2.6 x 2.6 um unit (10.6 fF, 2.70 pF a side), the drivers of the three largest weights and the VREF decoupling grown by about 1.7 with it, and the residue capacitors grown to keep a, to 42.1 um after one trim on the extracted core. The header and core_alone benches load the core with the new DAC. The DAC's gain became 0.954 at typ and the worst code error 5.7 to 6.5 LSB on the extracted core (signoff run and signoff sim above).
