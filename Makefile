@@ -17,7 +17,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup signoff test cosim crossings clean FORCE
+.PHONY: all setup signoff test cosim crossings plots clean FORCE
 
 all: setup signoff
 
@@ -37,6 +37,12 @@ test: setup cosim
 # Each block's shortest bench at the crossings, outside CI; writes doc/crossings.md
 crossings: cosim
 	$(PYTHON) crossings/run.py
+
+# Datasheet plots from the typ runs that signoff run signoff/kempas.toml leaves, outside CI
+plots: setup
+	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check matplotlib
+	$(PYTHON) doc/plots.py --model build/signoff/kempas/spec/model/typ \
+		--dcstep build/signoff/kempas/spec/dcstep/typ --wake build/signoff/kempas/spec/wake/typ
 
 cosim: $(COSIM_LIB) $(COSIM_MODEL)
 

@@ -1,14 +1,13 @@
 #!/usr/bin/env python3
 """Four DC steps and a step between two codes through the whole converter on transistors."""
 
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from kempas import bench, converter, measure
+from kempas import bench, converter, measure, model, residue
 
 # first conversion (cycle 0 rising edge) after reset, the 64-cycle wait and the
 # residue restore
@@ -17,35 +16,39 @@ WARMUP = 2
 PER_STEP = 6
 LSB = converter.LSB
 
-# codes near -85 %, -30 %, +30 % and +85 % of full scale, each placed on the
-# centre that the simulated DAC weights predict
+# codes near -85 %, -30 %, +30 % and +85 % of full scale, each placed where
+# the loop locks onto it
 STEP_CODES = [19, 90, 166, 237]
 # between codes 110 and 111, where a working loop alternates and a dead or
 # inverted one holds a single code
+# It keeps six conversions, because the loop's period-2 idle patterns (codes
+# c - A and c + A) average out only over an even count; over five the mean
+# of a live loop was 0.3 LSB off.
 MIDWAY = (110, 111)
-# a DC input locks onto a code within 0.5 / (1 + a) LSB of its centre
-A_NOMINAL = 0.86
-LOCK = 0.5 / (1 + A_NOMINAL)
+MIDWAY_CONVERSIONS = 7
 
 
-def schedule(positive, negative):
-    centres = [converter.code_centre(code, positive, negative) for code in STEP_CODES]
-    midway = sum(converter.code_centre(code, positive, negative) for code in MIDWAY) / 2
+def schedule(positive, negative, shift):
+    centres = [converter.code_centre(code, positive, negative) + shift for code in STEP_CODES]
+    midway = sum(converter.code_centre(code, positive, negative) for code in MIDWAY) / 2 + shift
     names = [str(code) for code in STEP_CODES] + ["midway"]
     labels = ["warmup"] * WARMUP
     levels = [centres[0]] * WARMUP
     for name, level in zip(names, centres + [midway]):
-        labels += [name] * PER_STEP
-        levels += [level] * PER_STEP
+        count = MIDWAY_CONVERSIONS if name == "midway" else PER_STEP
+        labels += [name] * count
+        levels += [level] * count
     return labels, np.array(levels), centres, midway
 
 
 def main():
     env = bench.environment()
     vdd = float(env["SIGNOFF_VDD"])
-    vref = float(os.environ.get("SIGNOFF_VREF", "1.0"))
+    vref = float(env["SIGNOFF_VREF"])
     positive, negative = converter.side_weights(env["SIGNOFF_DIR"])
-    labels, levels, centres, midway_level = schedule(positive, negative)
+    a, offset = residue.a_and_offset(env["SIGNOFF_DIR"], vdd, vref)
+    shift = converter.lock_shift(a, offset)
+    labels, levels, centres, midway_level = schedule(positive, negative, shift)
     count = len(labels)
     starts = FIRST_CONVERSION + converter.CONVERSION * np.arange(count)
 
@@ -55,7 +58,7 @@ def main():
     stop = starts[-1] + 15 * converter.PERIOD
     table = converter.run("dcstep", stop, changes, levels[0], [(0, 0)])
 
-    sampled, code_times, codes, residue = converter.conversions(table, vdd)
+    sampled, code_times, codes, plates = converter.conversions(table, vdd)
     expected = starts + 5.5 * converter.PERIOD
     if len(sampled) != count or len(codes) != count or np.max(np.abs(sampled - expected)) > 1e-9:
         raise measure.MeasureError("conversions are not where the schedule put them")
@@ -65,6 +68,11 @@ def main():
     means = measure.step_means(codes[kept], np.array(labels)[kept], discard=1)
     inl = measure.inl_lsb(centres, means[:len(STEP_CODES)])
     midway = abs(means[-1] - sum(MIDWAY) / 2)
+
+    # the model on the same inputs, noise off, since devices are silent in a transient
+    model_codes, _ = model.convert(levels, positive, negative, a, offset)
+    model_means = measure.step_means(model_codes[kept], np.array(labels)[kept], discard=1)
+    model_error = float(np.max(np.abs(model_means - means)))
 
     time = table["time"]
     decisions = measure.crossings(time, table["v(cmpclk)"], vdd / 2, rising=True)
@@ -81,14 +89,20 @@ def main():
     print(f"power_uw = {power:.2f}")
     print(f"midway_error_lsb = {midway:.4f}")
     print(f"cm_spread_mv = {1e3 * spread:.3f}")
+    print(f"model_error_lsb = {model_error:.4f}")
+    print(f"offset_mv = {1e3 * offset:.3f}")
+    print(f"a_decision_1 = {a:.4f}")
+    print(f"lock_shift_lsb = {shift / LSB:.4f}")
+    print(f"clearance_lsb = {converter.lock_half_window(a):.3f}")
     for code, centre, mean in zip(STEP_CODES, centres, means):
         print(f"step_mean_{code} = {mean:.4f}")
         print(f"step_input_lsb_{code} = {centre / LSB:.4f}")
-        print(f"clearance_lsb = {LOCK:.3f}")
     print(f"step_mean_midway = {means[-1]:.4f}")
+    for name, mean in zip([str(code) for code in STEP_CODES] + ["midway"], model_means):
+        print(f"model_step_mean_{name} = {mean:.4f}")
     print(f"step_input_lsb_midway = {midway_level / LSB:.4f}")
     print(f"dac_gain = {(np.sum(positive) + np.sum(negative)) / (255 * LSB):.5f}")
-    for value in residue[kept]:
+    for value in plates[kept]:
         print(f"residue_lsb = {value:.3f}")
 
 

@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who saw only the specifica
      - The loop stores the top-plate error E, so its noise transfer is 1/(1 + a z^-1) with a pole at -a. With the residue capacitor equal to the DAC, a lands at 1.0 to 1.02 once top-plate parasitics count, and the loop rings (13 LSB residue at a = 1.00, 45 dB at a = 1.02 in an ideal loop model).
      - high
      - a is set to about 0.86 by sizing the residue capacitor against the measured weight of the residue pair.
-     - Now: residue bench, row residue_a. Later: model, rows loop_stability and sndr.
+     - Now: residue bench, row residue_a. Model bench, rows loop_stability and sndr.
    * - 2
      - The residue nodes sit at the end-of-conversion common mode while the main pair starts at 0.5 V, so with one shared tail the residue pair would swamp the first decisions (weight 37 at the MSB at slow_cold).
      - high
@@ -26,7 +26,7 @@ The plan was reviewed before design work by reviewers who saw only the specifica
      - A noiseless loop locks a DC input near a code centre onto that code, so a step mean depends on where the step sits (0.57 LSB on an ideal converter for steps a quarter LSB off centre).
      - high
      - dcstep simulates the DAC weights first and places every step on a predicted code centre, and prints the prediction and the clearance. The comparator offset enters the prediction with the mismatch runs.
-     - Now: dcstep (rows function, dc_transfer). Later: the model on the same inputs (row model_agreement).
+     - Now: dcstep (rows function, dc_transfer), and the model on the same inputs (row model_agreement).
    * - 4
      - Whole-converter runs and a residue search made of whole conversions would take 57 to 99 minutes of CI on 8 cores.
      - high
@@ -36,12 +36,12 @@ The plan was reviewed before design work by reviewers who saw only the specifica
      - At a = 0.95 with 1 mV of comparator noise the residue peaks at over 4 LSB, and untrimmed offset can push it past 5 LSB.
      - medium
      - a is centred at 0.86, and stability is judged on the residue's peak deviation from its mean.
-     - Later: model, row loop_stability.
+     - Now: model bench, row loop_stability, every corner and mismatch sample.
    * - 6
      - An over-range input leaves the noiseless loop in a limit cycle that never decays.
      - medium
      - The sequencer skips SHARE after a clipped conversion (code 0 or 255).
-     - Now: sequencer smoke test checks the skipped share after codes 0 and 255. Later: sequencer bench, and the model's over-range burst.
+     - Now: sequencer smoke test and sequencer bench (row sequencer_bench) check the skipped share after codes 0 and 255. The model bench runs an over-range burst followed by a DC input and prints the residue after it (overrange_residue_lsb).
    * - 7
      - In power-down VDDA floats for tens of microseconds, and a latch output at mid-rail drives the sequencer's gates into crowbar current.
      - medium
@@ -66,12 +66,12 @@ The plan was reviewed before design work by reviewers who saw only the specifica
      - DC steps on code centres pass with a dead or inverted loop, because a noiseless converter gives the centre code whatever the loop does.
      - high
      - dcstep adds a sixth step on the predicted edge between codes 110 and 111, where a working loop alternates and a dead or inverted one holds one code.
-     - Now: row midway_loop (dcstep.midway_error_lsb at most 0.25 LSB, every corner). Later: its mean in model_error_lsb.
+     - Now: row midway_loop (dcstep.midway_error_lsb at most 0.25 LSB, every corner), and its mean in model_error_lsb.
    * - R4
      - WORD as a plain sum of four codes folds the loop's high-frequency noise into the band and droops the tone, so it reaches about 54.9 dB while the code spectrum shows 58.8 dB.
      - high
-     - WORD will come from a decimation filter that is flat over the band and rejects what would fold into it, and sndr_db will be computed from WORD.
-     - Later: sequencer with WORD, model (row sndr).
+     - WORD comes from a decimation filter that is flat over the band and rejects what would fold into it (finding 11). sndr_db stays on the code record, as the field reports a noise-shaping converter, and WORD's own SNDR is a row of its own.
+     - Now: sequencer with WORD, model bench (own row word_sndr).
    * - R5
      - A wake bench that keeps the same DC input lets sampling switches that fail after wake-up pass, because the top plates still hold the old input.
      - medium
@@ -105,7 +105,7 @@ Second review, constant common mode
      - WORD as the output of a second-order sinc droops at the band edge and folds noise near fs/2 into the band (53.5 dB at 0.93 MHz in an ideal loop model while the code record gives 59 dB).
      - medium
      - WORD from a linear-phase FIR decimation filter flat to half the band, with the same integer coefficients in logic and model.
-     - Later: sequencer with WORD, model bench (word_sndr_db), sequencer bench checks WORD bit-exactly.
+     - Now: sequencer with WORD, model bench (own row word_sndr, WORD_SNDR at 0.1 and 0.5 of the band, and word_sndr_edge_db at 0.9 printed), sequencer bench checks WORD bit-exactly against the model's filter (row sequencer_bench).
    * - 12
      - The 32-cycle wake wait is shorter than the header's ramp at ss, 85 C, 1.08 V, and after a long power-down the residue nodes sit near VSS, where a is above 1 for the first conversions.
      - medium
@@ -126,3 +126,74 @@ Second review, constant common mode
      - medium
      - Pairs at 1.04 um on the shared tail, a smaller tail that keeps them nearer moderate inversion, and a wider latch. The trials are in doc/failures.md.
      - Now: residue bench, own row offset within plus and minus 16 mV at every corner and seed.
+
+
+Third review, the extracted core in the converter
+-------------------------------------------------
+
+The drawn core, returned to the wake bench at slow_cold, seemed to break the converter. Runs of the wake bench with the residue nodes saved and an ideal loop model traced it to the benches' DC inputs and to the residue restore, not to the core, and a reviewer of the changed plan added findings 20 to 23. A whole-converter sine record on transistors, made outside the benches, gave findings 24 to 26.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - A noiseless loop with a DC input holds a period-2 idle pattern of codes c - A and c + A whenever round(a A) = A, and which A it takes depends on the error the first conversion leaves. The wake bench's inputs, placed by code number, took A = 2 at slow_cold on the extracted core (codes 12 and 16) and missed the 1.5 LSB of the wakeup row.
+     - high
+     - The wake bench places its DC inputs where the loop locks on that corner's simulated DAC weights. The patterns lie near fs/2, outside the band, and WORD's filter removes them.
+     - Now: wake bench on the extracted core at every corner (row wakeup, 568.2 ns with A = 1). Later: the datasheet's statement of the idle pattern and the model's DC runs.
+   * - 17
+     - The restore leaves the first kept conversion with -1 to -1.8 LSB on the top plates on the extracted core, because the share switches cannot follow the input's extremes at ss and -40 C and CLEAR runs while the top plates hold the input.
+     - medium
+     - A restore whose last CLEAR runs while the two top plates sit at equal voltages, with no differential charge left on the residue nodes.
+     - Later: the wake bench prints the first kept conversion's error and the residue common mode after the restore.
+   * - 18
+     - a on the extracted core at slow_cold is 0.802 to 0.816 by the residue bench, close to the 0.80 floor, while the loop's own a is higher (finding 26), so a smaller residue capacitor would take the loop towards 1.
+     - medium
+     - First make the residue bench agree with the loop's own a, then trim the residue capacitors on the extracted core.
+     - Now: residue bench on the extracted core, row residue_a. Later: the trim, with the record's a printed beside the bench's.
+   * - 19
+     - A comparator offset v moves the input that a noiseless loop locks onto a code from the weights' centre c to c + v / (1 + a) in our sign, and the lock half-window is only 0.5 / (1 + a) LSB. The midway step was 0.3 LSB off on the extracted core at typ and fast_hot.
+     - medium
+     - dcstep and wake measure a and v at their corner (decision-1 bisection) and place every DC input at c + v / (1 + a), print v, the shift and the lock half-window at the measured a, and the model gets the same v. The nominal offset turned out to be -0.6 to -0.7 mV, a shift of 0.05 LSB, and the midway error came from averaging a period-2 pattern over five codes, so the midway step now keeps six.
+     - Now: dcstep on the extracted core at every corner (rows midway_loop, dc_transfer, model_agreement), wake bench.
+   * - 20
+     - A discarded conversion after the restore passes its own error to the kept codes when it does not clip, because its SHARE runs.
+     - high
+     - No SHARE between the restore's last CLEAR and the first kept code. The sequencer has no discarded conversion, and its bench checks it.
+     - Now: sequencer bench (row sequencer_bench). Later: the wake bench at inputs near plus and minus 30 % of full scale.
+   * - 21
+     - The restore leaves the residue common mode 48 to 56 mV under the top plates at slow_cold, which raises a for the first kept conversions.
+     - medium
+     - A CLEAR referred to a common-mode level during the restore, in place of SAMPLE with SHARE.
+     - Later: the wake bench prints the residue common mode after the restore at every corner and at inputs near both ends.
+   * - 22
+     - In the restore the share switches' oxide would see about 1.72 V at fast_hot, by hand calculation, and the node between the clear switches once fell to -0.66 V.
+     - medium
+     - The common-mode-referred CLEAR keeps every share and clear switch's ends near 0.5 V, checked in a transient at fast_hot, 1.32 V and -40 C.
+     - Later: that transient, recorded with its run.
+   * - 23
+     - The plan's wake budget still said a first code at 320 ns, while the sequencer takes about 560 ns, which leaves about 350 ns for the codes to settle.
+     - low
+     - The budget is restated and the wake bench prints the first kept code's time.
+     - Now: wake bench (wake_ns, 568.2 ns at every corner on the extracted core).
+   * - 24
+     - A transistor sine record at typ shows a third harmonic of -63.2 dBc in the codes, from capacitance on the top plates that changes with their voltage, mostly the main pair's gates. A model from DAC weights, a, offset and noise does not show it.
+     - high
+     - Change the circuit until the third harmonic is under -70 dBc on the extracted core, and give the model the front end's static transfer.
+     - Later: a transistor sine record outside CI beside the model. The model bench prints the third harmonic of its own record, without the front end's cubic term.
+   * - 25
+     - On the extracted core the sine record gives 57.4 dB in band at slow_cold and a residue peak of 4.3 LSB, where the ideal loop gives 59.6 to 62.5 dB and 1.5 LSB.
+     - medium
+     - Find the excess error with the converter's own records and make the model reproduce the transistor record.
+     - Later: the transistor sine record beside the model at typ and slow_cold.
+   * - 26
+     - The residue bench and the converter's own record disagree on a (0.87 against 0.96 at typ on the schematic), so residue_a reads a number the loop does not have.
+     - high
+     - Change the residue bench until it agrees with the record within 0.02, then trim the residue capacitors.
+     - Later: dcstep prints the record's a beside the bench's. The model takes a from the decision-1 bisection meanwhile.

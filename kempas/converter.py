@@ -42,7 +42,9 @@ Xseq clk rst_n pd outp outn sample cmpclk clear share hdr_en disch
 .include circuits/kempas_adc.sp
 .include circuits/kempas_seq.sp
 {initial}
-.option method=gear reltol=1e-4
+* reltol=5e-4 gave the same codes as 1e-4 and top-plate residues within
+* 0.0002 LSB in a whole DC-step record at typ, with 30 % fewer time points
+.option method=gear reltol=5e-4
 .save {saved}
 .control
 tran 200p {stop}
@@ -177,3 +179,18 @@ def code_centre(code, positive, negative):
     switches that weight down on the P side, a 0 on the N side."""
     bits = np.array([(code >> bit) & 1 for bit in range(7, -1, -1)])
     return float(np.sum(bits * positive - (1 - bits) * negative))
+
+
+def lock_shift(a, offset):
+    """Where a noiseless loop with comparator offset v locks a DC input: its fixed
+    point E satisfies |(1 + a) E + v| <= LSB / 2 with E = D - Vin, so the window
+    is centred on c + v / (1 + a) and not on the weights' centre c."""
+    a = measure._scalar("a", a)
+    if not 0 < a < 1.5:
+        raise measure.MeasureError(f"a of {a} is no loop that locks")
+    return measure._scalar("offset", offset) / (1 + a)
+
+
+def lock_half_window(a):
+    """Half-width, in LSB, of the input range that locks onto one code."""
+    return lock_shift(a, 0.5)

@@ -9,6 +9,12 @@ module kempas_seq_cosim (
     logic [7:0] dp, dn, code;
     logic       code_valid, ready;
 
+    // The output vector is full, and the analog benches need no WORD
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [9:0] word;
+    logic       word_valid;
+    /* verilator lint_on UNUSEDSIGNAL */
+
     // vlnggen orders separate ports by width, so every signal travels in
     // one of these two vectors.
     assign {clk, rst_n, pd, cmpp, cmpn} = inputs;
@@ -29,7 +35,9 @@ module kempas_seq_cosim (
         .DN        (dn),
         .CODE      (code),
         .CODE_VALID(code_valid),
-        .READY     (ready)
+        .READY     (ready),
+        .WORD      (word),
+        .WORD_VALID(word_valid)
     );
 
     assign outputs = {sample, cmpclk, clear, share, hdr_en, disch,

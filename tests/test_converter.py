@@ -121,3 +121,17 @@ tran 100p 20n
 """ % (tmp_path / "absent.so"))
     with pytest.raises(MeasureError, match="shared library|failed to load"):
         bench.run_ngspice(deck, "missing.log")
+
+
+def test_offset_moves_the_lock_by_its_share_of_one_plus_a():
+    assert converter.lock_shift(0.86, 3.72e-3) == pytest.approx(2e-3, rel=1e-9)
+    assert converter.lock_shift(0.5, -3e-3) == pytest.approx(-2e-3, rel=1e-9)
+    assert converter.lock_half_window(0.86) == pytest.approx(0.2688, abs=1e-4)
+    assert converter.lock_half_window(0.8) > converter.lock_half_window(0.96)
+
+
+@pytest.mark.parametrize("a, offset", [(-0.2, 1e-3), (0.0, 1e-3), (2.0, 1e-3), (float("nan"), 1e-3),
+                                       (0.86, "5m"), (0.86, float("inf"))])
+def test_lock_shift_refuses_what_no_loop_gives(a, offset):
+    with pytest.raises(MeasureError):
+        converter.lock_shift(a, offset)
