@@ -100,7 +100,7 @@ Second review, constant common mode
      - Share and clear now switch nodes at 0.5 V in half a cycle each, where a transmission gate has its PMOS half below threshold at slow_cold and settles only 8% of the share.
      - high
      - Bootstrapped NMOS share and clear switches of their own, faster than the sampling switch's bootstrap (8 um share switches, clear halves of 16 um), after 4 um switches left 3% of the share unsettled at slow_cold. The clear switch is two switches in series, each boosted from its own side, to keep it symmetric.
-     - Now: residue bench at every corner and sample prints a and the residue left after CLEAR (clear_left_pct) with the charge CLEAR injects (clear_injection_mv). Crossing run: the residue bench at ss, 1.08 V, 85 C (doc/crossings.md). Later: the run with SHARE and CLEAR held a whole cycle, not made yet (pending corner_crossings).
+     - Now: residue bench at every corner and sample prints a and the residue left after CLEAR (clear_left_pct) with the charge CLEAR injects (clear_injection_mv). Crossing runs (doc/crossings.md, extracted core): the residue bench at the four crossings, and with SHARE and CLEAR held a whole cycle, which moved a by at most 0.6 % (0.8062 to 0.8109 at slow_cold, none at typ).
    * - 11
      - WORD as the output of a second-order sinc droops at the band edge and folds noise near fs/2 into the band (53.5 dB at 0.93 MHz in an ideal loop model while the code record gives 59 dB).
      - medium
@@ -110,7 +110,7 @@ Second review, constant common mode
      - The 32-cycle wake wait is shorter than the header's ramp at ss, 85 C, 1.08 V, and after a long power-down the residue nodes sit near VSS, where a is above 1 for the first conversions.
      - medium
      - A 64-cycle wait (400 ns) with every analog control low, then a residue restore: SAMPLE and SHARE together for four cycles, then CLEAR, then the first conversion. The header's ramp is held within 200 ns.
-     - Now: wake bench wakes from a discharged macro (residue nodes, top plates and VDDA at VSS) and from a power-down entered mid-conversion (row wakeup, every corner). Header bench holds the ramp within 200 ns at both ends of supply and temperature on every process corner (own row header_ramp). Sequencer smoke test checks the wait and the restore pulses. Later: wake at ss, 1.08 V, 85 C, not run yet (pending corner_crossings); the header bench covers that crossing's ramp.
+     - Now: wake bench wakes from a discharged macro (residue nodes, top plates and VDDA at VSS) and from a power-down entered mid-conversion (row wakeup, every corner). Header bench holds the ramp within 200 ns at both ends of supply and temperature on every process corner (own row header_ramp). Sequencer smoke test checks the wait and the restore pulses. Crossing run: wake at ss, 1.08 V, 85 C on the extracted core, 568.2 ns (doc/crossings.md).
    * - 13
      - Two drivers a weight take the whole converter from about 226 to about 300 MOS, so dcstep grows to about 16 minutes a corner, and CI would pass 30 minutes.
      - low
@@ -146,7 +146,7 @@ The drawn core, returned to the wake bench at slow_cold, seemed to break the con
      - A noiseless loop with a DC input holds a period-2 idle pattern of codes c - A and c + A whenever round(a A) = A, and which A it takes depends on the error the first conversion leaves. The wake bench's inputs, placed by code number, took A = 2 at slow_cold on the extracted core (codes 12 and 16) and missed the 1.5 LSB of the wakeup row.
      - high
      - The wake bench places its DC inputs where the loop locks on that corner's simulated DAC weights. The patterns lie near fs/2, outside the band, and WORD's filter removes them.
-     - Now: wake bench on the extracted core at every corner (row wakeup, 568.2 ns with A = 1). Later: the datasheet's statement of the idle pattern and the model's DC runs.
+     - Now: wake bench on the extracted core at every corner (row wakeup, 568.2 ns with A = 1). The datasheet states the idle patterns. Later: the model's DC runs show them.
    * - 17
      - The restore leaves the first kept conversion with -1 to -1.8 LSB on the top plates on the extracted core, because the share switches cannot follow the input's extremes at ss and -40 C and CLEAR runs while the top plates hold the input.
      - medium

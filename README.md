@@ -16,36 +16,36 @@ KEMPAS is a first-order passive noise-shaping SAR ADC hard macro on IHP SG13G2, 
 
 ## Results
 
-All converter figures below are from the schematic (transistors with estimated wire loads, the comparator core's set to the totals of its extraction) of the double-tail comparator, from the `signoff run signoff/kempas.toml` in the .ci/run of commit ee69279 on a clean clone, whose circuits, benches and configuration this commit keeps. The core_decision figures are from the extracted layout of the core, from `signoff run signoff/kempas_core.toml` made while designing, which ends SIGNOFF PASS. The run simulates every row at the corners the row names (typ: tt, 1.2 V, 27 C; slow_cold: ss, 1.08 V, -40 C, wcs passives; fast_hot: ff, 1.32 V, 85 C, bcs passives), in eight fixed-seed mismatch samples at each corner for the residue bench, and at both ends of supply and temperature on every process corner for the header. Rows of the model and the sequencer have no figure yet and stand on the pending list.
+The comparator core is simulated from its extracted layout in every bench of signoff/kempas.toml, and the other four blocks from their schematics with estimated wire loads ("extracted" below). The figures come from the `signoff run signoff/kempas.toml` in the .ci/run of commit fad3b02 on a clean clone, and the core_decision row from `signoff run signoff/kempas_core.toml` made while designing. Corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives), with eight fixed-seed mismatch samples a corner where a row names them. The datasheet (doc/datasheet.md) gives the electrical characteristics, and doc/crossings.md the crossing runs.
 
-| Row | Limit | typ | slow_cold | fast_hot | State |
-|---|---|---|---|---|---|
-| residue_a, a at decisions 1 and 8, 8 mismatch samples | 0.80 to 1.02 | 0.872 to 0.884 | 0.852 to 0.868 | 0.892 to 0.901 | met |
-| offset (own row), untrimmed, 8 mismatch samples | -16 to 16 mV | -12.1 to 6.1 mV | -12.5 to 7.3 mV | -11.0 to 7.3 mV | met |
-| function_typ, worst code error | at most 8 LSB | 4.97 LSB | | | met |
-| function, worst code error | at most 8 LSB | 4.97 LSB | 4.73 LSB | 5.36 LSB | met |
-| dc_transfer, inner step means from the line | at most 0.5 LSB | 0.006 LSB | 0.002 LSB | 0.040 LSB | met |
-| power, supply and reference at 10 MS/s | at most 400 uW | 134.6 uW | | | met |
-| pd_current, supply, reference and inputs | at most 1000 nA | | | 298.5 nA | met |
-| wakeup, from a discharged start and from a power-down entered mid-conversion | at most 1000 ns | 568.2 ns | 568.2 ns | 568.2 ns | met |
-| midway_loop (own row), step on a code edge | at most 0.25 LSB | 0.1 LSB | 0.1 LSB | 0.1 LSB | met |
-| msb_decision (own row), 1 mV at 0.5 V common mode | at most 3.125 ns | 1.03 ns | 1.55 ns | 0.74 ns | met |
-| fine_decision (own row), 0.05 mV either side of the threshold | at most 3.125 ns | 1.08 ns | 1.96 ns | 0.75 ns | met |
-| cm_spread (own row), top-plate common mode over the eight decisions | at most 5 mV | 7.8 mV | 6.5 mV | 9.9 mV | open |
-| header_ramp (own row), worst over 1.08 and 1.32 V, -40 and 85 C | at most 200 ns | 134.4 ns | 157.7 ns | 115.9 ns | met |
-| header_droop (own row), same | at most 10 mV | 8.31 mV | 7.85 mV | 8.77 mV | met |
-| header_gate (own row), same | at most 50 mV | 0.19 mV | 0.06 mV | 0.60 mV | met |
-| core_decision (kempas_core.toml), 0.05 mV past the threshold, extracted core alone | at most 3.125 ns | 0.99 ns | 1.84 ns | 0.69 ns | met |
-| loop_stability, sndr, sfdr, model_agreement | | | | | model not built |
-| sequencer_bench, sequencer_reset, flow rows | | | | | not built |
+| Row | Limit | typ | slow_cold | fast_hot | Source | State |
+|---|---|---|---|---|---|---|
+| residue_a, 8 mismatch samples | 0.80 to 1.02 | 0.854 to 0.860 | 0.802 to 0.816 | 0.878 to 0.886 | extracted | met |
+| offset (own row), 8 mismatch samples | -16 to 16 mV | -13.0 to 3.4 mV | -15.4 to 3.7 mV | -15.1 to 3.7 mV | extracted | met |
+| function_typ, function, worst code error | at most 8 LSB | 6.06 LSB | 5.74 LSB | 6.57 LSB | extracted | met |
+| dc_transfer | at most 0.5 LSB | 0.006 LSB | 0.002 LSB | 0.038 LSB | extracted | met |
+| power | at most 400 uW | 126.1 uW | | | extracted | met |
+| pd_current | at most 1000 nA | | | 243.8 nA | extracted | met |
+| wakeup | at most 1000 ns | 568.2 ns | 568.2 ns | 568.2 ns | extracted | met |
+| midway_loop (own row) | at most 0.25 LSB | 0.0 LSB | 0.0 LSB | 0.0 LSB | extracted | met |
+| model_agreement | at most 0.3 LSB | 0.2 LSB | 0.2 LSB | 0.2 LSB | extracted and model | met |
+| msb_decision, fine_decision (own rows) | at most 3.125 ns | 0.98, 1.01 ns | 1.49, 1.88 ns | 0.70, 0.70 ns | extracted | met |
+| cm_spread (own row) | at most 5 mV | 8.3 mV | 6.9 mV | 10.4 mV | extracted | open, three attempts |
+| header_ramp, header_droop, header_gate (own rows), both ends of supply and temperature | 200 ns, 10 mV, 50 mV | 134.4 ns, 7.73 mV, 0.19 mV | 157.7 ns, 7.38 mV, 0.06 mV | 115.9 ns, 8.26 mV, 0.60 mV | schematic | met |
+| sndr | at least 56 dB | 60.16 dB | 59.86 dB | 59.92 dB | model | met |
+| sfdr, 8 mismatch samples | at least 64 dBc | 73.7 to 78.5 dBc | 72.2 to 79.7 dBc | 69.9 to 77.7 dBc | model | met |
+| loop_stability, 8 mismatch samples | at most 5 LSB | 1.97 to 2.16 LSB | 1.72 to 1.91 LSB | 2.14 to 2.46 LSB | model | met |
+| word_sndr (own row) | at least 56 dB | 57.92 dB | 57.78 dB | 57.79 dB | model | met |
+| sndr_stretch, sfdr_stretch | 59 dB, 70 dBc | 60.16 dB | | 69.94 dBc in one sample | model | printed, sfdr_stretch missed |
+| sequencer_bench, sequencer_reset | 0 | 0 failures, 0 unknown outputs | | | logic | met |
+| flow_route, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | 0, 0.174 ns, 0.032 ns | | | flow | met |
+| core_decision (kempas_core.toml) | at most 3.125 ns | 0.99 ns | 1.84 ns | 0.69 ns | extracted core alone | met |
 
-The worst code error is almost all gain error. Top-plate sampling divides the DAC by the whole top-plate capacitance, which the input pair's gates and the wiring raise by about 0.14 pF, so the DAC unit is 2.6 x 2.6 um (doc/failures.md, DAC gain on the extracted core). The offset is the comparator's, untrimmed, and includes the charge that the sampling, share and clear switches leave.
+The spec group of signoff/kempas.toml took 1717 s in that run. The worst code error is almost all the DAC's untrimmed gain (0.954 at typ), since the top-plate parasitics divide every weight. The model's SFDR carries no front-end nonlinearity, so its margin is smaller on transistors (design review, finding 24), and it takes a from the residue bench, which reads lower than the loop's own (finding 26).
 
-The share and clear switches lift their boost capacitors from REF, a node of the core made by two diode-connected NMOS from VDDA. Lifted from the residue nodes, as before, each pulse drew its gate charge out of them, and the loop grew from conversion to conversion. One row is open on the schematic. The top-plate common mode steps by up to 10 mV after the MSB (cm_spread), because the comparator's tail starts the MSB from a longer rest than the later decisions. Three attempts at it are recorded in doc/failures.md and signoff/pending.
+A DC input never gives one steady code. A noiseless loop locks onto a code only within 0.5 / (1 + a) LSB of the code's centre, and it holds idle patterns of codes c - A and c + A at fs/2 whenever round(a A) = A. dcstep and wake therefore measure a and the comparator offset v at their corner and place every DC input at the predicted code centre plus v / (1 + a), and the midway step keeps an even number of codes. The transistor records hold A = 1 at the three corners, and A = 2 at the ss, -40 C crossing with bcs passives, where function reads 8.35 LSB (signoff/pending). The cm_spread row stays open: the top plates' common mode steps up after the MSB because the first-stage tail starts that decision from a longer rest.
 
-The drawn core (layout/README.md) passes DRC and LVS and decides within the phase at every corner on its extracted netlist. It is 5,572 um2 (kempas_core.area_um2), against the plan's 3,600 um2, because the share and clear switches need their own boost capacitors and the residue capacitors grew with the DAC. With the extracted core in every converter bench (runs made while designing, not committed) the converter held function, dc_transfer and the decision rows, but a fell to 0.80 at slow_cold and the wake bench at slow_cold did not settle after its cold start, so the converter benches stay on the schematic for now (pending extracted_core). See doc/failures.md for the trials behind the sizes and doc/crossings.md for the crossing runs, which were made on the StrongARM core and have not been repeated on the double tail.
-
-The design review and the cases found since are kept with their coverage in doc/design_review.rst.
+The sequencer takes 28,510 um2 of cells and 1,540 uW at 160 MHz in the flow, most of it the WORD filter, whose registers are clock-gated.
 
 ## How it works
 
@@ -65,7 +65,9 @@ In power-down the sequencer finishes the conversion, turns the header off and, t
 | kempas_core | circuits/kempas_core.sp | Double-tail comparator with main and residue PMOS pairs on one first-stage tail, SR latch, bootstrapped clear and share switches, residue capacitors |
 | kempas_header | circuits/kempas_header.sp | PMOS header with gate soft-start, VDDA decoupling and clamp |
 | kempas_adc | circuits/kempas_adc.sp | Top level of the macro, with estimated wire loads on the control lines |
-| kempas_seq | rtl/kempas_seq.sv | Sequencer, run inside ngspice through d_cosim and Verilator (circuits/kempas_seq.sp) |
+| kempas_seq | rtl/kempas_seq.sv | Sequencer with the WORD filter, run inside ngspice through d_cosim and Verilator (circuits/kempas_seq.sp) |
+| WORD taps | kempas/decimator.py | The filter's integer taps, shared by the sequencer and the model |
+| Model | kempas/model.py | The loop model of errors and noise |
 
 At the top level the P side's drivers take D = DP and U = DN, and the N side's D = DN and U = DP, so a decision of 1 moves the P side down and the N side up.
 
@@ -81,7 +83,7 @@ Run the tests:
 
 The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45, Verilator, Magic, KLayout and the IHP SG13G2 kit under PDK_ROOT. `make all` installs numpy and pytest with pip. `signoff run` ends with its verdict, and only a last line of SIGNOFF PASS is signed off. Until then the run ends SIGNOFF OPEN, and every row, part and planted fault that is not yet met or built stands in signoff/pending with its reason.
 
-`make layout` draws the comparator core on its own (layout/README.md). `make crossings` runs each block's shortest bench at the crossings of supply, temperature and passives and writes doc/crossings.md. It takes about 20 minutes on 8 cores and is not part of CI.
+`make layout` draws the comparator core on its own (layout/README.md). `make crossings` runs each block's shortest bench at the crossings of supply, temperature and passives and writes doc/crossings.md (27 minutes on 4 jobs, 104 CPU minutes, not part of CI). `make plots` installs matplotlib and redraws the datasheet's plots from the folders that `signoff run signoff/kempas.toml` leaves.
 
 ## Benches
 
@@ -90,9 +92,13 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 | residue | Core with both DACs as load and both sampling switches from 50 ohm sources. A stored error of plus and minus 4 LSB is shared onto the residue capacitors through the real clear and share switches, then the trip point is found by bisection, all in one ngspice process: at decision 1, at decision 8 after bits 7 to 1 of code 0xAA have switched, and with the common mode 50 mV low and high. A last pair of runs stores 16 LSB of either sign and clears it | a at decisions 1 and 8 (row residue_a), offset_mv (own row offset), offset_cm_change_mv, clear_left_pct, clear_injection_mv |
 | decision | Core with both DACs as load, a large decision to set the latch the other way, then 1 mV either way at 0.5 V common mode, and 0.05 mV either side of the comparator's own threshold, found first by bisection after a large decision of either sign, with the clock high for 6.2 ns so that a slow decision is still timed | msb_decision_ns, fine_decision_ns (own rows msb_decision, fine_decision), offset_uv, hysteresis_uv |
 | header | Header loaded by the core and both sampling switches, wake, two conversions, power-down, at both ends of supply and temperature on every process corner | ramp_ns, vdda_droop_mv, gate_mv_at_start (own rows header_ramp, header_droop, header_gate), pd_current_na, inrush_ma |
-| dcstep | DAC weights simulated on the macro, then the whole converter with its sequencer from a discharged start: wake, restore, two warm-up conversions and five steps of six conversions (codes 19, 90, 166 and 237 on their predicted centres, and one step on the predicted edge between codes 110 and 111) | code_error_lsb, inl_lsb, power_uw, midway_error_lsb, cm_spread_mv (own row cm_spread), step means and inputs, DAC gain, top-plate residue of every kept conversion |
-| wake | Whole converter from a discharged start with PD held, release at 60 ns and twelve conversions near -85 % of full scale, power-down entered in the middle of a conversion, the input moved to near +85 % while down, release after 0.5 us, twelve conversions | wake_ns for both releases, pd_current_na (last 300 ns before the second release, supply, reference and both inputs) |
+| dcstep | DAC weights simulated on the macro and a and the offset from a short decision-1 bisection, then the whole converter with its sequencer from a discharged start: wake, restore, two warm-up conversions, four steps of six conversions (codes 19, 90, 166 and 237, each where the loop locks) and one step of seven on the edge between codes 110 and 111. The model converts the same inputs | code_error_lsb, inl_lsb, power_uw, midway_error_lsb, cm_spread_mv (own row cm_spread), model_error_lsb, offset, lock shift and half-window, step means, DAC gain, top-plate residue of every kept conversion |
+| wake | DAC weights and the decision-1 bisection as in dcstep, then the whole converter from a discharged start with PD held, release at 60 ns and twelve conversions at code 19, power-down entered in the middle of a conversion, the input moved to code 237 while down, release after 0.5 us, twelve conversions | wake_ns for both releases, pd_current_na (last 300 ns before the second release, supply, reference and both inputs) |
+| model | DAC weights with mismatch, a and the offset from a decision-1 bisection, and the comparator's input-referred noise from .noise at the integration-phase operating point (an estimate), then the model: 16,384 conversions of a -1 dBFS tone at 0.1, 0.5 and 0.9 of the band, a 0 dBFS record and an over-range burst followed by a DC input | sndr_db, sfdr_dbc, residue_peak_lsb (worst of the three tones), word_sndr_db (own row word_sndr), word_sndr_edge_db, overrange_residue_lsb, the parameters |
+| seqbench | Icarus testbench of the sequencer around a behavioural model of the analog part, WORD checked against kempas/decimator.py | failures (row sequencer_bench) |
+| seqreset | Icarus reset test at power-up, mid-conversion and in power-down | unknown_outputs (row sequencer_reset) |
+| seqflow | The sequencer through the stock OpenROAD flow, timed at the slow and fast corners with a 5 % derate, power from a simulation of the routed netlist | route_violations, setup_slack_ns, hold_slack_ns, power_uw, cell_area_um2 |
 
-Time of one run, one ngspice thread, with eight runs sharing 8 cores, as the run folders of an earlier signoff run showed it: dcstep about 11.5 minutes a corner, wake about 9, residue about 3 a sample, decision about 1.7, core_alone (extracted core) about 1.5, header about 15 seconds a point. The spec group of signoff/kempas.toml took 1648 s in the .ci/run of commit ee69279; the times of single benches were not measured again for the larger DAC.
+CPU time of one run, one ngspice thread, from runs of this session with six to eight runs sharing 8 cores: dcstep about 14 minutes a corner, wake about 12, residue about 3.7 a mismatch sample at slow_cold, model about 1.3 a run, decision about 1.7, core_alone about 1.5, header about 15 seconds a point, seqflow about 8 to 10 minutes, seqbench and seqreset a few seconds. The converter decks run at reltol 5e-4, which gave the same codes as 1e-4 and residues within 0.0002 LSB. The whole .ci/run of commit fad3b02 on a clean clone with 8 cores took 36 minutes of wall time and 250 CPU minutes (14,950 s user, 72 s system, by /usr/bin/time), against the 30 minutes aimed at. On a machine with only 2 cores that is at least 125 minutes, over CI's 120, so the benches' CPU time must still come down before CI moves to such a machine. The largest parts are the residue bench (about 80 CPU minutes for 24 mismatch runs), dcstep and wake (about 70 for six runs) and the model bench (about 35 for 27 runs).
 
 Inputs come from 50 ohm sources with 1 ns edges, VREF from 1.0 V through 10 ohm, and the clock with 50 ps edges. The sequencer's outputs reach the macro through XSPICE bridges with 100 ps edges, which stand for its output cells. Benches hold no ideal element inside or between the analog blocks. The core alone is also simulated from its layout in signoff/kempas_core.toml (benches/core_alone.sp).

@@ -1,0 +1,107 @@
+# KEMPAS datasheet
+
+KEMPAS is an 8-bit SAR ADC hard macro with first-order passive noise shaping on IHP SG13G2 (sg13_lv devices). It converts at 10 MS/s from a 160 MHz clock, and its error feedback lowers the quantization noise in a 1.25 MHz band (oversampling ratio 4). A decimation filter in the sequencer gives a 10-bit word at 2.5 MS/s. It serves as the pilot-tone and average-power monitor channel of an optical transceiver, and it has a power-down pin with a defined wake-up.
+
+Every figure below names its source. "Extracted" means the whole converter on transistors with the comparator core simulated from its extracted layout and the other blocks from their schematics with estimated wire loads. "Model" means the loop model of kempas/model.py with its parameters simulated at that corner. Ngspice devices are silent in a transient, so noise figures come from .noise and are estimates.
+
+## Block diagram
+
+```
+ PD, CLK, RST_N ──> kempas_seq (logic) ──> CODE[7:0], CODE_VALID, READY, WORD[9:0], WORD_VALID
+                      │ SAMPLE CMPCLK CLEAR SHARE HDR_EN DISCH DP[7:0] DN[7:0]
+                      v                                   ^ OUTP, OUTN
+ VDD ──[header]── VDDA                                    │
+ INP ──[bootstrapped switch]── TOPP ── split cmim DAC ── drivers ── VREF
+                                 └── comparator: main pair (TOP), residue pair (RES), residue C_R
+ INN ──[bootstrapped switch]── TOPN ── split cmim DAC ── drivers ── VREF
+```
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD | supply | 1.08 to 1.32 V, feeds VDDA through the header |
+| VREF | supply | 1.0 V reference of the DAC drivers |
+| VSS | supply | ground |
+| INP, INN | analog in | differential input, 2.0 Vpp full scale at 0.5 V common mode |
+| CLK | in | 160 MHz clock, 16 cycles a conversion |
+| RST_N | in | asynchronous reset, low active; reset ends in the wake sequence |
+| PD | in | power-down, high active, synchronised inside |
+| CODE[7:0], CODE_VALID | out | code of each conversion, valid for one cycle |
+| READY | out | high from the first code after a wake until power-down |
+| WORD[9:0], WORD_VALID | out | decimated 10-bit word, one every four codes |
+
+The macro's own pins towards the sequencer (SAMPLE, CMPCLK, CLEAR, SHARE, HDR_EN, DISCH, DP[7:0], DN[7:0], OUTP, OUTN) are internal to the IP.
+
+## Operation
+
+A conversion takes 16 clock cycles. The bottom plates return to rest at cycle 0, the input is sampled on the DAC top plates from 0f to 5f, and eight decisions follow in cycles 6 to 13, MSB first. CLEAR in cycle 14 shorts the two residue capacitors, and SHARE in cycle 15 shares them with the top plates, so that the next conversion's eight decisions see the stored error with weight a (about 0.85 by the residue bench). After a clipped conversion (code 0 or 255) SHARE is skipped.
+
+The code follows D(N) = Vin(N) + q(N) - a E(N-1), so the quantization noise is shaped by 1 / (1 + a z^-1). A DC input does not give one steady code. The loop either locks onto the code whose centre lies within 0.5 / (1 + a) LSB of the input, or holds an idle pattern of codes c - A and c + A at fs/2 whenever round(a A) = A. In the transistor records the DC steps held A = 1, and at the ss, -40 C crossing with bcs passives A = 2 (doc/crossings.md). These patterns lie outside the band, and WORD's filter removes them.
+
+WORD is CODE through a 24-tap linear-phase FIR filter (taps in kempas/decimator.py, sum 4096), decimated by 4 and rounded to 10 bits, so WORD is four times the code scale. Its passband is flat within 0.05 dB to 0.625 MHz and its stopband is at least 50 dB down from 1.875 MHz. Word i ends with code 4i + 23 after a wake.
+
+### Power-down and wake-up
+
+With PD high the sequencer finishes the conversion, turns the header off and, two cycles later, clamps VDDA to VSS. On release the clamp opens, the header turns on two cycles later, and the sequencer waits 64 cycles (400 ns) with every analog control low. It then restores the residue capacitors for eight cycles and starts converting. The first code comes about 560 ns after the release.
+
+![Wake-up](datasheet_wakeup.png)
+
+## Electrical characteristics
+
+Corners: typ is tt, 1.2 V, 27 C; slow_cold is ss, 1.08 V, -40 C with wcs passives; fast_hot is ff, 1.32 V, 85 C with bcs passives. Unless noted, the transistor figures are from `signoff sim signoff/kempas.toml BENCH --corner C` runs on the extracted core at commit fad3b02 (nominal devices), and the model figures from `signoff sim signoff/kempas.toml model` runs of the same circuits. Rows marked CI come from the `signoff run signoff/kempas.toml` in the .ci/run of the same commit on a clean clone, whose other figures agree with these to the last digit shown or nearly.
+
+| Parameter | Condition | slow_cold | typ | fast_hot | Unit | Source |
+|---|---|---|---|---|---|---|
+| Resolution | code / WORD | | 8 / 10 | | bit | |
+| Conversion rate | 160 MHz clock | | 10 | | MS/s | |
+| SNDR, code record in 1.25 MHz | -1 dBFS, worst of 0.1, 0.5, 0.9 of the band | 59.88 | 60.16 | 59.90 | dB | model |
+| SNDR of WORD | -1 dBFS, 0.1 and 0.5 of the band | 57.72 | 57.93 | 57.80 | dB | model |
+| SNDR of WORD at 0.9 of the band | -1 dBFS | 54.17 | 54.37 | 54.09 | dB | model |
+| SFDR in band | -1 dBFS, nominal devices | 78.7 | 79.4 | 73.5 | dBc | model |
+| Residue peak about its mean | -1 dBFS | 1.70 | 2.01 | 2.44 | LSB | model |
+| Residue coefficient a | residue bench, 8 mismatch samples | 0.802 to 0.816 | 0.854 to 0.860 | 0.878 to 0.886 | | extracted, CI |
+| Comparator offset, untrimmed | 8 mismatch samples | -15.4 to 3.7 | -13.0 to 3.4 | -15.1 to 3.7 | mV | extracted, CI |
+| SFDR in band with mismatch | -1 dBFS, 8 samples | 72.2 to 79.7 | 73.7 to 78.5 | 69.9 to 77.7 | dBc | model, CI |
+| Decision time, 0.1 mV | 0.5 V common mode | 1.88 | 1.01 | 0.70 | ns | extracted, CI |
+| Comparator noise, input-referred | .noise at the integration-phase operating point | 443 | 516 | 591 | uV rms | estimate |
+| Worst code error, untrimmed | four DC steps | 5.73 | 6.06 | 6.58 | LSB | extracted |
+| DC transfer, inner steps from the line | | 0.002 | 0.006 | 0.038 | LSB | extracted |
+| DAC gain | | 0.957 | 0.954 | 0.950 | | extracted |
+| Power from VDD and VREF | 10 MS/s, sequencer excluded | 95.9 | 126.2 | 171.3 | uW | extracted |
+| Power-down current | VDD, VREF and inputs | 1.5 | 16.9 | 243.9 | nA | extracted |
+| Wake-up to settled codes | from release, within 1.5 LSB | 568.2 | 568.2 | 568.2 | ns | extracted |
+
+The model's SFDR is optimistic. It has no front-end nonlinearity, while a transistor sine record of the schematic showed a third harmonic of -63.2 dBc at typ, from top-plate capacitance that changes with voltage (design review, finding 24). The model also takes a from the residue bench (about 0.85), while the loop's own a measured from a transistor record is about 0.96 (finding 26). Both stay open.
+
+![Output spectrum](datasheet_spectrum.png)
+
+![WORD spectrum](datasheet_word_spectrum.png)
+
+![DC steps](datasheet_dcsteps.png)
+
+## Sequencer
+
+From flow/seqflow.py (`signoff sim signoff/kempas.toml seqflow`), the stock OpenROAD flow on the kit's standard cells, routed with no violation.
+
+| Parameter | Value |
+|---|---|
+| Cell area | 28,510 um2 |
+| Flops and latches | 232 flops, 11 clock-gate latches |
+| Worst setup slack, slow and fast corners, 5 % derate | 0.174 ns |
+| Worst hold slack, same | 0.032 ns |
+| Power at typical, 160 MHz | 1,540 uW, with activity from a simulation of the routed netlist over 256 conversions of random decisions |
+
+The WORD filter takes most of the area. Its registers are clock-gated, which took the sequencer's power from 4,590 to 1,540 uW at the same activity.
+
+## Area
+
+| Block | Area | Source |
+|---|---|---|
+| Comparator core with residue capacitors and switches | 5,572 um2 (88.0 x 63.3 um) | drawn (layout/README.md) |
+| DAC, both sides | about 9,900 um2 | estimate, 512 units of 2.6 x 2.6 um on a 4.4 um pitch |
+| Sequencer | 28,510 um2 of cells | flow |
+
+![Comparator core](kempas_core_layout.png)
+
+Plots are generated by doc/plots.py (`make plots` after a `signoff run`); the ones here came from the typ runs named above.
