@@ -45,7 +45,7 @@ The spec group of signoff/kempas.toml took 1717 s in that run. The worst code er
 
 A DC input never gives one steady code. A noiseless loop locks onto a code only within 0.5 / (1 + a) LSB of the code's centre, and it holds idle patterns of codes c - A and c + A at fs/2 whenever round(a A) = A. dcstep and wake therefore measure a and the comparator offset v at their corner and place every DC input at the predicted code centre plus v / (1 + a), and the midway step keeps an even number of codes. The transistor records hold A = 1 at the three corners, and A = 2 at the ss, -40 C crossing with bcs passives, where function reads 8.35 LSB (signoff/pending). The cm_spread row stays open: the top plates' common mode steps up after the MSB because the first-stage tail starts that decision from a longer rest.
 
-The sequencer takes 28,510 um2 of cells and 1,540 uW at 160 MHz in the flow, most of it the WORD filter, whose registers are clock-gated.
+The sequencer takes 28,510 um2 of cells and 1,540 uW at 160 MHz (seqflow in the same CI run, power from a simulation of the routed netlist), most of it the WORD filter, whose registers are clock-gated.
 
 ## How it works
 

@@ -202,3 +202,15 @@ Fix: 100 pF of decoupling (4000 / 2 um), and the soft-start device shortened fro
 Top-plate sampling divides the DAC's steps by the whole top-plate capacitance. With the 2 um unit (6.3 fF, 1.62 pF a side) the input pair's gates, the switches and the drawn core's wiring left a gain of 0.927 at typ and 0.921 at fast_hot on the extracted core (dcstep, signoff sim), against 0.941 on the schematic. A DC step near code 237 then sat 8 LSB from its ideal code, and the shaped toggling of the codes took the worst code error over the 8 LSB of the function row.
 
 Fix: a 2.6 x 2.6 um unit (10.6 fF, 2.70 pF a side), the drivers of the three largest weights and the VREF decoupling grown by about 1.7 with it, and the residue capacitors grown to keep a, to 42.1 um after one trim on the extracted core. The header and core_alone benches load the core with the new DAC. The DAC's gain became 0.954 at typ and the worst code error 5.7 to 6.5 LSB on the extracted core (signoff run and signoff sim above).
+
+## Sequencer power from the WORD filter
+
+The first sequencer with WORD took 31,866 um2 of cells and 4,590 uW at typical, 160 MHz, in the flow, with activity from a simulation of the routed netlist over 256 conversions of random decisions (3,880 uW with every input toggling one cycle in ten). That is about 35 times the analog macro's power. About 97 % went to the flops' clock pins and the clock tree, and the filter's 175 flops load only about once a conversion.
+
+Fix: the six running sums of the filter stay in place with a moving head pointer, and each sits behind a clock gate (a latch holding the enable while CLK is low, and an AND), as do the filter's counters, its product register, WORD, CODE and the mode registers outside a conversion. The decision registers sit behind a falling-edge gate whose enable comes from a rising-edge flop. The clock tree uses only sg13g2_buf_2 and sg13g2_buf_4. The flow then gave 1,540 uW and 28,510 um2 (seqflow in the .ci/run of commit fad3b02), and a lock-step simulation of the old and new RTL over 25,840 codes found no difference in any output. The kit's own clock gate, sg13g2_lgcp_1, is marked dont_use in its Liberty and was not used.
+
+## DC steps at ss, -40 C with bcs passives (open)
+
+In the crossing run at ss, 1.08 V, -40 C with bcs passives (make crossings, extracted core, doc/crossings.md) every DC step held a period-2 pattern of plus and minus two codes, so each step mean sat 0.6 LSB under its code. The worst code error was 8.35 LSB against 8, and the model, which locks from a cleared residue, was 0.6 LSB from the transistors against 0.3. The three corners and the other three crossings held plus and minus one code. The probable cause is the error that the restore leaves on the first conversion, together with a loop whose own a is higher than the residue bench's (design review, findings 17 and 26). This was not tested on its own.
+
+Fix so far: none. The crossing stands in signoff/pending until the restore is redesigned and the residue bench agrees with the loop.
