@@ -17,13 +17,13 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup signoff test cosim crossings oxide plots clean FORCE
+.PHONY: all setup signoff test cosim crossings oxide sine plots clean FORCE
 
 all: setup signoff
 
 # Python packages of the benches, the model and the tests
 setup:
-	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check numpy pytest
+	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check numpy pytest matplotlib
 
 # Sign-off of every configuration, then the open items
 signoff: cosim layout
@@ -42,9 +42,14 @@ crossings: cosim
 oxide: cosim layout
 	signoff sim crossings/passives.toml oxide --corner fast_hot --at temp=-40 --samples 0 --out build/oxide
 
+# Transistor sine record of the whole converter at every corner, nominal and
+# two mismatch samples, held to its own row in records/sine.toml, outside CI
+# (about 2 hours on 9 cores)
+sine: cosim layout
+	records/run.sh
+
 # Datasheet plots from the typ runs that signoff run signoff/kempas.toml leaves, outside CI
 plots: setup
-	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check matplotlib
 	$(PYTHON) doc/plots.py --model build/signoff/kempas/spec/model/typ \
 		--dcstep build/signoff/kempas/spec/dcstep/typ --wake build/signoff/kempas/spec/wake/typ
 

@@ -10,6 +10,9 @@ KEMPAS comparator core alone: decision time at 0.1 mV
 Vdd vdda 0 {vdd}
 Vck ck 0 pulse(0 {vdd} 2n 50p 50p 3.075n 6.25n)
 Vlow low 0 0
+* SAMPLE falls at 0.1 ns, so that the core joins its main pair's gates to the
+* top plates before the first clock edge, as after a conversion's sampling
+Vsample sample 0 pwl(0 {vdd} 0.1n {vdd} 0.2n 0)
 Vtp tp_src 0 pwl(0 {0.5+big} 4n {0.5+big} 4.1n {0.5+step} 12n {0.5+step})
 Vtn tn_src 0 0.5
 Rtp tp_src topp 100
@@ -25,7 +28,7 @@ XLN2 topn 0 cap_cmim w=21.2u l=21.2u
 XLN3 topn 0 cap_cmim w=21.2u l=21.2u
 XLN4 topn 0 cap_cmim w=21.2u l=21.2u
 
-XC vdda 0 ck low low topp topn outp outn clear_middle kempas_core
+XC vdda 0 ck sample low low topp topn outp outn clear_middle kempas_core
 .ic v(xc.resp)=0.5 v(xc.resn)=0.5
 
 * The node between the two halves of the clear switch floats while CLEAR is

@@ -45,7 +45,7 @@ def main():
     env = bench.environment()
     vdd = float(env["SIGNOFF_VDD"])
     vref = float(env["SIGNOFF_VREF"])
-    positive, negative = converter.side_weights(env["SIGNOFF_DIR"])
+    positive, negative, gain = converter.side_weights(env["SIGNOFF_DIR"])
     a, offset = residue.a_and_offset(env["SIGNOFF_DIR"], vdd, vref)
     shift = converter.lock_shift(a, offset)
     labels, levels, centres, midway_level = schedule(positive, negative, shift)
@@ -117,6 +117,7 @@ def main():
         print(f"model_step_mean_{name} = {mean:.4f}")
     print(f"step_input_lsb_midway = {midway_level / LSB:.4f}")
     print(f"dac_gain = {(np.sum(positive) + np.sum(negative)) / (255 * LSB):.5f}")
+    print(f"sampling_gain = {gain:.5f}")
     for value in plates[kept]:
         print(f"residue_lsb = {value:.3f}")
 

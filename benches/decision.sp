@@ -14,13 +14,16 @@ Vdd vdda 0 {vdd}
 Vref vref 0 {vref}
 Vck ck 0 pulse(0 {vdd} 2n 50p 50p 6.2n 12.5n)
 Vlow low 0 0
+* SAMPLE falls at 0.1 ns, so that the core joins its main pair's gates to the
+* top plates before the first clock edge, as after a conversion's sampling
+Vsample sample 0 pwl(0 {vdd} 0.1n {vdd} 0.2n 0)
 Vtp tp_src 0 pwl(0 {0.5+big} 10n {0.5+big} 10.1n {0.5+step} 21n {0.5+step})
 Vtn tn_src 0 0.5
 Rtp tp_src topp 100
 Rtn tn_src topn 100
 XDP topp vref vref vref vref vref vref vref 0 0 0 0 0 0 0 vref 0 kempas_cdac
 XDN topn vref vref vref vref vref vref vref 0 0 0 0 0 0 0 vref 0 kempas_cdac
-XC vdda 0 ck low low topp topn outp outn clear_middle kempas_core
+XC vdda 0 ck sample low low topp topn outp outn clear_middle kempas_core
 .ic v(xc.resp)=0.5 v(xc.resn)=0.5 v(clear_middle)=0.5
 .nodeset v(xc.ref)=0.5
 

@@ -5,7 +5,7 @@ Vdd vdd 0 {vdd}
 XHDR vdd vdda 0 hdr_en disch kempas_header
 
 * load on VDDA: comparator core and both sampling switches
-XCORE vdda 0 cmpclk share clear topp topn outp outn clear_middle kempas_core
+XCORE vdda 0 cmpclk sample share clear topp topn outp outn clear_middle kempas_core
 XSWP vdda 0 sample inp topp kempas_bootsw
 XSWN vdda 0 sample inn topn kempas_bootsw
 

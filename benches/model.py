@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from kempas import bench, converter, measure, model, residue
+from kempas import bench, converter, frontend, measure, model, residue
 
 # The model's noise is drawn from this seed and the sample's own, never from the clock
 NOISE_SEED = 7321
@@ -33,18 +33,23 @@ DC_CODE = 166
 # residue nodes held at the common mode by their own sources. Through SHARE
 # they would follow the input, and the pairs' gain would then include the
 # residue pair's. .noise refers the noise of both pairs to the input through
-# the main pair's gain. The resistors are then lifted and a step of CMPCLK
+# the main pair's gain, from a source on the main pair's gates (GP, GN),
+# since the bootstrapped switches that join them to the top plates have no
+# operating point of their own; the switches' own noise is left out. The
+# resistors are then lifted and a step of CMPCLK
 # times how long a and b take to reach the same level from reset. A 64-unit
 # group of the DAC gives the unit capacitance for kT/C. .noise needs the
 # sparse solver, because KLU breaks it.
 NOISE_DECK = """
 Vdd vdda 0 {vdd}
 Vck ck 0 pwl(0 {vdd} 1n {vdd})
+Vsa sa 0 0
 Vsh sh 0 0
 Vcl cl 0 0
 Vcm cm 0 {common}
-Vd topp cm dc 0 ac 1
-XC vdda 0 ck sh cl topp cm outp outn clear_middle kempas_core
+XC vdda 0 ck sa sh cl cm cm outp outn clear_middle kempas_core
+Vd xc.gp cm dc 0 ac 1
+Vgn xc.gn cm 0
 Vrp xc.resp 0 {common}
 Vrn xc.resn 0 {common}
 Vmid mid 0 {mid}
@@ -117,12 +122,13 @@ def main():
         raise measure.MeasureError("SIGNOFF_TEMP is unset or not a number") from None
 
     # parameters at this corner and sample
-    positive, negative = converter.side_weights(folder)
+    positive, negative, gain = converter.side_weights(folder)
     positive = model.weights("P-side weights", positive)
     negative = model.weights("N-side weights", negative)
     a, offset = residue.a_and_offset(folder, vdd, vref)
     a = model.number("a", a)
     offset = model.number("offset", offset)
+    transfer = (frontend.fit(*frontend.transfer(folder, positive, negative, gain)), np.max(frontend.INPUTS))
     noise, integration, unit, density = comparator_noise(folder, vdd)
     top_plate = 255 * unit * vref / np.mean([np.sum(positive), np.sum(negative)])
     sampling = model.sampling_noise_rms(top_plate, temperature)
@@ -135,6 +141,10 @@ def main():
     print(f"sampling_noise_uv = {1e6 * sampling:.1f}")
     print(f"top_plate_pf = {1e12 * top_plate:.3f}")
     print(f"dac_gain = {(np.sum(positive) + np.sum(negative)) / (255 * model.LSB):.5f}")
+    print(f"sampling_gain = {gain:.5f}")
+    for order, coefficient in enumerate(transfer[0]):
+        if order:
+            print(f"front_end_c{order} = {coefficient:.6g}")
     for bit, up, down in zip(range(7, -1, -1), positive, negative):
         print(f"weight_p{bit}_lsb = {up / model.LSB:.4f}")
         print(f"weight_n{bit}_lsb = {down / model.LSB:.4f}")
@@ -142,7 +152,8 @@ def main():
           "operating point, since ngspice devices are silent in a transient")
 
     def run(inputs, index):
-        return model.convert(inputs, positive, negative, a, offset, noise, sampling, seed=seeds() + [index])
+        return model.convert(inputs, positive, negative, a, offset, noise, sampling, seed=seeds() + [index],
+                             transfer=transfer)
 
     # -1 dBFS tones
     figures = {}
@@ -154,7 +165,7 @@ def main():
         figures[fraction] = {
             "sndr_db": model.sndr_db(kept, tone),
             "sfdr_dbc": model.sfdr_dbc(kept, tone),
-            "residue_peak_lsb": model.residue_peak_lsb(residues[-model.RECORD:]),
+            "residue_peak_lsb": model.residue_peak_lsb(gain * residues[-model.RECORD:]),
             "word_sndr_db": model.word_sndr_db(codes, tone),
         }
         for name, value in figures[fraction].items():
@@ -173,7 +184,7 @@ def main():
     tone = model.tone_bin(0.5)
     codes, residues = run(model.sine(tone, 0.0), len(TONES))
     print(f"full_scale_sndr_db = {model.sndr_db(codes[-model.RECORD:].astype(float), tone):.3f}")
-    print(f"full_scale_residue_peak_lsb = {model.residue_peak_lsb(residues[-model.RECORD:]):.3f}")
+    print(f"full_scale_residue_peak_lsb = {model.residue_peak_lsb(gain * residues[-model.RECORD:]):.3f}")
 
     # Over-range burst, then a DC input. The burst ends on its positive peak, so
     # that its last conversion clips. Noise is off, because the limit cycle that
@@ -183,13 +194,13 @@ def main():
     burst = model.sine(tone, BURST_DBFS, count=BURST, lead=0, phase=phase)
     level = converter.code_centre(DC_CODE, positive, negative) + converter.lock_shift(a, offset)
     inputs = np.concatenate([burst, np.full(AFTER_BURST, level)])
-    codes, residues = model.convert(inputs, positive, negative, a, offset)
+    codes, residues = model.convert(inputs, positive, negative, a, offset, transfer=transfer)
     clipped = np.count_nonzero((codes[:BURST] == 0) | (codes[:BURST] == model.TOP_CODE))
     if codes[BURST - 1] != model.TOP_CODE:
         raise measure.MeasureError(f"the over-range burst ends on code {codes[BURST - 1]}, not clipped")
     after = residues[BURST + SETTLE:]
     print(f"overrange_clipped = {clipped}")
-    print(f"overrange_residue_lsb = {model.residue_peak_lsb(after):.4f}")
+    print(f"overrange_residue_lsb = {model.residue_peak_lsb(gain * after):.4f}")
     print(f"overrange_code_spread = {np.ptp(codes[BURST + SETTLE:])}")
 
 

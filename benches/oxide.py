@@ -29,7 +29,7 @@ RATING = 1.32
 def main():
     env = bench.environment()
     vdd = float(env["SIGNOFF_VDD"])
-    positive, negative = converter.side_weights(env["SIGNOFF_DIR"])
+    positive, negative, _ = converter.side_weights(env["SIGNOFF_DIR"])
     level = converter.code_centre(CODE, positive, negative)
     nodes = sorted({node for names in SWITCHES.values() for node in names})
     extra = [f"v({node})" for node in nodes]

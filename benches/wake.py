@@ -74,7 +74,7 @@ def main():
     env = bench.environment()
     vdd = float(env["SIGNOFF_VDD"])
     vref = float(env["SIGNOFF_VREF"])
-    positive, negative = converter.side_weights(env["SIGNOFF_DIR"])
+    positive, negative, gain = converter.side_weights(env["SIGNOFF_DIR"])
     a, offset = residue.a_and_offset(env["SIGNOFF_DIR"], vdd, vref)
     shift = converter.lock_shift(a, offset)
     levels = [converter.code_centre(code, positive, negative) + shift for code in WAKE_CODES]
@@ -85,17 +85,33 @@ def main():
 
     time = table["time"]
     currents = [table[name] for name in ("i(vdd)", "i(vref)", "i(vinp)", "i(vinn)")]
-    pd_current = measure.mean_current_na(time, currents, releases[1] - WINDOW, releases[1])
+    # The row takes the operating point that a long power-down settles to. In
+    # the window before the second release the floating top plates still
+    # drift, and their charge through the DAC halves on VREF runs back into
+    # the reference, so the window is printed beside it.
+    window = releases[1] - WINDOW, releases[1]
+    window_parts = {name: measure.mean_current_na(time, part, *window)
+                    for name, part in (("vdd", currents[:1]), ("vref", currents[1:2]), ("inputs", currents[2:]))}
+    settled = converter.power_down_currents(env["SIGNOFF_DIR"], levels[1])
+    pd_parts = {"vdd": measure.settled_current_na([settled["vdd"]]),
+                "vref": measure.settled_current_na([settled["vref"]]),
+                "inputs": measure.settled_current_na([settled["inp"], settled["inn"]])}
+    pd_current = measure.settled_current_na(list(settled.values()))
 
     sampled, code_times, codes, plates = converter.conversions(table, vdd)
     residue_cm = (table["v(xadc.xcore.resp)"] + table["v(xadc.xcore.resn)"]) / 2
     top_cm = (table["v(xadc.topp)"] + table["v(xadc.topn)"]) / 2
     decisions = converter.decision_times(table, vdd, sampled, code_times)
 
-    # the ideal loop from a cleared residue, on the same input
-    ideal = [model.convert([level], positive, negative, a, offset)[1][0] / LSB for level in levels]
+    # the ideal loop from a cleared residue, on the same input, its residue
+    # taken to the top plates
+    ideal = [gain * model.convert([level], positive, negative, a, offset)[1][0] / LSB for level in levels]
 
     print(f"pd_current_na = {pd_current:.2f}")
+    for name, value in pd_parts.items():
+        print(f"pd_{name}_na = {value:.2f}")
+    for name, value in window_parts.items():
+        print(f"pd_window_{name}_na = {value:.2f}")
     print(f"offset_mv = {1e3 * offset:.3f}")
     print(f"lock_shift_lsb = {shift / LSB:.4f}")
     for release, code, ideal_residue in zip(releases, WAKE_CODES, ideal):

@@ -19,7 +19,7 @@ XDRVP VREF VSS DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0 DN7 DN6 DN5 DN4 DN3 DN2 DN1
 XDRVN VREF VSS DN7 DN6 DN5 DN4 DN3 DN2 DN1 DN0 DP7 DP6 DP5 DP4 DP3 DP2 DP1
 + HN7 HN6 HN5 HN4 HN3 HN2 HN1 LN7 LN6 LN5 LN4 LN3 LN2 LN1 BN0 kempas_drivers
 
-XCORE VDDA VSS CMPCLK SHARE CLEAR TOPP TOPN OUTP OUTN MIDDLE kempas_core
+XCORE VDDA VSS CMPCLK SAMPLE SHARE CLEAR TOPP TOPN OUTP OUTN MIDDLE kempas_core
 
 * residue common mode for the wake restore
 XCMREF VDD VREF VSS CMREF MIDDLE kempas_cmref

@@ -64,7 +64,61 @@ XMGC gate VDDA cascode VSS sg13_lv_nmos w=2u l=0.13u
 XMGP1 cascode enb VSS VSS sg13_lv_nmos w=2u l=0.13u
 .ends
 
-.subckt kempas_core VDDA VSS CMPCLK SHARE CLEAR TOPP TOPN OUTP OUTN MIDDLE
+* bootstrapped NMOS switch between A and B, boosted from B
+* It joins the main pair's gates (B) to a top plate (A) for the decisions.
+* The boost capacitor's bottom plate follows B, so the gate stays about
+* 0.9 VDDA above B whatever the input and the oxide sees no more than that.
+* B floats, so nothing may feed it or drag it while the switch is on or
+* turning off. The recharge device is split in two, because one pmos gated
+* by the switch's gate conducts from VDDA whenever B is near VSS, and it fed
+* B enough at fast_hot to bend the transfer by 1.3 mV at 0.95 V. At turn-off
+* XMXR lifts pass_gate to the boost before the gate is pulled down, so the
+* boost capacitor is not drained through XMBP; drained, it dragged B below
+* VSS and at slow_cold the switch came on again without its boost. XMBS
+* holds the bottom plate at B while the gate rises, since B has no REF
+* behind it.
+.subckt kempas_core_iso VDDA VSS EN A B w=64u ng=32 cboost=30u
+
+* control inverters
+XI1N enb EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XI1P enb EN VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+XI2N track enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XI2P track enb VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+
+* hold delay
+XD1N delay1 track VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XD1P delay1 track VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
+XD2N delay2 delay1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XD2P delay2 delay1 VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
+XD3N hold delay2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XD3P hold delay2 VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+
+* switch
+XMS A gate B VSS sg13_lv_nmos w={w} l=0.13u ng={ng}
+
+* boost capacitor
+XCB boost bottom cap_cmim w={cboost} l={cboost}
+XMBI B gate bottom VSS sg13_lv_nmos w=1u l=0.13u
+XMBS B track bottom VSS sg13_lv_nmos w=1u l=0.13u
+XMBB bottom hold clamp VSS sg13_lv_nmos w=1u l=0.13u
+XMBE clamp enb VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMCA recharge track VDDA VDDA sg13_lv_pmos w=2u l=0.13u
+XMCH boost gate recharge boost sg13_lv_pmos w=2u l=0.13u
+
+* gate pass device
+XMBP gate pass_gate boost boost sg13_lv_pmos w=2u l=0.13u ng=2
+XMXH pass_gate gate boost boost sg13_lv_pmos w=0.3u l=0.13u
+XMXR pass_gate track boost boost sg13_lv_pmos w=0.5u l=0.13u
+XMXS pass_gate track start VSS sg13_lv_nmos w=1u l=0.13u
+XMXT start track bottom VSS sg13_lv_nmos w=1u l=0.13u
+XMXG pass_gate gate bottom VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* gate pull-down
+XMGC gate VDDA cascode VSS sg13_lv_nmos w=2u l=0.13u
+XMGP1 cascode delay1 VSS VSS sg13_lv_nmos w=2u l=0.13u
+.ends
+
+.subckt kempas_core VDDA VSS CMPCLK SAMPLE SHARE CLEAR TOPP TOPN OUTP OUTN MIDDLE
 
 * clock input inverter
 * drives the first-stage tail and its two resets
@@ -77,18 +131,18 @@ XPCK ckb CMPCLK VDDA VDDA sg13_lv_pmos w=6u l=0.13u ng=6
 * gain during integration sets how much of the latch's offset reaches the input.
 XMT tail ckb VDDA VDDA sg13_lv_pmos w=8u l=0.13u ng=4
 
-* main pair
+* main pair, gates on GP and GN
 * four 4 / 1.04 um units a side, as long as the 0.1 mV decision at slow_cold
 * allows, since the kit's current mismatch falls with length
 * own well on the tail, less body effect at 0.5 V common mode
-XM1A a TOPP tail tail sg13_lv_pmos w=4u l=1.04u ng=2
-XM1B a TOPP tail tail sg13_lv_pmos w=4u l=1.04u ng=2
-XM1C a TOPP tail tail sg13_lv_pmos w=4u l=1.04u ng=2
-XM1D a TOPP tail tail sg13_lv_pmos w=4u l=1.04u ng=2
-XM2A b TOPN tail tail sg13_lv_pmos w=4u l=1.04u ng=2
-XM2B b TOPN tail tail sg13_lv_pmos w=4u l=1.04u ng=2
-XM2C b TOPN tail tail sg13_lv_pmos w=4u l=1.04u ng=2
-XM2D b TOPN tail tail sg13_lv_pmos w=4u l=1.04u ng=2
+XM1A a GP tail tail sg13_lv_pmos w=4u l=1.04u ng=2
+XM1B a GP tail tail sg13_lv_pmos w=4u l=1.04u ng=2
+XM1C a GP tail tail sg13_lv_pmos w=4u l=1.04u ng=2
+XM1D a GP tail tail sg13_lv_pmos w=4u l=1.04u ng=2
+XM2A b GN tail tail sg13_lv_pmos w=4u l=1.04u ng=2
+XM2B b GN tail tail sg13_lv_pmos w=4u l=1.04u ng=2
+XM2C b GN tail tail sg13_lv_pmos w=4u l=1.04u ng=2
+XM2D b GN tail tail sg13_lv_pmos w=4u l=1.04u ng=2
 
 * residue pair, eight units a side
 * Its offset counts twice at the input, so it must match at least as well as
@@ -166,7 +220,7 @@ XSN VDDA VSS SHARE TOPN RESN REF kempas_core_boot
 * Clear is two switches in series, each boosted from its own side. One switch
 * boosted from RESP alone left 1.4 mV of its own charge across the residue
 * capacitors, which showed as a systematic comparator offset.
-* MIDDLE is held at VREF/2 by kempas_cmref during the wake restore, so a
+* MIDDLE is held near VREF/2 by kempas_cmref during the wake restore, so a
 * CLEAR there also sets the residue common mode.
 XCLP VDDA VSS CLEAR RESP MIDDLE REF kempas_core_boot w=16u ng=8 cboost=16u
 XCLN VDDA VSS CLEAR RESN MIDDLE REF kempas_core_boot w=16u ng=8 cboost=16u
@@ -176,19 +230,58 @@ XCLN VDDA VSS CLEAR RESN MIDDLE REF kempas_core_boot w=16u ng=8 cboost=16u
 XCRP RESP VSS cap_cmim w=42.1u l=42.1u
 XCRN RESN VSS cap_cmim w=42.1u l=42.1u
 
+* main pair gates off the top plates while they track
+* A gate on a tracking top plate holds a charge that is cubic in the input,
+* because the pair's inversion and its floating tail both follow the input
+* (third harmonic near -60 dBc at fast_hot). The gates are held at VSS while
+* SAMPLE is high and joined to the top plates once the sampling switches are
+* off, so their charge is the same in every conversion. The top plates then
+* share the sample with the gates, which costs about 3 % of gain.
+* Three slow stages: connect rises two of them after SAMPLE falls, when the
+* sampling switches are off, and falls at once when SAMPLE rises. discharge
+* falls at once and rises three of them after SAMPLE rises, once the
+* switches' bottom plates have left GP and GN. Pulled low earlier, GP took
+* the bottom plate below VSS, and at slow_cold the switch then lost its boost.
+XGD1N gate_delay1 SAMPLE VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+XGD1P gate_delay1 SAMPLE VDDA VDDA sg13_lv_pmos w=0.5u l=0.5u
+XGD2N gate_delay2 gate_delay1 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+XGD2P gate_delay2 gate_delay1 VDDA VDDA sg13_lv_pmos w=0.5u l=0.5u
+XGD3N gate_delay3 gate_delay2 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+XGD3P gate_delay3 gate_delay2 VDDA VDDA sg13_lv_pmos w=0.5u l=0.5u
+XGB VDDA VSS SAMPLE sample_b kempas_core_inv
+XGC VDDA VSS SAMPLE gate_delay2 connect kempas_core_nor2
+XGE VDDA VSS sample_b gate_delay3 discharge kempas_core_nor2
+* 64 um. At 4 um the clock's kick through the pair lifted GP and GN behind
+* the switch, which weakened the main pair against the residue pair and
+* raised a from 0.87 to 0.97 (residue bench, typ).
+XSGP VDDA VSS connect TOPP GP kempas_core_iso
+XSGN VDDA VSS connect TOPN GN kempas_core_iso
+XDGP GP discharge VSS VSS sg13_lv_nmos w=1u l=0.13u
+XDGN GN discharge VSS VSS sg13_lv_nmos w=1u l=0.13u
+
+* tail keeper
+* With the gates at VSS while tracking, the pairs took the tail down to VSS,
+* and at slow_cold the coupling of its 1 V rise at the MSB decided the drawn
+* core's first decision. A weak pmos holds the tail about a threshold above
+* the lower gate while CMPCLK is low, as the floating tail used to sit.
+XKEEP tail VSS VDDA VDDA sg13_lv_pmos w=0.15u l=8u
+
 * estimated wire loads, each net's total wiring in the extraction of the drawn core
-XCP1 RESP 0 cparasitic c=70f
-XCP2 RESN 0 cparasitic c=70f
+XCP1 RESP 0 cparasitic c=67f
+XCP2 RESN 0 cparasitic c=67f
 XCP3 ckb 0 cparasitic c=18f
 XCP4 tail 0 cparasitic c=54f
 XCP5 a 0 cparasitic c=19f
 XCP6 b 0 cparasitic c=19f
-XCP7 TOPP 0 cparasitic c=32f
-XCP8 TOPN 0 cparasitic c=32f
+XCP7 TOPP 0 cparasitic c=27f
+XCP8 TOPN 0 cparasitic c=27f
 XCP9 oa 0 cparasitic c=7f
 XCP10 ob 0 cparasitic c=7f
 XCP11 qp 0 cparasitic c=3f
 XCP12 qn 0 cparasitic c=3f
 XCP13 REF 0 cparasitic c=58f
+XCP14 GP 0 cparasitic c=42f
+XCP15 GN 0 cparasitic c=42f
+XCP16 connect 0 cparasitic c=7f
 
 .ends

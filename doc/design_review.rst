@@ -185,8 +185,8 @@ The drawn core, returned to the wake bench at slow_cold, seemed to break the con
    * - 24
      - A transistor sine record at typ shows a third harmonic of -63.2 dBc in the codes, from capacitance on the top plates that changes with their voltage, mostly the main pair's gates. A model from DAC weights, a, offset and noise does not show it.
      - high
-     - Change the circuit until the third harmonic is under -70 dBc on the extracted core, and give the model the front end's static transfer.
-     - Later: a transistor sine record outside CI beside the model. The model bench prints the third harmonic of its own record, without the front end's cubic term.
+     - The main pair's gates are held at VSS while the top plates track and joined to them after sampling (kempas_core_iso). The model takes the front end's static transfer from a block simulation.
+     - Now: make sine (row transistor_sfdr, records/sine.toml). Model bench rows sfdr and sndr.
    * - 25
      - On the extracted core the sine record gives 57.4 dB in band at slow_cold and a residue peak of 4.3 LSB, where the ideal loop gives 59.6 to 62.5 dB and 1.5 LSB.
      - medium

@@ -29,8 +29,8 @@ Vrst rst_n 0 pwl(0 0 20n 0 20.05n {{vdd}})
 Vpd pd 0 pwl({pd})
 
 * inputs from 50 ohm sources
-Vinp inp_src 0 pwl({inp})
-Vinn inn_src 0 pwl({inn})
+Vinp inp_src 0 {inp}
+Vinn inn_src 0 {inn}
 Rinp inp_src inp 50
 Rinn inn_src inn 50
 
@@ -45,7 +45,7 @@ Xseq clk rst_n pd outp outn sample cmpclk clear share hdr_en disch cmref
 {initial}
 * reltol=5e-4 gave the same codes as 1e-4 and top-plate residues within
 * 0.0002 LSB in a whole DC-step record at typ, with 30 % fewer time points
-.option method=gear reltol=5e-4
+.option method=gear reltol={reltol}
 .save {saved}
 .control
 tran 200p {stop}
@@ -75,24 +75,38 @@ def input_points(changes, start):
 # and the operating point would otherwise have floating nodes.
 DISCHARGED = (".ic v(xadc.vdda)=0 v(xadc.topp)=0 v(xadc.topn)=0"
               " v(xadc.xcore.resp)=0 v(xadc.xcore.resn)=0 v(xadc.middle)=0"
+              " v(xadc.xcore.gp)=0 v(xadc.xcore.gn)=0"
               " v(xadc.xcore.ref)=0")
 
 
-def run(name, stop, input_changes, vin_start, pd_points, initial=DISCHARGED, extra=()):
-    """Builds and runs the deck; input_changes are (time, differential volts).
+def sine_sources(amplitude, frequency, delay, phase):
+    """SIN sources of both inputs about 0.5 V for a differential peak amplitude,
+    the differential at delay + t being amplitude sin(2 pi frequency t + phase)."""
+    degrees = np.degrees(phase)
+    return ("sin(0.5 %.9g %.9g %.9g 0 %.9g)" % (amplitude / 2, frequency, delay, degrees),
+            "sin(0.5 %.9g %.9g %.9g 0 %.9g)" % (-amplitude / 2, frequency, delay, degrees))
+
+
+def run(name, stop, input_changes, vin_start, pd_points, initial=DISCHARGED, extra=(), sources=None,
+        timeout=3600, reltol=5e-4):
+    """Builds and runs the deck; input_changes are (time, differential volts),
+    unless sources gives both inputs' source text (sine_sources).
 
     extra names more vectors to save beside SAVED.
     """
     saved = SAVED + [vector for vector in extra if vector not in SAVED]
     env = bench.environment()
     folder = Path(env["SIGNOFF_DIR"])
-    inp = input_points([(t, 0.5 + v / 2) for t, v in input_changes], 0.5 + vin_start / 2)
-    inn = input_points([(t, 0.5 - v / 2) for t, v in input_changes], 0.5 - vin_start / 2)
+    if sources is None:
+        inp = "pwl(%s)" % pwl(input_points([(t, 0.5 + v / 2) for t, v in input_changes], 0.5 + vin_start / 2))
+        inn = "pwl(%s)" % pwl(input_points([(t, 0.5 - v / 2) for t, v in input_changes], 0.5 - vin_start / 2))
+    else:
+        inp, inn = sources
     body = DECK.format(first_rise="%gn" % (FIRST_RISE * 1e9), pd=pwl(pd_points),
-                       inp=pwl(inp), inn=pwl(inn), saved=" ".join(saved), initial=initial,
-                       stop="%gn" % (stop * 1e9), table=name + ".txt")
+                       inp=inp, inn=inn, saved=" ".join(saved), initial=initial,
+                       stop="%gn" % (stop * 1e9), table=name + ".txt", reltol=reltol)
     deck = bench.write_deck(folder, name + ".sp", "KEMPAS whole converter, " + name, body)
-    bench.run_ngspice(deck, name + ".log")
+    bench.run_ngspice(deck, name + ".log", timeout)
     return measure.read_table(folder / (name + ".txt"), saved)
 
 
@@ -163,16 +177,17 @@ def loop_coefficient(table, vdd):
 
 
 WEIGHTS_DECK = """
-* the macro with every control from the bench: sample a zero input, then switch
-* one weight at a time, MSB first, as a conversion of a zero input would
+* the macro with every control from the bench: sample an input, then switch
+* one weight at a time, MSB first, as a conversion of that input would
 * SAMPLE starts low, because a bootstrapped switch that is on has no defined
 * operating point
 Vdd vdd 0 {{vdd}}
 Vref vref_src 0 {{vref}}
 Rref vref_src vref 10
-Vin in_src 0 0.5
-Rinp in_src inp 50
-Rinn in_src inn 50
+Vinp inp_src 0 {inp}
+Vinn inn_src 0 {inn}
+Rinp inp_src inp 50
+Rinn inn_src inn 50
 Vhdr hdr_en 0 {{vdd}}
 Vlow low 0 0
 Vsample sample 0 pwl(0 0 0.5n 0 0.6n {{vdd}} 30n {{vdd}} 30.1n 0)
@@ -181,11 +196,13 @@ XADC vdd vref 0 inp inn sample low low low hdr_en low low
 + dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 outp outn kempas_adc
 .include circuits/kempas_adc.sp
 .ic v(xadc.topp)=0.5 v(xadc.topn)=0.5 v(xadc.xcore.resp)=0.5 v(xadc.xcore.resn)=0.5
-+ v(xadc.middle)=0.5
++ v(xadc.middle)=0.5 v(xadc.xcore.gp)=0.5 v(xadc.xcore.gn)=0.5
 * The extracted core found no operating point at slow_cold without this hint,
 * and at fast_hot the default solver stopped at 0.9 ns, where KLU goes on.
 .nodeset v(xadc.xcore.ref)=0.5
-.option method=gear reltol=1e-4 klu
+* The bootstrapped switches on the pair's gates float at DC, and rshunt gives
+* them an operating point with the switch off. SAMPLE starts them.
+.option method=gear reltol=1e-4 klu rshunt=1e12
 .control
 tran 100p {stop}
 let differential = v(xadc.topp) - v(xadc.topn)
@@ -194,10 +211,58 @@ let differential = v(xadc.topp) - v(xadc.topn)
 """
 
 
+# Differential input sampled before the weights are switched, positive where
+# the MSB is decided on the P side. Its top-plate differential gives the
+# sampling gain, which is below 1 because the comparator's gates join the top
+# plates only after sampling.
+SAMPLED_INPUT = 0.25
+
+
+POWER_DOWN_DECK = """
+* the macro held in power-down: header off, VDDA clamped, every control low
+Vdd vdd 0 {{vdd}}
+Vref vref_src 0 {{vref}}
+Rref vref_src vref 10
+Vinp inp_src 0 {inp}
+Vinn inn_src 0 {inn}
+Rinp inp_src inp 50
+Rinn inn_src inn 50
+Vdisch disch 0 {{vdd}}
+Vlow low 0 0
+XADC vdd vref 0 inp inn low low low low low disch low
++ low low low low low low low low low low low low low low low low outp outn kempas_adc
+.include circuits/kempas_adc.sp
+.option rshunt=1e12
+.control
+op
+echo "down_vdd = $&i(vdd)"
+echo "down_vref = $&i(vref)"
+echo "down_inp = $&i(vinp)"
+echo "down_inn = $&i(vinn)"
+.endc
+"""
+
+
+def power_down_currents(folder, vin):
+    """Branch currents of the supply, the reference and both inputs, in amps,
+    at the operating point that a long power-down settles to, where every
+    floating node has come to rest on its leakage."""
+    body = POWER_DOWN_DECK.format(inp=0.5 + vin / 2, inn=0.5 - vin / 2)
+    deck = bench.write_deck(folder, "power_down.sp", "KEMPAS power-down operating point", body)
+    values = bench.echoed(bench.run_ngspice(deck, "power_down.log"), "down_")
+    missing = {"vdd", "vref", "inp", "inn"} - set(values)
+    if missing:
+        raise measure.MeasureError("the power-down deck echoed no %s" % ", ".join(sorted(missing)))
+    return values
+
+
 def dac_weights(folder, first):
-    """Differential steps, MSB first, in volts: the MSB decided on side `first`, the
-    rest on the other. A decision of 1 (DP) lowers TOPP - TOPN, one of 0 (DN) raises it."""
+    """Differential steps, MSB first, in volts on the top plates, and the
+    top-plate differential that the sampled input left: the MSB decided on side
+    `first`, the rest on the other. A decision of 1 (DP) lowers TOPP - TOPN,
+    one of 0 (DN) raises it."""
     other = "n" if first == "p" else "p"
+    sign = 1 if first == "p" else -1
     drives, measures = [], []
     for index, bit in enumerate(range(7, -1, -1)):
         side, held = (first, other) if bit == 7 else (other, first)
@@ -209,6 +274,7 @@ def dac_weights(folder, first):
             measures.append("meas tran %s find differential at=%gn" % (label, at * 1e9))
             measures.append('echo "weight_%s = $&%s"' % (label, label))
     body = WEIGHTS_DECK.format(drives="\n".join(drives), measures="\n".join(measures),
+                               inp=0.5 + sign * SAMPLED_INPUT / 2, inn=0.5 - sign * SAMPLED_INPUT / 2,
                                stop="%gn" % (35 + 10 * 8))
     deck = bench.write_deck(folder, "weights_%s.sp" % first, "KEMPAS DAC weights", body)
     values = bench.echoed(bench.run_ngspice(deck, "weights_%s.log" % first), "weight_")
@@ -220,20 +286,35 @@ def dac_weights(folder, first):
         except KeyError as missing:
             raise measure.MeasureError("no DAC weight measured for bit %s" % missing)
         steps.append(-step if side == "p" else step)
-    return np.array(steps)
+    return np.array(steps), values["before_7"]
+
+
+def input_referred(from_p, from_n, sampled_p, sampled_n):
+    """P-side and N-side weights, MSB first, referred to the input, and the
+    sampling gain, from the two runs of dac_weights."""
+    from_p = measure._vector("weights with the MSB on P", from_p)
+    from_n = measure._vector("weights with the MSB on N", from_n)
+    if from_p.size != 8 or from_n.size != 8:
+        raise measure.MeasureError("each run must give eight weights")
+    gain = (measure._scalar("sampled on P", sampled_p) - measure._scalar("sampled on N", sampled_n)) / (2 * SAMPLED_INPUT)
+    if not 0.5 < gain < 1.1:
+        raise measure.MeasureError(f"a sampling gain of {gain:.4f} is no working front end")
+    positive = np.concatenate([from_p[:1], from_n[1:]]) / gain
+    negative = np.concatenate([from_n[:1], from_p[1:]]) / gain
+    return positive, negative, gain
 
 
 def side_weights(folder):
-    """P-side and N-side weights, MSB first, from two runs."""
-    from_p = dac_weights(folder, "p")
-    from_n = dac_weights(folder, "n")
-    positive = np.concatenate([from_p[:1], from_n[1:]])
-    negative = np.concatenate([from_n[:1], from_p[1:]])
-    return positive, negative
+    """P-side and N-side weights referred to the input, MSB first, and the
+    sampling gain, from two runs."""
+    from_p, sampled_p = dac_weights(folder, "p")
+    from_n, sampled_n = dac_weights(folder, "n")
+    return input_referred(from_p, from_n, sampled_p, sampled_n)
 
 
 def code_centre(code, positive, negative):
-    """Input at which the noiseless conversion ends with zero residue: a decided 1
+    """Input at which the noiseless conversion ends with zero residue, in the
+    units of the weights: a decided 1
     switches that weight down on the P side, a 0 on the N side."""
     bits = np.array([(code >> bit) & 1 for bit in range(7, -1, -1)])
     return float(np.sum(bits * positive - (1 - bits) * negative))

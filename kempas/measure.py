@@ -362,6 +362,12 @@ def mean_current_na(t, currents, t0, t1):
     return float(total * 1e9)
 
 
+def settled_current_na(currents):
+    """Sum of the magnitudes of operating-point branch currents, in nA."""
+    currents = _listed("currents", currents)
+    return float(sum(abs(_scalar(f"current {k}", current)) for k, current in enumerate(currents)) * 1e9)
+
+
 # Wake-up
 
 def wake_ns(code_times, codes, t_release, tol_lsb=1.5, settled_count=10):

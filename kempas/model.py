@@ -50,9 +50,29 @@ def voltages(name, values):
     return array
 
 
+# Front end
+#
+# The sampled input, referred to the input through the sampling gain, is a
+# polynomial in Vin fitted to a block simulation of the front end. Beyond the
+# fitted span it runs on along its end tangents, since clipped codes follow.
+
+def front_end(inputs, coefficients, span):
+    """Sampled input for each input through the front end's static transfer."""
+    inputs = voltages("inputs", inputs)
+    coefficients = measure._vector("front-end coefficients", coefficients)
+    span = number("span", span)
+    if coefficients.size < 2 or span <= 0:
+        raise MeasureError("the front end needs a linear term and a span")
+    polynomial = np.polynomial.Polynomial(coefficients)
+    inside = np.clip(inputs, -span, span)
+    slope = polynomial.deriv()(inside)
+    return polynomial(inside) + slope * (inputs - inside)
+
+
 # The loop
 #
-# The top plates sample Vin (plus kT/C noise). In every decision the comparator
+# The top plates sample Vin (plus kT/C noise), through the front end's static
+# transfer where one is given. In every decision the comparator
 # sees the top-plate differential plus a times the stored residue S and decides
 # 1 when that exceeds its trip point. A 1 takes the P side's weight off the
 # differential, a 0 adds the N side's. What is left on the top plates after the
@@ -64,13 +84,15 @@ def voltages(name, values):
 # A clipped conversion (code 0 or 255) skips SHARE, and the next one starts
 # from a cleared residue.
 
-def convert(inputs, positive, negative, a, offset, noise_rms=0.0, sampling_rms=0.0, seed=None):
+def convert(inputs, positive, negative, a, offset, noise_rms=0.0, sampling_rms=0.0, seed=None,
+            transfer=None):
     """Codes and top-plate residues (TOPP - TOPN after the last decision, volts)
     of a run of conversions of the differential inputs, from a cleared residue.
 
     noise_rms is the comparator's input-referred noise in each decision,
     sampling_rms the differential kT/C noise of the sampled input. Noise needs
-    a seed, so that a record is never drawn from the clock.
+    a seed, so that a record is never drawn from the clock. transfer is the
+    front end's (coefficients, span), for front_end.
     """
     inputs = voltages("inputs", inputs)
     positive = weights("positive", positive)
@@ -81,6 +103,9 @@ def convert(inputs, positive, negative, a, offset, noise_rms=0.0, sampling_rms=0
     sampling_rms = number("sampling_rms", sampling_rms)
     if noise_rms < 0 or sampling_rms < 0:
         raise MeasureError("noise levels must not be negative")
+
+    if transfer is not None:
+        inputs = front_end(inputs, *transfer)
 
     count = inputs.size
     if noise_rms > 0 or sampling_rms > 0:

@@ -51,7 +51,9 @@ def timeline(phase):
     t["sample"] = t["move"] + 1.1
     t["sample_end_x"] = t["sample"] + 12.0
     t["switch"] = t["sample_end_x"] + 0.4
-    t["decide"] = t["switch"] + 2.0
+    # half a cycle after SAMPLE falls, as in a conversion, since the main
+    # pair's gates join the top plates only then
+    t["decide"] = t["sample_end_x"] + 3.125
     t["read"] = t["decide"] + 3.0
     t["clear_again"] = t["share_end"] + 0.6
     t["clear_again_end"] = t["clear_again"] + phase
@@ -93,13 +95,16 @@ XSWN vdda 0 sa inn topn kempas_bootsw
 XDP topp hp7 hp6 hp5 hp4 hp3 hp2 hp1 lp7 lp6 lp5 lp4 lp3 lp2 lp1 bp0 0 kempas_cdac
 XDN topn hn7 hn6 hn5 hn4 hn3 hn2 hn1 ln7 ln6 ln5 ln4 ln3 ln2 ln1 bn0 0 kempas_cdac
 
-XC vdda 0 ck sh cl topp topn outp outn clear_middle kempas_core
+XC vdda 0 ck sa sh cl topp topn outp outn clear_middle kempas_core
 * The top plates start at E, because the sampling switches need about 12 ns to
 * settle a step at slow_cold.
 .param residue_cm = {common} top_p = {common} top_n = {common}
 .ic v(xc.resp)={{residue_cm}} v(xc.resn)={{residue_cm}} v(clear_middle)={{residue_cm}} v(topp)={{top_p}} v(topn)={{top_n}}
++ v(xc.gp)={{top_p}} v(xc.gn)={{top_n}}
 .nodeset v(xc.ref)=0.5
-.option method=gear reltol={reltol}
+* The bootstrapped switches on the pair's gates float at DC, and rshunt gives
+* them an operating point with the switch off. SAMPLE starts them.
+.option method=gear reltol={reltol} rshunt=1e12
 .control
 """
 
@@ -145,7 +150,8 @@ def search(name, bits, common, stored, centre, bracket, vdd, vref, t):
     control-language expression); echoes the trip and the centre."""
     half, steps = bracket
     return f"""
-alterparam residue_cm = {common}
+let residue_start = {common} - $plates_drop
+alterparam residue_cm = $&residue_start
 alterparam top_p = {common + stored / 2}
 alterparam top_n = {common - stored / 2}
 reset
@@ -174,6 +180,31 @@ echo "centre_{name} = $&centre_{name}"
 """
 
 
+# In a running loop every SHARE leaves the residue capacitors at the top
+# plates' common mode in the decisions, which lies under COMMON because the
+# main pair's gates join the top plates from VSS. Started at COMMON instead,
+# the residue pair sat that far above the main pair, and at slow_cold, where
+# the pairs are near weak inversion, it lost enough current to read a low.
+def plates_drop(vref, t):
+    """Control text that finds how far the top plates' common mode lies under
+    COMMON at the decision, with no stored error and x at zero."""
+    return f"""
+alterparam residue_cm = {COMMON}
+alterparam top_p = {COMMON}
+alterparam top_n = {COMMON}
+reset
+{bottom_state("", vref, t)}
+{inputs(COMMON, 0, 0, t)}
+tran 20p {t['decide']:.4g}n 0 100p
+meas tran plates_p find v(topp) at={t['decide'] - 0.1:.4g}n
+meas tran plates_n find v(topn) at={t['decide'] - 0.1:.4g}n
+let plates_drop = {COMMON} - (plates_p + plates_n) / 2
+echo "plates_drop = $&plates_drop"
+set plates_drop = "$&plates_drop"
+destroy all
+"""
+
+
 def body(vdd, vref, phase=HALF_PHASE, reltol=RELTOL):
     """Deck body up to .control, with its timeline."""
     t = timeline(phase)
@@ -191,6 +222,7 @@ def run(folder, name, searches, vdd, vref, phase=HALF_PHASE, extra="", reltol=RE
     """Runs the searches (name: bits, common mode, stored error, centre, bracket)
     in one ngspice process; returns the trip points and the log."""
     text, t = body(vdd, vref, phase, reltol)
+    text += plates_drop(vref, t)
     text += "".join(search(key, *settings, vdd, vref, t) for key, settings in searches.items())
     text += extra(t) if extra else ""
     text += ".endc\n"

@@ -18,6 +18,9 @@ set size(inv) {0.3 0.6}         ;# kempas_core_inv: nmos, pmos
 set size(nor) {0.6 1.2}         ;# kempas_core_nor2: nmos, pmos
 set size(ref_divider) {1.0 4.0} ;# XMRU, XMRL
 set size(ref_decap) {64.0 4.0 4} ;# XMRC, drawn as four 16 um fingers
+set size(gate_delay) {0.3 0.5 0.5} ;# XGD1-XGD3, N and P: nmos, pmos, length
+set size(gate_discharge) {1.0 0.13} ;# XDGP, XDGN
+set size(keeper) {0.15 8.0}     ;# XKEEP
 
 # kempas_core_boot; its inverters are named after their outputs
 set boot(enb) {0.5 1.0}         ;# XI1N, XI1P
@@ -25,14 +28,19 @@ set boot(track) {0.5 1.0}       ;# XI2N, XI2P
 set boot(delay1) {0.3 0.5}      ;# XD1N, XD1P
 set boot(delay2) {0.3 0.5}      ;# XD2N, XD2P
 set boot(hold) {0.5 1.0}        ;# XD3N, XD3P
-set boot(go) {0.3 0.5}          ;# XD4N, XD4P
+set boot(go) {0.3 0.5}          ;# XD4N, XD4P, kempas_core_boot only
 set boot(share) {8.0 0.13 4 11.0}   ;# XMS and XCB in XSP, XSN (the defaults)
 set boot(clear) {16.0 0.13 8 16.0}  ;# XMS and XCB in XCLP, XCLN
+set boot(iso) {64.0 0.13 32 30.0}   ;# XMS and XCB in XSGP, XSGN (kempas_core_iso)
 set boot(bottom_in) {1.0 0.13}  ;# XMBI
 set boot(charge) {1.0 0.13}     ;# XMCH
+set boot(iso_charge) {2.0 0.13} ;# XMCH in kempas_core_iso, two fingers
+set boot(recharge) {2.0 0.13}   ;# XMCA, kempas_core_iso only, two fingers
+set boot(bottom_set) {1.0 0.13} ;# XMBS, kempas_core_iso only
 set boot(pass) {2.0 0.13 2}     ;# XMBP
 set boot(hold_off) {0.3 0.13}   ;# XMXH
-set boot(start) {1.0 0.13}      ;# XMXS, XMXT, XMBB: one diffusion, one size
+set boot(pass_lift) {0.5 0.13}  ;# XMXR, kempas_core_iso only
+set boot(start) {1.0 0.13}      ;# XMXS, XMXT, XMBB, XMBE: one diffusion, one size
 set boot(pass_off) {0.5 0.13}   ;# XMXG
 set boot(cascode) {2.0 0.13}    ;# XMGC
 set boot(pulldown) {2.0 0.13}   ;# XMGP1
@@ -216,15 +224,16 @@ proc logic_rails {x1 x2 y0 h wellfrom} {
     rect nwell [expr {$x1 - 0.3}] [expr {$y0 + $wellfrom}] [expr {$x2 + 0.3}] [expr {$y0 + $h + 0.45}]
 }
 
-# Inverter column: nmos below, pmos above, input pad on M2 at side -s and
-# output on an M2 line at side +s.
-proc inverter {x s y0 h wn wp} {
+# Inverter column: nmos below, pmos above, both of length l, input pad on M2
+# at side -s and output on an M2 line at side +s.
+proc inverter {x s y0 h wn wp {l 0.13}} {
     set yn [expr {$y0 + 0.5 + $wn / 2.0}]
     set yp [expr {$y0 + $h - 0.5 - $wp / 2.0}]
-    mos nmos $x $yn $wn 0.13 1 1 0
-    mos pmos $x $yp $wp 0.13 1 0 1
-    set xs [expr {$x - $s * 0.255}]
-    set xd [expr {$x + $s * 0.255}]
+    mos nmos $x $yn $wn $l 1 1 0
+    mos pmos $x $yp $wp $l 1 0 1
+    set e [expr {($l + 0.38) / 2.0}]
+    set xs [expr {$x - $s * $e}]
+    set xd [expr {$x + $s * $e}]
     rect m1 [expr {$xs - 0.13}] $y0 [expr {$xs + 0.13}] $yn
     rect m1 [expr {$xs - 0.13}] $yp [expr {$xs + 0.13}] [expr {$y0 + $h}]
     set low [strip_via $xd $yn $wn 1]
@@ -234,8 +243,8 @@ proc inverter {x s y0 h wn wp} {
     set gp [gaterow $yp $wp -1]
     rect m1 [expr {$x - 0.13}] [expr {$gn - 0.08}] [expr {$x + 0.13}] [expr {$gp + 0.08}]
     set yin [expr {($gn + $gp) / 2.0}]
-    set xin [expr {$x - $s * 0.6}]
-    hwire m1 $yin $x [expr {$x - $s * 0.755}] 0.26
+    set xin [expr {$x - $s * ($e + 0.345)}]
+    hwire m1 $yin $x [expr {$x - $s * ($e + 0.5)}] 0.26
     via 1 $xin $yin h h
     return [dict create in [list $xin $yin] out $xd low $low high $high]
 }
@@ -278,25 +287,42 @@ proc nor2 {x s y0 h wn wp} {
 # on M3 between y = 10.2 and 11.6, and REF at 13.1 above the drain of XMBI.
 # Everything right of the switch moves over by its extra fingers. Returns the
 # cell's width, the x of REF and an M3 track that is free from bottom to top.
-proc boot_cell {name sizes} {
+#
+# The variant iso draws kempas_core_iso, which has no REF and no go: XMBI's
+# source goes to B, XMBS joins B to the bottom plate on track, XMBB lets the
+# plate go to VSS through XMBE on enb, XMCH is fed from VDDA through XMCA,
+# XMXR lifts pass_gate on track and XMGP1 takes delay1. XMCA and XMCH are two
+# fingers each, XMCA on the logic row under XMCH, so the inverters from delay1
+# on move right by 1.8 um. XMBE is a fourth finger on the shared diffusion,
+# XMBS takes the REF track beside it, and XMXR the boost row under the track
+# finger of XMXS.
+proc boot_cell {name sizes {variant boot}} {
     global boot
     load $name -silent
     set h 4.0
+    set iso [expr {$variant eq "iso"}]
     lassign $sizes ws ls ns cap
     set d [expr {($ns - 2) * ($ls + 0.38)}]
     set wf [expr {$ws / $ns}]
     foreach {key x} {bi 5.3 xg 6.45 st 8.3 bp 5.3 xh 6.6} {set at($key) [expr {$x + $d}]}
-    set right [expr {10.2 + $d}]
+    set shift [expr {$iso ? 1.8 : 0.0}]
+    set right [expr {10.2 + $d + $shift}]
+    # In the iso cell recharge swings at every turn-off, so its strips stay
+    # 0.5 um clear of B's track at x = 4.0, where GP runs through on M3.
+    set xch [expr {$iso ? 4.5 : 3.3}]
 
-    # inverter chain EN > enb > track > delay1 > delay2 > hold > go
+    # inverter chain EN > enb > track > delay1 > delay2 > hold (> go)
     logic_rails 0 $right 0 $h 2.0
-    set names {enb track delay1 delay2 hold go}
+    set names {enb track delay1 delay2 hold}
+    if {!$iso} {lappend names go}
     set chain {}
     foreach stage $names {
         lassign $boot($stage) wn wp
-        lappend chain [inverter [expr {1.0 + 1.6 * [llength $chain]}] 1 0 $h $wn $wp]
+        set i [llength $chain]
+        set x [expr {1.0 + 1.6 * $i + ($i > 1 ? $shift : 0.0)}]
+        lappend chain [inverter $x 1 0 $h $wn $wp]
     }
-    for {set i 1} {$i < 6} {incr i} {
+    for {set i 1} {$i < [llength $chain]} {incr i} {
         lassign [dict get [lindex $chain $i] in] xin yin
         hwire m2 $yin [dict get [lindex $chain [expr {$i - 1}]] out] $xin
     }
@@ -313,18 +339,50 @@ proc boot_cell {name sizes} {
     rect nwell 0 5.1 [expr {$right + 1.3}] 7.45
 
     # boost-well pmos, gate contacts on top
-    lassign $boot(charge) w l
-    mos pmos 3.3 [expr {6.1 + $w / 2.0}] $w $l 1 1 0
+    if {$iso} {
+        lassign $boot(iso_charge) w l
+        set nch 2
+    } else {
+        lassign $boot(charge) w l
+        set nch 1
+    }
+    set wch [expr {$w / $nch}]
+    set ych [expr {6.1 + $wch / 2.0}]
+    set gch [gaterow $ych $wch 1]
+    mos pmos $xch $ych $wch $l $nch 1 0
     lassign $boot(pass) w l nf
     set wp [expr {$w / $nf}]
     mos pmos $at(bp) [expr {6.1 + $wp / 2.0}] $wp $l $nf 1 0 1
     lassign $boot(hold_off) w l
     mos pmos $at(xh) [expr {6.1 + $w / 2.0}] $w $l 1 1 0
-    foreach x [list 3.555 $at(bp) [expr {$at(xh) - 0.255}]] ytop {6.6 6.6 6.25} {
+    set boost_strips [list $at(bp) 6.6 [expr {$at(xh) - 0.255}] 6.25]
+    if {$iso} {
+        lappend boost_strips [expr {$xch - 0.51}] $ych [expr {$xch + 0.51}] $ych
+    } else {
+        lappend boost_strips [expr {$xch + 0.255}] $ych
+    }
+    foreach {x ytop} $boost_strips {
         rect m1 [expr {$x - 0.13}] $yb [expr {$x + 0.13}] $ytop
     }
-    vwire m2 3.045 [strip_via 3.045 6.6 1.0 -1] $h
-    via 1 3.045 $h h v
+    set xcs [expr {$xch - 0.255}]
+    if {$iso} {
+        # XMCA under XMCH, VDDA on its outer strips, recharge straight up
+        # from the middle one and its gate on the track line into delay1
+        lassign $boot(recharge) w l
+        set wca [expr {$w / 2.0}]
+        set ya [expr {$h - 0.5 - $wca / 2.0}]
+        mos pmos $xch $ya $wca $l 2 0 1
+        foreach x [list [expr {$xch - 0.51}] [expr {$xch + 0.51}]] {
+            rect m1 [expr {$x - 0.13}] $ya [expr {$x + 0.13}] $h
+        }
+        vwire m2 $xch [strip_via $xch $ya $wca 1] [strip_via $xch $ych $wch -1]
+        set ytrack [lindex [dict get [lindex $chain 2] in] 1]
+        gate_stub $xch [gaterow $ya $wca -1] $ytrack
+        via 1 $xch $ytrack v h
+    } else {
+        vwire m2 $xcs [strip_via $xcs 6.6 1.0 -1] $h
+        via 1 $xcs $h h v
+    }
 
     # nmos row, gate contacts below
     set yt 11.1
@@ -342,10 +400,13 @@ proc boot_cell {name sizes} {
     lassign $boot(pass_off) wxg l
     mos nmos $at(xg) [expr {$yt - $wxg / 2.0}] $wxg $l 1 0 1
 
-    # XMXS, XMXT and XMBB share one diffusion: pass_gate, start, bottom, VSS
-    lassign $boot(start) w3 l
-    mos nmos $at(st) [expr {$yt - $w3 / 2.0}] $w3 $l 3 0 1 0
-    foreach x [list 1.0 [expr {$at(st) + 0.765}]] {rect m1 [expr {$x - 0.13}] 10.5 [expr {$x + 0.13}] $yv}
+    # XMXS, XMXT and XMBB share one diffusion: pass_gate, start, bottom, VSS.
+    # The iso cell adds XMBE, so the strip after bottom is clamp.
+    lassign $boot(start) w3 l3
+    set n3 [expr {$iso ? 4 : 3}]
+    set x3c [expr {$at(st) + ($n3 - 3) * ($l3 + 0.38) / 2.0}]
+    mos nmos $x3c [expr {$yt - $w3 / 2.0}] $w3 $l3 $n3 0 1 0
+    foreach x [list 1.0 [strip $x3c $l3 $n3 $n3]] {rect m1 [expr {$x - 0.13}] 10.5 [expr {$x + 0.13}] $yv}
 
     # cascode node
     foreach x {1.51 2.245} {rect m1 [expr {$x - 0.13}] 10.5 [expr {$x + 0.13}] 11.45}
@@ -353,8 +414,13 @@ proc boot_cell {name sizes} {
 
     # gate bus
     set yg 7.85
-    gate_stub 3.3 7.32 $yg
-    via 1 3.3 $yg v h
+    gate_stub $xch $gch $yg
+    if {$iso} {
+        # XMCH's gate joins the switch's gate via at x = 4.0 on M1
+        rect m1 3.87 [expr {$yg - 0.155}] [expr {$xch + 0.13}] [expr {$yg + 0.155}]
+    } else {
+        via 1 $xch $yg v h
+    }
     foreach x [list [expr {$at(bp) - 0.51}] [expr {$at(bp) + 0.51}]] {
         vwire m2 $x [strip_via $x 6.6 1.0 -1] $yg
     }
@@ -386,20 +452,39 @@ proc boot_cell {name sizes} {
     hwire m2 $yp $at(bp) $x3
 
     # Chain outputs to the nmos gates: enb straight up, VDDA from the rail,
-    # track, go and hold through M4 jogs, since go and hold cross.
+    # track, go and hold through M4 jogs, since go and hold cross. In the iso
+    # variant delay1 takes the place of enb, on a jog of its own, and enb
+    # takes the jog of go over to XMBE.
     set yl [gaterow [expr {$yt - 1.0}] 2.0 -1]
     gate_stub 1.255 $yl 8.3
     stack 1 3 1.255 8.3
-    stack 2 3 $out(enb) $top(enb)
-    vwire m3 1.255 $top(enb) 8.3
+    if {$iso} {
+        stack 2 3 $out(delay1) $top(delay1)
+        vwire m3 $out(delay1) $top(delay1) 4.6
+        stack 3 4 $out(delay1) 4.6 v h
+        hwire m4 4.6 1.255 $out(delay1)
+        stack 3 4 1.255 4.6 v h
+        vwire m3 1.255 4.6 8.3
+    } else {
+        stack 2 3 $out(enb) $top(enb)
+        vwire m3 1.255 $top(enb) 8.3
+    }
     gate_stub 2.5 $yl 8.3
     rect m1 1.87 8.17 2.63 8.43
     stack 1 3 2.0 8.3
     stack 1 3 2.0 $h h v
     vwire m3 2.0 $h 8.3
     set y3 [gaterow [expr {$yt - $w3 / 2.0}] $w3 -1]
-    foreach stage {track go hold} j {0 1 2} jog {5.3 3.9 4.6} {
-        set x [finger $at(st) 0.13 3 $j]
+    if {$iso} {
+        set gates {track 0 5.3 hold 2 4.6 enb 3 3.9}
+        # XMXT shares the track jog of XMXS along the gate row
+        rect m1 [expr {[finger $x3c $l3 $n3 0] - 0.13}] [expr {$y3 - 0.08}] \
+            [expr {[finger $x3c $l3 $n3 1] + 0.13}] [expr {$y3 + 0.08}]
+    } else {
+        set gates {track 0 5.3 go 1 3.9 hold 2 4.6}
+    }
+    foreach {stage j jog} $gates {
+        set x [finger $x3c $l3 $n3 $j]
         gate_stub $x $y3 7.6
         stack 1 3 $x 7.6
         vwire m3 $x $jog 7.6
@@ -422,14 +507,45 @@ proc boot_cell {name sizes} {
     hwire m2 11.6 3.0 [strip $xs $ls $ns $ns]
     stack 2 3 3.0 11.6
     set xr [expr {$at(bi) - 0.255}]
-    vwire m2 $xr [strip_via $xr [expr {$yt - $wbi / 2.0}] $wbi 1] 11.6
-    stack 2 3 $xr 11.6
-    vwire m3 $xr 11.6 13.1
+    set yr [strip_via $xr [expr {$yt - $wbi / 2.0}] $wbi 1]
+    set xend [strip $xs $ls $ns [expr {$ns - 1}]]
+    set plate_strips [list [expr {$at(bi) + 0.255}] $wbi 1 [expr {$at(xg) - 0.255}] $wxg -1 \
+        [expr {$at(st) + 0.255}] $w3 1]
+    if {$iso} {
+        # XMBI's source and XMBS on the B line, XMBS's gate from the track jog
+        land $xr $yr
+        lassign $boot(bottom_set) wbs l
+        set xm [expr {[strip $x3c $l3 $n3 $n3] + 0.835}]
+        set ym [expr {$yt - $wbs / 2.0}]
+        mos nmos $xm $ym $wbs $l 1 0 1
+        set xend [expr {$xm - 0.255}]
+        land $xend [strip_via $xend $ym $wbs 1]
+        lappend plate_strips [expr {$xm + 0.255}] $wbs 1
+        gate_stub $xm [gaterow $ym $wbs -1] 8.8
+        stack 1 3 $xm 8.8
+        vwire m3 $xm 5.3 8.8
+        stack 3 4 $xm 5.3 v h
+        hwire m4 5.3 $out(track) $xm
+
+        # XMXR under the track finger: pass_gate across to XMXH, boost down
+        # to the rail
+        lassign $boot(pass_lift) w l
+        set x [finger $at(st) 0.13 3 0]
+        set y [expr {6.1 + $w / 2.0}]
+        mos pmos $x $y $w $l 1 1 0
+        gate_stub $x [gaterow $y $w 1] 7.6
+        rect m1 [expr {$xph - 0.13}] 6.07 [expr {$x - 0.125}] 6.33
+        rect m1 [expr {$x + 0.125}] $yb [expr {$x + 0.385}] $y
+    } else {
+        vwire m2 $xr $yr 11.6
+        stack 2 3 $xr 11.6
+        vwire m3 $xr 11.6 13.1
+    }
     vwire m3 3.0 10.2 11.6
     for {set k 1} {$k <= $ns} {incr k 2} {
         stack 1 3 [strip $xs $ls $ns $k] [expr {$yt - 0.155}]
     }
-    hwire m3 [expr {$yt - 0.155}] 4.0 [strip $xs $ls $ns [expr {$ns - 1}]]
+    hwire m3 [expr {$yt - 0.155}] 4.0 $xend
     vwire m3 4.0 10.2 11.6
 
     # boost capacitor, its top plate out to an island on the boost rail and its
@@ -446,8 +562,7 @@ proc boot_cell {name sizes} {
     rect m6 [expr {$cx + $cap / 2.0 - 0.5}] [expr {$yb - 0.82}] $xi [expr {$yb + 0.82}]
     set ybp 12.4
     set xbp [expr {$x0 + $plate + 0.45}]
-    foreach x [list [expr {$at(bi) + 0.255}] [expr {$at(xg) - 0.255}] [expr {$at(st) + 0.255}]] \
-            w [list $wbi $wxg $w3] g {1 -1 1} {
+    foreach {x w g} $plate_strips {
         vwire m2 $x [strip_via $x [expr {$yt - $w / 2.0}] $w $g] $ybp
     }
     hwire m2 $ybp [expr {$at(bi) + 0.255}] $xbp
@@ -597,8 +712,9 @@ proc pair_array {} {
 }
 
 # Comparator under the residue capacitors, mirror-symmetric about x = 0.
-# Rows from the bottom: logic, latch, input pairs, tail. The left half
-# carries a, oa, oab, qn and OUTN, the right half their mirror images.
+# Rows from the bottom: logic, latch, input pairs, tail and its keeper. The
+# left half carries a, oa, oab, qn and OUTN, the right half their mirror
+# images.
 proc comparator {} {
     global size place
     set h 4.0
@@ -833,6 +949,27 @@ proc comparator {} {
     vwire m3 0 $place(well_tie) $yd
     stack 2 3 0 $yd
 
+    # Tail keeper over the VDDA rail, in the same well, tail on the right
+    # strip. Its gate is contacted over the middle fifth only, because a
+    # full-length contact row comes within 0.145 um of the strip pads (M1.b).
+    # A diffusion under 0.3 um gets wider ends for its contacts, which puts
+    # the strips 0.03 um further out than usual.
+    lassign $size(keeper) wk lk
+    set keeper [string map {. p} "pmos_w${wk}_l${lk}_keeper"]
+    generated $keeper sg13_lv_pmos w $wk l $lk nf 1 topc 1 botc 0 polycov 20 \
+        conn_gates 0 guard 0 viasrc 0 viadrn 0 viagate 0
+    set ykeep [expr {$yv + 0.55 + max($wk, 0.3) / 2.0}]
+    put $keeper 0 [expr {$ykeep + 0.095}]
+    set xkeep [expr {$lk / 2.0 + ($wk < 0.3 ? 0.22 : 0.19)}]
+    rect m1 [expr {-$xkeep - 0.13}] $yv [expr {-$xkeep + 0.13}] $ykeep
+    square m1 $xkeep $ykeep 0.2
+    via 1 $xkeep $ykeep
+    vwire m2 $xkeep $ykeep $yd
+    hwire m2 $yd $x2 $xkeep
+    set ygate [gaterow $ykeep $wk 1]
+    stack 1 4 0 $ygate
+    set place(keeper_gate) $ygate
+
     # supply rails to the straps
     foreach y [list $yl $yk] {
         foreach x [list -$place(vss) $place(vss)] {stack 1 4 $x $y h v}
@@ -840,7 +977,7 @@ proc comparator {} {
     foreach y [list [expr {$yl + $h}] [expr {$yk + $hk}] $yv] {
         foreach x [list -$place(vdd) $place(vdd)] {stack 1 4 $x $y h v}
     }
-    set place(comparator_top) [expr {$yv + 0.15}]
+    set place(comparator_top) [expr {$ygate + 0.31}]
 }
 
 # Boost reference in the two outer corners under the residue capacitors, on
@@ -912,17 +1049,84 @@ proc reference {xref ytop} {
     }
 }
 
+# Gate control on a row of its own at y0, between the isolation switches. From
+# left to right XGB, XGE, XGD3, XGD2, XGD1 and XGC, so that the delay chain
+# runs right to left into XGE. XGD1 and input A of XGC face each other at
+# x = 0, where SAMPLE comes down from the top edge and leaves on M4 for XGB.
+# gate_delay2 hops over XGD1 and XGC to input B on M3.
+proc gate_control {y0} {
+    global size
+    set h 4.0
+    lassign $size(inv) wn wp
+    lassign $size(nor) nn np
+    lassign $size(gate_delay) dn dp dl
+    set x1 -1.0
+    set x2 [expr {$x1 - 2.0}]
+    set x3 [expr {$x2 - 2.0}]
+    set xe [expr {$x3 - 2.0}]
+    set xb [expr {$xe - 1.75}]
+    set xc [expr {$x1 + 2.2}]
+    logic_rails [expr {$xb - 1.2}] [expr {$xc + 1.6}] $y0 $h 1.9
+    set sample_b [inverter $xb 1 $y0 $h $wn $wp]
+    set discharge [nor2 $xe -1 $y0 $h $nn $np]
+    set delay3 [inverter $x3 -1 $y0 $h $dn $dp $dl]
+    set delay2 [inverter $x2 -1 $y0 $h $dn $dp $dl]
+    set delay1 [inverter $x1 -1 $y0 $h $dn $dp $dl]
+    set connect [nor2 $xc -1 $y0 $h $nn $np]
+
+    # neighbours on M2
+    lassign [dict get $discharge a] x y
+    hwire m2 $y [dict get $sample_b out] $x
+    lassign [dict get $discharge b] x y
+    hwire m2 $y [dict get $delay3 out] $x
+    lassign [dict get $delay3 in] x y
+    hwire m2 $y [dict get $delay2 out] $x
+    lassign [dict get $delay2 in] x y
+    hwire m2 $y [dict get $delay1 out] $x
+
+    # SAMPLE where XGD1 and XGC face each other, then on M4 to XGB. Both
+    # inputs' M1 and M2 are filled in between their vias.
+    lassign [dict get $delay1 in] xs1 ys1
+    lassign [dict get $connect a] xs2 ys2
+    rect m1 [expr {$xs1 - 0.155}] [expr {$ys2 - 0.13}] [expr {$xs2 + 0.155}] [expr {$ys1 + 0.13}]
+    rect m2 [expr {$xs1 - 0.155}] [expr {$ys2 - 0.1}] [expr {$xs2 + 0.155}] [expr {$ys1 + 0.1}]
+    set ys [expr {($ys1 + $ys2) / 2.0}]
+    stack 2 4 0 $ys
+    lassign [dict get $sample_b in] x y
+    square m2 $x $y 0.2
+    stack 2 4 $x $y
+    hwire m4 $ys $x 0 0.26
+
+    # gate_delay2 over to input B of XGC
+    set x [dict get $delay2 out]
+    set y [expr {$y0 + 1.1}]
+    lassign [dict get $connect b] xi yi
+    stack 2 3 $x $y
+    hwire m3 $y $x $xi
+    vwire m3 $xi $y $yi
+    land $xi $yi
+
+    # outputs up to M3 (discharge) and M4 (connect)
+    set y [expr {$y0 + 2.4}]
+    stack 2 3 $xe $y
+    stack 2 4 $xc $y
+    return [dict create sample [list 0 $ys] discharge [list $xe $y] connect [list $xc $y]]
+}
+
 proc top_cell {} {
     global size boot place
 
     # Bootstrapped switches over the top edge of the residue capacitors: the
     # two halves of CLEAR in the middle, SHARE at either end, all mirrored
     # about the centre line with their terminals outward. The gap between
-    # them takes the gate nets up from the pairs and the supply straps.
+    # them takes the gate nets up from the pairs and the supply straps. The
+    # isolation switches stand above all four, out to the edge.
     set clear_cell [boot_cell kempas_core_boot_clear $boot(clear)]
     set share_cell [boot_cell kempas_core_boot $boot(share)]
+    set iso_cell [boot_cell kempas_core_iso $boot(iso) iso]
     set wide(clear) [dict get $clear_cell width]
     set wide(share) [dict get $share_cell width]
+    set wide(iso) [dict get $iso_cell width]
     set xl [expr {1.0 + $wide(clear)}]
     set place(vss) [expr {$xl + 1.9}]
     set place(vdd) [expr {$xl + 2.5}]
@@ -980,16 +1184,25 @@ proc top_cell {} {
         via 4 0 $y h v
     }
 
-    # Residue nodes and inputs. The top plates come out at the bottom edge
-    # onto the residue gate columns of the pair array; those and the main
-    # pair's gate columns turn out to the gaps and up to the switches.
+    # keeper gate up to the upper tie
+    vwire m4 0 $place(keeper_gate) [expr {$plate - 4.0}]
+
+    # Residue nodes and main pair gates. The top plates come out at the
+    # bottom edge onto the residue gate columns of the pair array; those and
+    # the main pair's gate columns turn out to the gaps and up to the switches.
+    set xiso [expr {$edge - $wide(iso) - 0.13}]
+    if {$xiso < 10.3} {
+        error "isolation switches with [lindex $boot(iso) 3] um capacitors leave no room for the gate control"
+    }
+    foreach {name x} {EN 0.4 A 3.0 B 4.0} {set iso($name) [expr {$xiso + $x}]}
+    set xgap [expr {$place(vdd) + 2.0}]
     lassign $place(gate_res) xr yr
     lassign $place(gate_top) xt yt
-    foreach s {-1 1} res {RESP RESN} input {TOPP TOPN} {
+    set yhigh [expr {$yb - 0.8}]
+    set ylow [expr {$yb - 1.3}]
+    foreach s {-1 1} res {RESP RESN} gate {GP GN} input {TOPP TOPN} {
         set x1 [expr {$s * $xr}]
         set x2 [expr {$s * ($xl + 0.5)}]
-        set yhigh [expr {$yb - 0.8}]
-        set ylow [expr {$yb - 1.3}]
         set xtab [expr {$s * ($xr + 1.8)}]
         set ytab -1.4
         rect m6 [expr {$xtab - 0.82}] $ytab [expr {$xtab + 0.82}] 1.8
@@ -1004,12 +1217,10 @@ proc top_cell {} {
         pin $res m3 $x1 $yr
 
         set x1 [expr {$s * $xt}]
-        set x3 [expr {$s * ($xl + 1.0)}]
         vwire m3 $x1 $yt $ylow
-        hwire m3 $ylow $x1 $x3
-        vwire m3 $x3 $ylow $ytop
-        stack 3 4 $x3 $ytop v h
-        hwire m4 $ytop $x3 [expr {$s * $edge}]
+        hwire m3 $ylow $x1 [expr {$s * $xgap}]
+        pin $gate m3 $x1 $yt
+        hwire m4 $ytop [expr {$s * $share(A)}] [expr {$s * $edge}]
         pin $input m4 [expr {$s * ($edge - 0.1)}] $ytop
 
         foreach {x y} [list $share(B) $yres $clear(A) $yres $clear(B) $yres $share(A) $ytop \
@@ -1038,6 +1249,77 @@ proc top_cell {} {
     }
     hwire m4 $yref -$share(REF) $share(REF)
     pin REF m4 0 $yref
+
+    # Isolation switches over the other four, mirrored so that their
+    # terminals face the centre. Their capacitors keep 1.1 um from the CLEAR
+    # and SHARE capacitors, and the straps rise on M3 to their lower rails.
+    set cap [expr {max([lindex $boot(clear) 3], [lindex $boot(share) 3])}]
+    set yi [expr {$yb + max(13.6, $cap + 2.3)}]
+    put kempas_core_iso -$xiso $yi h
+    put kempas_core_iso $xiso $yi
+    foreach s {-1 1} {
+        set vss [expr {$s * $place(vss)}]
+        set vdd [expr {$s * $place(vdd)}]
+        vwire m3 $vss $yb $yi
+        stack 1 3 $vss $yi h v
+        vwire m3 $vdd [expr {$yb + 4.0}] [expr {$yi + 4.0}]
+        stack 1 3 $vdd [expr {$yi + 4.0}] h v
+    }
+
+    # gate control between the switches, on their rails
+    foreach y [list $yi [expr {$yi + 4.0}]] {
+        hwire m1 $y -$xiso $xiso 0.3
+    }
+    set control [gate_control $yi]
+    lassign [dict get $control connect] xc yc
+    lassign [dict get $control discharge] xd yd
+    lassign [dict get $control sample] xs ys
+    hwire m4 $yc -$iso(EN) $iso(EN)
+
+    # Per side: EN on connect, GP up the gap, in between the REF line and the
+    # switch to B and on to the drain of XDGP over the switch's upper VSS
+    # rail, and TOPP up the outer edge and in along the switch to A. GP
+    # crosses under the CLEAR capacitor on M2 rather than M4, which halves its
+    # coupling to the capacitor's bottom plate.
+    lassign $size(gate_discharge) w l
+    set yturn [expr {($yref + $yi) / 2.0}]
+    set yn [expr {$yi + 13.5}]
+    set ygate [expr {$yi + 14.7}]
+    set ya [expr {$yi + 10.9}]
+    foreach s {-1 1} {
+        stack 3 4 [expr {$s * $iso(EN)}] $yc v h
+
+        set xg [expr {$s * $iso(B)}]
+        set xn [expr {$s * ($iso(B) + 0.255)}]
+        set xv [expr {$s * ($iso(B) + 0.51)}]
+        mos nmos $xn $yn $w $l 1 1 0
+        rect m1 [expr {$xv - 0.13}] [expr {$yi + 12.5}] [expr {$xv + 0.13}] $yn
+        set y [strip_via $xg $yn $w 1]
+        land $xg $y
+        set xcol [expr {$s * $xgap}]
+        vwire m3 $xcol $ylow $yturn
+        stack 2 3 $xcol $yturn h v
+        hwire m2 $yturn $xcol $xg
+        stack 2 3 $xg $yturn h v
+        vwire m3 $xg $yturn $y
+        gate_stub $xn [gaterow $yn $w 1] $ygate
+        via 1 $xn $ygate v h
+
+        set xa [expr {$s * $iso(A)}]
+        set xe [expr {$s * ($edge - 0.1)}]
+        vwire m4 $xe $ytop $ya
+        hwire m4 $ya $xe $xa
+        stack 3 4 $xa $ya v h
+    }
+    set x [expr {$iso(B) + 0.255}]
+    hwire m2 $ygate -$x $x
+    stack 2 3 $xd $ygate
+    vwire m3 $xd $yd $ygate
+
+    # SAMPLE from the top edge
+    set yedge [expr {$yi + 4.7 + [lindex $boot(iso) 3]}]
+    vwire m3 $xs $ys [expr {$yedge - 0.1}]
+    pin SAMPLE m3 $xs [expr {$yedge - 0.1}]
 }
 
 if {[catch {

@@ -222,3 +222,14 @@ def test_a_conversion_with_a_missing_decision_fails():
     clock[(table["time"] > 140e-9) & (table["time"] < 150e-9)] = 0
     with pytest.raises(MeasureError, match="decisions"):
         converter.loop_coefficient(table, 1.2)
+
+
+def test_sine_sources_give_the_differential_tone():
+    positive, negative = converter.sine_sources(0.8, 273e3, 2e-9, np.pi / 2)
+    fields_p = positive[4:-1].split()
+    fields_n = negative[4:-1].split()
+    assert positive.startswith("sin(") and negative.startswith("sin(")
+    offset, amplitude, frequency, delay, _, degrees = map(float, fields_p)
+    assert (offset, amplitude, frequency, delay, degrees) == pytest.approx((0.5, 0.4, 273e3, 2e-9, 90.0))
+    assert float(fields_n[1]) == pytest.approx(-0.4)
+    assert float(fields_n[0]) == pytest.approx(0.5)

@@ -17,6 +17,7 @@ from kempas.measure import (
     residue_a,
     share_ratio,
     sample_codes,
+    settled_current_na,
     step_means,
     wake_ns,
 )
@@ -534,3 +535,15 @@ def test_decision_spread_rejects_bad_input(edges, windows, message):
     t, v, _ = _staircase()
     with pytest.raises(MeasureError, match=message):
         decision_spread(t, v, edges, windows)
+
+
+def test_settled_current_adds_magnitudes():
+    # branch currents are negative while a source delivers
+    assert settled_current_na([-2.1e-7, -1.05e-7, 2e-9]) == pytest.approx(317.0)
+    assert settled_current_na([2e-9, -1.05e-7, -2.1e-7]) == pytest.approx(317.0)
+
+
+@pytest.mark.parametrize("currents", [[], ["x"], [float("nan")], None])
+def test_settled_current_of_nothing_or_garbage_fails(currents):
+    with pytest.raises(MeasureError):
+        settled_current_na(currents)

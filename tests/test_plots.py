@@ -5,8 +5,6 @@ import pytest
 
 from kempas.measure import MeasureError
 
-pytest.importorskip("matplotlib")
-
 SCRIPT = Path(__file__).resolve().parents[1] / "doc" / "plots.py"
 spec = importlib.util.spec_from_file_location("plots", SCRIPT)
 plots = importlib.util.module_from_spec(spec)

@@ -1,0 +1,92 @@
+#!/usr/bin/env python3
+"""A -1 dBFS sine under a third of the band through the whole converter on transistors."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from kempas import bench, converter, frontend, measure, model, residue
+
+# first conversion after reset, the 64-cycle wait and the restore's discarded conversion
+FIRST_CONVERSION = 546.875e-9
+WARMUP = 4
+
+# 7 cycles in 256 codes, 273 kHz, so that the second and third harmonics lie
+# in the 32 bins of the band. A noiseless ideal loop with this corner's
+# weights gives about 68 dBc of in-band SFDR on such a record, where 48 codes
+# gave only 60 to 64 dBc from quantization alone.
+CODES = 256
+TONE = 7
+
+# about 100 minutes of one ngspice thread for the record
+TIMEOUT = 5 * 3600
+RELTOL = 5e-4
+LEVEL_DBFS = -1.0
+PHASE = 0.3
+
+
+def main():
+    env = bench.environment()
+    folder = env["SIGNOFF_DIR"]
+    vdd = float(env["SIGNOFF_VDD"])
+    vref = float(env["SIGNOFF_VREF"])
+    positive, negative, gain = converter.side_weights(folder)
+    a, offset = residue.a_and_offset(folder, vdd, vref)
+    transfer = (frontend.fit(*frontend.transfer(folder, positive, negative, gain)), np.max(frontend.INPUTS))
+
+    # the tone's phase is PHASE at the end of the first conversion's sampling
+    count = WARMUP + CODES
+    frequency = TONE * model.CODE_RATE / CODES
+    amplitude = model.FULL_SCALE * 10 ** (LEVEL_DBFS / 20)
+    first_sample = FIRST_CONVERSION + 5.5 * converter.PERIOD
+    start_phase = PHASE - 2 * np.pi * frequency * first_sample
+    sources = converter.sine_sources(amplitude, frequency, 0.0, start_phase)
+    starts = FIRST_CONVERSION + converter.CONVERSION * np.arange(count)
+    stop = starts[-1] + 15 * converter.PERIOD
+    table = converter.run("sine", stop, [], 0.0, [(0, 0)], sources=sources, timeout=TIMEOUT, reltol=RELTOL)
+
+    sampled, code_times, codes, plates = converter.conversions(table, vdd)
+    expected = starts + 5.5 * converter.PERIOD
+    if len(sampled) != count or np.max(np.abs(sampled - expected)) > 1e-9:
+        raise measure.MeasureError("conversions are not where the schedule put them")
+
+    # codes, and each code's centre plus its top-plate residue, which is the
+    # sampled input without quantization
+    kept = slice(WARMUP, None)
+    record = codes[kept].astype(float)
+    sample = frontend.sampled_inputs(codes[kept], plates[kept] * converter.LSB, positive, negative, gain)
+
+    # the model on the same inputs, noiseless, since devices are silent in a transient
+    inputs = amplitude * np.sin(2 * np.pi * TONE * np.arange(-WARMUP, CODES) / CODES + PHASE)
+    model_codes, _ = model.convert(inputs, positive, negative, a, offset, transfer=transfer)
+    model_record = model_codes[kept].astype(float)
+
+    print(f"sfdr_dbc = {model.sfdr_dbc(record, TONE):.2f}")
+    print(f"sndr_db = {model.sndr_db(record, TONE):.2f}")
+    print(f"second_harmonic_dbc = {model.harmonic_dbc(record, TONE, 2):.2f}")
+    print(f"third_harmonic_dbc = {model.harmonic_dbc(record, TONE, 3):.2f}")
+    print(f"sample_third_harmonic_dbc = {model.harmonic_dbc(sample, TONE, 3):.2f}")
+    print(f"sample_second_harmonic_dbc = {model.harmonic_dbc(sample, TONE, 2):.2f}")
+    print(f"sample_sfdr_dbc = {model.sfdr_dbc(sample, TONE):.2f}")
+    print(f"model_sfdr_dbc = {model.sfdr_dbc(model_record, TONE):.2f}")
+    print(f"model_sndr_db = {model.sndr_db(model_record, TONE):.2f}")
+    print(f"model_third_harmonic_dbc = {model.harmonic_dbc(model_record, TONE, 3):.2f}")
+    print(f"residue_peak_lsb = {model.residue_peak_lsb(plates[kept] * converter.LSB):.3f}")
+    print(f"a_decision_1 = {a:.4f}")
+    print(f"offset_mv = {1e3 * offset:.3f}")
+    try:
+        loop_k, loop_w, loop_a, (low, high) = converter.loop_coefficient(table, vdd)
+    except measure.MeasureError as reason:
+        print(f"sine: loop_k, loop_w and loop_a not printed: {reason}", file=sys.stderr)
+    else:
+        print(f"loop_k = {loop_k:.4f}")
+        print(f"loop_w = {loop_w:.3f}")
+        print(f"loop_w_low = {low:.3f}")
+        print(f"loop_w_high = {high:.3f}")
+        print(f"loop_a = {loop_a:.4f}")
+
+
+if __name__ == "__main__":
+    bench.command("sine", main)

@@ -11,7 +11,7 @@ KEMPAS is a first-order passive noise-shaping SAR ADC hard macro on IHP SG13G2, 
                              ┌──┤ comparator,     │     SAMPLE CMPCLK CLEAR SHARE CMREF
                              │  │ residue C_R x 2 │     DP[7:0] DN[7:0] HDR_EN DISCH <──┘
                              │  └──────┬──────────┘
-                             │      MIDDLE ──[kempas_cmref]── VREF/2 during the wake restore
+                             │      MIDDLE ──[kempas_cmref]── near VREF/2 in the wake restore
  INN ─[kempas_bootsw]─ TOPN ─┴────────────────────── kempas_cdac ── BN7..BN0 ── kempas_drivers ── VREF
 ```
 
@@ -52,20 +52,20 @@ The sequencer takes 29,050 um2 of cells and 1,570 uW at 160 MHz (seqflow in the 
 
 ## How it works
 
-The input is sampled on the DAC top plates by bootstrapped NMOS switches. Each side's array has 256 unit capacitors. Every weight from 128 down to 2 units is split into two halves, an upper half whose bottom plate rests at VREF (1.0 V) and a lower half that rests at VSS, and one more unit rests at VREF (B0) beside a dummy tied to VSS. Eight decisions follow, MSB first. After each one the side that compared higher takes the upper half of that weight down to VSS and the other side takes its lower half up to VREF, so the differential step equals the weight while the top plates stay at the sampled 0.5 V common mode. The eighth decision moves B0 on the higher side alone, half an LSB, so the top plates end each conversion holding the whole conversion error E(N) within half an LSB.
+The input is sampled on the DAC top plates by bootstrapped NMOS switches. The comparator's main pair is not on the top plates while they track. Its gates are held at VSS while SAMPLE is high and joined to the top plates through bootstrapped switches in the core once the sampling switches are off, because a gate that tracks the input holds a charge that is cubic in it (a third harmonic near -60 dBc at fast_hot before this change). The sample is then shared with the gates, so the top plates keep 0.96 to 0.97 of the input, and the benches refer the DAC weights to the input through that sampling gain. Each side's array has 256 unit capacitors. Every weight from 128 down to 2 units is split into two halves, an upper half whose bottom plate rests at VREF (1.0 V) and a lower half that rests at VSS, and one more unit rests at VREF (B0) beside a dummy tied to VSS. Eight decisions follow, MSB first. After each one the side that compared higher takes the upper half of that weight down to VSS and the other side takes its lower half up to VREF, so the differential step equals the weight while the top plates stay at the sampled 0.5 V common mode. The eighth decision moves B0 on the higher side alone, half an LSB, so the top plates end each conversion holding the whole conversion error E(N) within half an LSB.
 
 After the last decision the residue capacitors are shorted together (CLEAR) and then shared with the top plates (SHARE), so they keep k E(N). A second PMOS input pair, twice as wide as the main pair and on the same tail, sees the residue capacitors in every decision of the next conversion and adds the stored error with weight a = w k. The code is then D(N) = Vin(N) + q(N) - a E(N-1), and the noise transfer 1 / (1 + a z^-1) attenuates the band. We keep a near 0.86 so that the pole at -a stays well inside the unit circle. After a clipped conversion (code 0 or 255) SHARE is skipped.
 
 Because every comparator input sits at the input common mode in every decision, the comparator's offset is the same in all eight decisions and only shifts the transfer. Both pairs are built from one 4 / 1.04 um unit (four a side for the main pair, eight for the residue pair), so the weight w is 2 by construction. The share and clear switches are bootstrapped NMOS switches of their own, and the clear switch is two switches in series, each boosted from its own side, so that it leaves no charge of its own across the residue capacitors. The comparator's SR latch is buffered from the latch outputs, because its state otherwise shows up as hysteresis. The failures that led to these choices are in [doc/failures.md](doc/failures.md).
 
-In power-down the sequencer finishes the conversion, turns the header off and, two cycles later, clamps VDDA to VSS. Every analog control is held low, so the drivers keep the bottom plates at rest. On release the clamp opens, the header turns on two cycles later with a soft-started gate, and the sequencer waits 64 cycles (400 ns) with every analog control low. Through the wait CMREF switches a resistor divider (kempas_cmref) onto the node between the two residue clear switches, which holds it at VREF/2, and CLEAR stays high for the last 32 cycles, so both residue capacitors return to the common mode after a long power-down. One conversion then runs with CMREF still on. Its CLEAR finds the top plates near the common mode, as every later CLEAR does, and it is discarded with no SHARE and no code. The first kept code comes 96 cycles (600 ns) after the clamp opens.
+In power-down the sequencer finishes the conversion, turns the header off and, two cycles later, clamps VDDA to VSS. Every analog control is held low, so the drivers keep the bottom plates at rest. On release the clamp opens, the header turns on two cycles later with a soft-started gate, and the sequencer waits 64 cycles (400 ns) with every analog control low. Through the wait CMREF switches a resistor divider (kempas_cmref) onto the node between the two residue clear switches, which holds it 17 mV under VREF/2, where the top plates' common mode sits in the decisions because the main pair's gates join them from VSS, and CLEAR stays high for the last 32 cycles, so both residue capacitors return to the common mode after a long power-down. One conversion then runs with CMREF still on. Its CLEAR finds the top plates near the common mode, as every later CLEAR does, and it is discarded with no SHARE and no code. The first kept code comes 96 cycles (600 ns) after the clamp opens.
 
 | Block | File | Contents |
 |---|---|---|
 | kempas_bootsw | circuits/kempas_bootsw.sp | Bootstrapped NMOS sampling switch, one side |
 | kempas_cdac | circuits/kempas_cdac.sp | One side's split binary cap_cmim array, 256 units of 2.6 x 2.6 um, each its own instance |
 | kempas_drivers | circuits/kempas_drivers.sp | One side's bottom-plate inverters on VREF, two a weight, with VREF decoupling |
-| kempas_core | circuits/kempas_core.sp | Double-tail comparator with main and residue PMOS pairs on one first-stage tail, SR latch, bootstrapped clear and share switches, residue capacitors |
+| kempas_core | circuits/kempas_core.sp | Double-tail comparator with main and residue PMOS pairs on one first-stage tail, SR latch, bootstrapped switches that join the main pair's gates to the top plates after sampling, bootstrapped clear and share switches, residue capacitors |
 | kempas_header | circuits/kempas_header.sp | PMOS header with gate soft-start, VDDA decoupling and clamp |
 | kempas_adc | circuits/kempas_adc.sp | Top level of the macro, with estimated wire loads on the control lines |
 | kempas_seq | rtl/kempas_seq.sv | Sequencer with the WORD filter, run inside ngspice through d_cosim and Verilator (circuits/kempas_seq.sp) |
@@ -84,9 +84,9 @@ Run the tests:
 
     make test
 
-The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45, Verilator, Magic, KLayout and the IHP SG13G2 kit under PDK_ROOT. `make all` installs numpy and pytest with pip. `signoff run` ends with its verdict, and only a last line of SIGNOFF PASS is signed off. Until then the run ends SIGNOFF OPEN, and every row, part and planted fault that is not yet met or built stands in signoff/pending with its reason.
+The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45, Verilator, Magic, KLayout and the IHP SG13G2 kit under PDK_ROOT. `make all` installs numpy, pytest and matplotlib with pip. `signoff run` ends with its verdict, and only a last line of SIGNOFF PASS is signed off. Until then the run ends SIGNOFF OPEN, and every row, part and planted fault that is not yet met or built stands in signoff/pending with its reason.
 
-`make layout` draws the comparator core on its own (layout/README.md). `make crossings` runs each block's shortest bench at the crossings of supply, temperature and passives and writes doc/crossings.md (27 minutes on 4 jobs, 104 CPU minutes, not part of CI). `make oxide` runs a cold wake and the first conversions at ff, 1.32 V and -40 C and prints the largest gate-to-end voltage of every boosted switch (doc/failures.md, Oxide voltage in the wake). `make plots` installs matplotlib and redraws the datasheet's plots from the folders that `signoff run signoff/kempas.toml` leaves.
+`make layout` draws the comparator core on its own (layout/README.md). `make crossings` runs each block's shortest bench at the crossings of supply, temperature and passives and writes doc/crossings.md (27 minutes on 4 jobs, 104 CPU minutes, not part of CI). `make oxide` runs a cold wake and the first conversions at ff, 1.32 V and -40 C and prints the largest gate-to-end voltage of every boosted switch (doc/failures.md, Oxide voltage in the wake). `make plots` redraws the datasheet's plots from the folders that `signoff run signoff/kempas.toml` leaves.
 
 ## Benches
 

@@ -43,7 +43,7 @@ WORD is CODE through a 24-tap linear-phase FIR filter (taps in kempas/decimator.
 
 ### Power-down and wake-up
 
-With PD high the sequencer finishes the conversion, turns the header off and, two cycles later, clamps VDDA to VSS. On release the clamp opens, the header turns on two cycles later, and the sequencer waits 64 cycles (400 ns) with every analog control low. During the wait the residue capacitors are cleared to VREF/2 through a divider that is on only then, and one conversion follows that is discarded with no SHARE. The first kept code comes about 610 ns after the release.
+With PD high the sequencer finishes the conversion, turns the header off and, two cycles later, clamps VDDA to VSS. On release the clamp opens, the header turns on two cycles later, and the sequencer waits 64 cycles (400 ns) with every analog control low. During the wait the residue capacitors are cleared to 17 mV under VREF/2 through a divider that is on only then, and one conversion follows that is discarded with no SHARE. The first kept code comes about 610 ns after the release.
 
 ![Wake-up](datasheet_wakeup.png)
 
@@ -66,7 +66,7 @@ Corners: typ is tt, 1.2 V, 27 C; slow_cold is ss, 1.08 V, -40 C with wcs passive
 | Comparator noise, input-referred | .noise at the integration-phase operating point | 443 | 516 | 591 | uV rms | estimate |
 | Decision time, 0.1 mV | 0.5 V common mode | 1.88 | 1.01 | 0.70 | ns | extracted |
 | Worst code error, untrimmed | four DC steps | 4.74 | 5.06 | 5.58 | LSB | extracted |
-| DC transfer, inner steps from the line | | 0.002 | 0.006 | 0.038 | LSB | extracted |
+| DC transfer, inner steps from the line | inputs on the loop's locking points (code centre plus v / (1 + a)) | 0.002 | 0.006 | 0.038 | LSB | extracted |
 | DAC gain | | 0.957 | 0.954 | 0.950 | | extracted |
 | Power from VDD and VREF | 10 MS/s, sequencer excluded | 95.8 | 126.2 | 171.4 | uW | extracted |
 | Power-down current | VDD, VREF and inputs | 1.7 | 16.7 | 238.9 | nA | extracted |

@@ -249,3 +249,21 @@ The dcstep record cannot settle w on its own. Its DC steps hold period-2 idle pa
 While the bench's searches were narrowed to save time, two shorter timelines were tried at slow_cold (signoff sim, extracted core, no mismatch). Sampling E for 3 ns in place of 6 ns left a within 0.003 and saved no measurable time. Sampling x for 8 ns in place of 12 ns raised a from 0.808 to 0.894 at decision 1 and 0.904 at decision 8, so the top plates are still settling after 8 ns there, and some of that may remain at 12 ns, which would put the bench's a at slow_cold slightly high, not low. Both were left out.
 
 Fix so far: none. The bench's a is unchanged, and the residue capacitors are not retrimmed on it.
+
+## Front end's third harmonic
+
+With the main pair's gates on the top plates, a -1 dBFS tone under a third of the band came out of the converter with a third harmonic near -56 dBc at fast_hot. The gates held a charge that depends on the input in a cubic way while the top plates tracked it, because the pairs' inversion and the first-stage tail, which floats during reset about a threshold above the lower gate, both follow the input. A static transfer deck (kempas/frontend.py, the front end converting DC inputs with their bits switched at once) gave a third harmonic of -61.5 dBc for a -1 dBFS sine at fast_hot on the extracted core, and -102.8 dBc on the schematic with the main pair's gates tied to a fixed 0.5 V in a scratch copy. The transistor sine record of the whole converter (benches/sine.py, 256 codes with 7 cycles, signoff sim of records/sine.toml) gave 58.15 dBc of in-band SFDR at fast_hot with nominal devices, a third harmonic of -58.15 dBc in the codes and -59.76 dBc in the reconstructed sample.
+
+Three ways of keeping the gates off the tracking input were tried first, each in a scratch copy with the static deck (signoff sim, schematic with estimated wire loads).
+
+1. The tail pulled to VSS while SAMPLE is high. The pairs then sit in depletion, whose capacitance bends more: -62 dBc at slow_cold, and at fast_hot the residues reached 1.7 LSB.
+2. The gates joined to the top plates through 16 um NMOS switches with their gates at VDDA, and shorted to each other while tracking: -89.7 dBc at fast_hot and -88.2 dBc at typ, but -66.3 dBc at slow_cold. At 1.08 V and -40 C such a switch hardly conducts near 0.5 V, so the clock's kick held the gates 130 mV above the top plates and they lagged the DAC at the next decision.
+3. Bootstrapped switches boosted from the gate side, with the gates discharged to VSS while tracking (kempas_core_boot with its REF on the gates): -68.3 dBc at fast_hot, because the boost capacitor's recharge pmos fed the floating gates whenever they sat near VSS, which bent the transfer by 1.3 mV at 0.95 V. At slow_cold the switch did not start from a floating bottom plate, and after a turn-off its drained boost capacitor dragged the gates below VSS and it came on again without its boost.
+
+Fix: kempas_core_iso, a bootstrapped switch boosted from the gate side whose recharge device is split in two, whose bottom plate is held at the gates while its gate rises and clamped late, and whose pass device is shut before its gate is pulled down. The gates are discharged to VSS while SAMPLE is high and joined two slow stages after it falls. At 16 um the static deck gave -111.4, -112.2 and -93.9 dBc at typ, slow_cold and fast_hot (schematic).
+
+The switch's size then set the loop's a. The clock's kick through the pair lifts the gates behind the switch's resistance, which weakens the main pair against the residue pair. At 4 um the residue bench's a rose from 0.87 to 0.97 at typ. At 16 um the sine records on the extracted core were unstable: the loop's own a was 1.034 at typ and 1.032 at fast_hot, the residues grew to 18 LSB and the in-band SFDR was 56.5 dBc, while the residue bench gave 0.883 and 0.903. A 48-code record at fast_hot gave a = 0.977 with the switch at 32 um in a hand-edited copy of the extracted netlist, and 0.974 at 64 um, where the residues stayed within 2.0 LSB. The switch is 64 um with a 30 um boost capacitor.
+
+The residue bench read a low at 64 um (0.71 at slow_cold) because it started the residue capacitors at the sampled 0.5 V common mode. In the loop every SHARE leaves them at the top plates' common mode in the decisions, which lies 18 to 25 mV lower because the gates join the top plates from VSS, and at slow_cold the residue pair, 20 mV higher, lost enough current to read a 0.10 low. The bench now starts them there (a = 0.8155 at slow_cold, 0.9175 at fast_hot at decision 1).
+
+On the drawn core the gates, discharged to VSS, took the tail down to VSS while tracking, and at slow_cold the coupling of its 1 V rise decided the first decision. The residue bench found trip points at the ends of its brackets in every sample. A weak pmos now holds the tail about a threshold above the lower gate. The top plates' common mode sits lower in every decision for the same reason, so the wake restore's divider taps under VREF/2. It takes 28 units of 58 (17.2 mV under), where 29 of 59 gave restore_cm of 2.7 to 15.6 mV at slow_cold and fast_hot with the 64 um switch (wake bench, signoff sim, extracted core). SFDR_AFTER
