@@ -196,4 +196,4 @@ The drawn core, returned to the wake bench at slow_cold, seemed to break the con
      - The residue bench and the converter's own record disagree on a (0.87 against 0.96 at typ on the schematic), so residue_a reads a number the loop does not have.
      - high
      - Change the residue bench until it agrees with the record within 0.02, then trim the residue capacitors.
-     - Now: dcstep prints the record's k, w and a beside the bench's where its decisions bound w (a DC record often leaves w open). Trials on the bench's own deck found that its single decision after a long rest and a residue common mode 2.2 mV above the top plates' lower w, which together take a from 0.855 to 0.918 of about 0.96 (doc/failures.md). Later: the rest of the gap, then the trim. The model takes a from the decision-1 bisection meanwhile.
+     - Now: the bench starts the residue capacitors at the top plates' common mode in the decisions, as SHARE leaves them. The sine records (make sine) print the loop's own k, w and a, and dcstep prints them where its decisions bound w. Later: the single decision after a long rest, the rest of the gap, then the trim. The model takes a from the decision-1 bisection meanwhile.

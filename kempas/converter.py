@@ -176,11 +176,8 @@ def loop_coefficient(table, vdd):
     return k, w, w * k, (low, high)
 
 
-WEIGHTS_DECK = """
-* the macro with every control from the bench: sample an input, then switch
-* one weight at a time, MSB first, as a conversion of that input would
-* SAMPLE starts low, because a bootstrapped switch that is on has no defined
-* operating point
+# supply, reference and inputs of the weights and power-down decks
+MACRO_SUPPLIES = """\
 Vdd vdd 0 {{vdd}}
 Vref vref_src 0 {{vref}}
 Rref vref_src vref 10
@@ -188,12 +185,11 @@ Vinp inp_src 0 {inp}
 Vinn inn_src 0 {inn}
 Rinp inp_src inp 50
 Rinn inn_src inn 50
-Vhdr hdr_en 0 {{vdd}}
-Vlow low 0 0
-Vsample sample 0 pwl(0 0 0.5n 0 0.6n {{vdd}} 30n {{vdd}} 30.1n 0)
-{drives}
-XADC vdd vref 0 inp inn sample low low low hdr_en low low
-+ dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 outp outn kempas_adc
+"""
+
+
+# the macro run shared by the weights and front-end decks
+MACRO_RUN = """\
 .include circuits/kempas_adc.sp
 .ic v(xadc.topp)=0.5 v(xadc.topn)=0.5 v(xadc.xcore.resp)=0.5 v(xadc.xcore.resn)=0.5
 + v(xadc.middle)=0.5 v(xadc.xcore.gp)=0.5 v(xadc.xcore.gn)=0.5
@@ -211,6 +207,21 @@ let differential = v(xadc.topp) - v(xadc.topn)
 """
 
 
+WEIGHTS_DECK = """
+* the macro with every control from the bench: sample an input, then switch
+* one weight at a time, MSB first, as a conversion of that input would
+* SAMPLE starts low, because a bootstrapped switch that is on has no defined
+* operating point
+""" + MACRO_SUPPLIES + """\
+Vhdr hdr_en 0 {{vdd}}
+Vlow low 0 0
+Vsample sample 0 pwl(0 0 0.5n 0 0.6n {{vdd}} 30n {{vdd}} 30.1n 0)
+{drives}
+XADC vdd vref 0 inp inn sample low low low hdr_en low low
++ dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 outp outn kempas_adc
+""" + MACRO_RUN
+
+
 # Differential input sampled before the weights are switched, positive where
 # the MSB is decided on the P side. Its top-plate differential gives the
 # sampling gain, which is below 1 because the comparator's gates join the top
@@ -220,13 +231,7 @@ SAMPLED_INPUT = 0.25
 
 POWER_DOWN_DECK = """
 * the macro held in power-down: header off, VDDA clamped, every control low
-Vdd vdd 0 {{vdd}}
-Vref vref_src 0 {{vref}}
-Rref vref_src vref 10
-Vinp inp_src 0 {inp}
-Vinn inn_src 0 {inn}
-Rinp inp_src inp 50
-Rinn inn_src inn 50
+""" + MACRO_SUPPLIES + """\
 Vdisch disch 0 {{vdd}}
 Vlow low 0 0
 XADC vdd vref 0 inp inn low low low low low disch low

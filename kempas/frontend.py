@@ -39,19 +39,7 @@ Vcmpclk cmpclk 0 pwl({cmpclk})
 {drives}
 XADC vdd vref 0 inp inn sample cmpclk low low hdr_en low low
 + dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 outp outn kempas_adc
-.include circuits/kempas_adc.sp
-.ic v(xadc.topp)=0.5 v(xadc.topn)=0.5 v(xadc.xcore.resp)=0.5 v(xadc.xcore.resn)=0.5
-+ v(xadc.middle)=0.5 v(xadc.xcore.gp)=0.5 v(xadc.xcore.gn)=0.5
-.nodeset v(xadc.xcore.ref)=0.5
-* The bootstrapped switches on the pair's gates float at DC, and rshunt gives
-* them an operating point with the switch off. SAMPLE starts them.
-.option method=gear reltol=1e-4 klu rshunt=1e12
-.control
-tran 100p {stop}
-let differential = v(xadc.topp) - v(xadc.topn)
-{measures}
-.endc
-"""
+""" + converter.MACRO_RUN
 
 
 def _pwl(points):

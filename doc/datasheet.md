@@ -35,7 +35,7 @@ The macro's own pins towards the sequencer (SAMPLE, CMPCLK, CLEAR, SHARE, CMREF,
 
 ## Operation
 
-A conversion takes 16 clock cycles. The bottom plates return to rest at cycle 0, the input is sampled on the DAC top plates from 0f to 5f, and eight decisions follow in cycles 6 to 13, MSB first. CLEAR in cycle 14 shorts the two residue capacitors, and SHARE in cycle 15 shares them with the top plates, so that the next conversion's eight decisions see the stored error with weight a (about 0.85 by the residue bench). After a clipped conversion (code 0 or 255) SHARE is skipped.
+A conversion takes 16 clock cycles. The bottom plates return to rest at cycle 0, the input is sampled on the DAC top plates from 0f to 5f, and eight decisions follow in cycles 6 to 13, MSB first. CLEAR in cycle 14 shorts the two residue capacitors, and SHARE in cycle 15 shares them with the top plates, so that the next conversion's eight decisions see the stored error with weight a (about 0.90 at typ and 0.97 at fast_hot, fitted to transistor sine records, where the residue bench reads about the same at typ and about 0.05 less at fast_hot). After a clipped conversion (code 0 or 255) SHARE is skipped.
 
 The code follows D(N) = Vin(N) + q(N) - a E(N-1), so the quantization noise is shaped by 1 / (1 + a z^-1). A DC input does not give one steady code. The loop either locks onto the code whose centre lies within 0.5 / (1 + a) LSB of the input, or holds an idle pattern of codes c - A and c + A at fs/2 whenever round(a A) = A. With the old wake restore the transistor records held A = 1, and A = 2 at the ss, -40 C crossing with bcs passives. With the new restore the first kept conversion starts within 0.15 LSB of a cleared residue, and every DC step of the CI run locked onto its code. These patterns lie outside the band, and WORD's filter removes them.
 
@@ -49,32 +49,38 @@ With PD high the sequencer finishes the conversion, turns the header off and, tw
 
 ## Electrical characteristics
 
-Corners: typ is tt, 1.2 V, 27 C; slow_cold is ss, 1.08 V, -40 C with wcs passives; fast_hot is ff, 1.32 V, 85 C with bcs passives. Every figure in the table comes from the `signoff run signoff/kempas.toml` in the .ci/run of commit a423292 on a clean clone, with nominal devices unless mismatch samples are named.
+Corners: typ is tt, 1.2 V, 27 C; slow_cold is ss, 1.08 V, -40 C with wcs passives; fast_hot is ff, 1.32 V, 85 C with bcs passives. The SNDR, SFDR, residue, residue-coefficient and offset rows come from the `signoff run signoff/kempas.toml` in the .ci/run of commit 225c039 on a clean clone, the power-down row from `signoff sim` runs of the wake bench on the present core (not run at typ), and the two rows marked make sine from the transistor sine records. The other rows come from the .ci/run of commit a423292, before the isolation switches on the main pair's gates, and are not yet rerun. Devices are nominal unless mismatch samples are named.
 
 | Parameter | Condition | slow_cold | typ | fast_hot | Unit | Source |
 |---|---|---|---|---|---|---|
 | Resolution | code / WORD | | 8 / 10 | | bit | |
 | Conversion rate | 160 MHz clock | | 10 | | MS/s | |
-| SNDR, code record in 1.25 MHz | -1 dBFS, worst of 0.1, 0.5, 0.9 of the band | 59.85 | 60.16 | 59.82 | dB | model |
+| SNDR, code record in 1.25 MHz | -1 dBFS, worst of 0.1, 0.5, 0.9 of the band | 59.89 | 60.04 | 59.84 | dB | model |
 | SNDR of WORD | -1 dBFS, 0.1 and 0.5 of the band | 57.77 | 57.91 | 57.82 | dB | model |
 | SNDR of WORD at 0.9 of the band | -1 dBFS | 54.21 | 54.36 | 54.06 | dB | model |
-| SFDR in band | -1 dBFS, nominal devices | 79.4 | 79.6 | 73.5 | dBc | model |
-| SFDR in band with mismatch | -1 dBFS, 8 samples | 72.2 to 79.7 | 73.8 to 78.5 | 69.9 to 76.6 | dBc | model |
-| Residue peak about its mean | -1 dBFS, nominal devices | 1.76 | 2.01 | 2.44 | LSB | model |
-| Residue coefficient a | residue bench, 8 mismatch samples | 0.804 to 0.818 | 0.850 to 0.861 | 0.872 to 0.885 | | extracted |
-| Comparator offset, untrimmed | 8 mismatch samples | -16.0 to 3.8 | -12.6 to 3.2 | -14.7 to 3.4 | mV | extracted |
+| SFDR in band | -1 dBFS, nominal devices | 79.0 | 78.6 | 73.0 | dBc | model |
+| SFDR in band with mismatch | -1 dBFS, 8 samples (7 at slow_cold) | 70.2 to 78.9 | 69.4 to 76.6 | 65.3 to 72.9 | dBc | model |
+| Residue peak about its mean | -1 dBFS, nominal devices | 1.69 | 2.65 | 2.64 | LSB | model |
+| Residue coefficient a | residue bench, 8 mismatch samples | 0.811 to 0.820 | 0.891 to 0.913 | 0.909 to 0.935 | | extracted |
+| SFDR in band on transistors | -1 dBFS at 273 kHz, 256 codes; fast_hot also two mismatch samples | | not finished | not finished | dBc | extracted, make sine |
+| Residue weight a of the loop | fitted to the same records, nominal devices | | not finished | not finished | | extracted, make sine |
+| Comparator offset, untrimmed | 8 mismatch samples | -9.9 to 15.3 | -14.5 to 9.9 | -16.5 to 10.3 | mV | extracted |
 | Comparator noise, input-referred | .noise at the integration-phase operating point | 443 | 516 | 591 | uV rms | estimate |
 | Decision time, 0.1 mV | 0.5 V common mode | 1.88 | 1.01 | 0.70 | ns | extracted |
 | Worst code error, untrimmed | four DC steps | 4.74 | 5.06 | 5.58 | LSB | extracted |
 | DC transfer, inner steps from the line | inputs on the loop's locking points (code centre plus v / (1 + a)) | 0.002 | 0.006 | 0.038 | LSB | extracted |
 | DAC gain | | 0.957 | 0.954 | 0.950 | | extracted |
 | Power from VDD and VREF | 10 MS/s, sequencer excluded | 95.8 | 126.2 | 171.4 | uW | extracted |
-| Power-down current | VDD, VREF and inputs | 1.7 | 16.7 | 238.9 | nA | extracted |
+| Power-down current | VDD, VREF and inputs, operating point at the power-down levels | 0.33 | | 318.1 | nA | extracted |
 | Wake-up to settled codes | from release, within 1.5 LSB, four wakes | 613.2 to 618.2 | 613.2 to 618.2 | 613.2 to 618.2 | ns | extracted |
 | First kept residue against a cleared one | four wakes | -0.024 to 0.022 | -0.097 to 0.096 | -0.141 to 0.144 | LSB | extracted and model |
 | Residue common mode after the restore | against the top plates', four wakes | -4.1 to 1.5 | -3.3 to 1.0 | -2.7 to 0.5 | mV | extracted |
 
-The model's SFDR is optimistic. It has no front-end nonlinearity, while a transistor sine record of the schematic showed a third harmonic of -63.2 dBc at typ, from top-plate capacitance that changes with voltage (design review, finding 24). The model also takes a from the residue bench (about 0.85), while the loop's own a measured from a transistor record is about 0.96 (finding 26). Both stay open.
+The DC transfer row holds for inputs on the loop's locking points. At other inputs the five codes of a held input carry part of the loop's idle pattern, so their means lie further from the line.
+
+The power-down current is what a long power-down settles to, the operating point at the sequencer's power-down levels. In the first microseconds after PD the floating top plates still drift, and their charge through the DAC's upper halves runs back into VREF, so a mean over a short window reads lower. The wake bench prints the mean over the 300 ns before its second release beside the row (at fast_hot 61.8 nA from VREF against 104.5 nA at the operating point, with VDD at 210.7 nA and the inputs at 2.8 nA in both).
+
+The model carries the front end's static transfer, fitted at each corner to a block simulation of the sampling switches, top plates and comparator input (kempas/frontend.py), so its SFDR and SNDR include the front end's harmonics. The two rows from `make sine` come from transistor sine records of the whole converter with the extracted core (-1 dBFS at 273 kHz, 256 codes, silent devices), which were not run at slow_cold.
 
 ![Output spectrum](datasheet_spectrum.png)
 
@@ -100,7 +106,7 @@ The WORD filter takes most of the area. Its registers are clock-gated, which too
 
 | Block | Area | Source |
 |---|---|---|
-| Comparator core with residue capacitors and switches | 5,572 um2 (88.0 x 63.3 um) | drawn (layout/README.md) |
+| Comparator core with residue capacitors and switches | 8,415 um2 (88.0 x 95.6 um) | drawn (layout/README.md) |
 | DAC, both sides | about 9,900 um2 | estimate, 512 units of 2.6 x 2.6 um on a 4.4 um pitch |
 | Sequencer | 28,510 um2 of cells | flow |
 

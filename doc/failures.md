@@ -248,7 +248,7 @@ The dcstep record cannot settle w on its own. Its DC steps hold period-2 idle pa
 
 While the bench's searches were narrowed to save time, two shorter timelines were tried at slow_cold (signoff sim, extracted core, no mismatch). Sampling E for 3 ns in place of 6 ns left a within 0.003 and saved no measurable time. Sampling x for 8 ns in place of 12 ns raised a from 0.808 to 0.894 at decision 1 and 0.904 at decision 8, so the top plates are still settling after 8 ns there, and some of that may remain at 12 ns, which would put the bench's a at slow_cold slightly high, not low. Both were left out.
 
-Fix so far: none. The bench's a is unchanged, and the residue capacitors are not retrimmed on it.
+Fix so far: the bench starts its residue nodes at the top plates' common mode in the decision, found by a first run of the same deck, since the gates of the main pair now join the top plates from VSS and lower it by 18 to 25 mV (Front end's third harmonic, below). The single decision after a long rest is unchanged, and the residue capacitors are not retrimmed on the bench.
 
 ## Front end's third harmonic
 
@@ -266,4 +266,6 @@ The switch's size then set the loop's a. The clock's kick through the pair lifts
 
 The residue bench read a low at 64 um (0.71 at slow_cold) because it started the residue capacitors at the sampled 0.5 V common mode. In the loop every SHARE leaves them at the top plates' common mode in the decisions, which lies 18 to 25 mV lower because the gates join the top plates from VSS, and at slow_cold the residue pair, 20 mV higher, lost enough current to read a 0.10 low. The bench now starts them there (a = 0.8155 at slow_cold, 0.9175 at fast_hot at decision 1).
 
-On the drawn core the gates, discharged to VSS, took the tail down to VSS while tracking, and at slow_cold the coupling of its 1 V rise decided the first decision. The residue bench found trip points at the ends of its brackets in every sample. A weak pmos now holds the tail about a threshold above the lower gate. The top plates' common mode sits lower in every decision for the same reason, so the wake restore's divider taps under VREF/2. It takes 28 units of 58 (17.2 mV under), where 29 of 59 gave restore_cm of 2.7 to 15.6 mV at slow_cold and fast_hot with the 64 um switch (wake bench, signoff sim, extracted core). SFDR_AFTER
+On the drawn core the gates, discharged to VSS, took the tail down to VSS while tracking, and at slow_cold the coupling of its 1 V rise decided the first decision. The residue bench found trip points at the ends of its brackets in every sample. A weak pmos now holds the tail about a threshold above the lower gate. The top plates' common mode sits lower in every decision for the same reason, so the wake restore's divider taps under VREF/2. It takes 28 units of 58 (17.2 mV under), where 29 of 59 gave restore_cm of 2.7 to 15.6 mV at slow_cold and fast_hot with the 64 um switch (wake bench, signoff sim, extracted core).
+
+The 256-code records of the present core at typ and fast_hot had not finished when this was written, and slow_cold was not run (signoff/pending).
