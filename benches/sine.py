@@ -20,7 +20,7 @@ WARMUP = 4
 CODES = 256
 TONE = 7
 
-# more than 2.6 hours of one ngspice thread for the record
+# more than 3 hours of one ngspice thread for the record
 TIMEOUT = 5 * 3600
 RELTOL = 5e-4
 LEVEL_DBFS = -1.0

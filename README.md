@@ -106,6 +106,6 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 
 The front end's static transfer (kempas/frontend.py) is simulated on the macro at each corner, in the model and sine benches. Nine DC inputs from -0.95 to 0.95 V are each sampled, the bits of their noiseless conversion are switched at once and one CMPCLK pulse follows. Each input's code centre plus its top-plate residue, over the sampling gain, is the input that the loop sees, and a fifth-order polynomial through the nine points, less its constant, which the offset already holds, bends every input of the model before its loop.
 
-CPU time of one run, one ngspice thread, from runs of this session with six to eight runs sharing 8 cores: dcstep about 14 minutes a corner, wake about 12, residue about 2.3 a run (133 to 145 s at the three corners with no mismatch, three runs sharing the cores, against 258 to 265 s before its brackets were narrowed and its reltol raised to 5e-4), model about 1.3 a run, decision about 1.7, core_alone about 1.5, header about 15 seconds a point, seqflow about 8 to 10 minutes, seqbench and seqreset a few seconds. The converter decks run at reltol 5e-4, which gave the same codes as 1e-4 and residues within 0.0002 LSB. The whole .ci/run of commit a423292 on a clean clone with 8 cores took 40 minutes of wall time and 275 CPU minutes (16,474 s user, by /usr/bin/time), against the 30 minutes aimed at. On a machine with only 2 cores that is at least 137 minutes, over CI's 120, so the benches' CPU time must still come down before CI moves to such a machine (signoff/pending). The largest parts are the residue bench and the model bench (27 runs each), and dcstep and wake, whose four wakes simulate about 5.5 us of the whole converter a corner. These figures predate the 64 um isolation switches, with which the converter decks ran about three times slower in the .ci/run of commit 225c039 (residue about 8 CPU minutes a run, model about 6, dcstep over 30 a corner, with other runs sharing the cores), so dcstep and wake now pass their 60-minute limit on a loaded machine (signoff/pending). A 256-code record of `make sine` takes more than 2.6 CPU hours.
+CPU time of one run, one ngspice thread, from runs of this session with six to eight runs sharing 8 cores: dcstep about 14 minutes a corner, wake about 12, residue about 2.3 a run (133 to 145 s at the three corners with no mismatch, three runs sharing the cores, against 258 to 265 s before its brackets were narrowed and its reltol raised to 5e-4), model about 1.3 a run, decision about 1.7, core_alone about 1.5, header about 15 seconds a point, seqflow about 8 to 10 minutes, seqbench and seqreset a few seconds. The converter decks run at reltol 5e-4, which gave the same codes as 1e-4 and residues within 0.0002 LSB. The whole .ci/run of commit a423292 on a clean clone with 8 cores took 40 minutes of wall time and 275 CPU minutes (16,474 s user, by /usr/bin/time), against the 30 minutes aimed at. On a machine with only 2 cores that is at least 137 minutes, over CI's 120, so the benches' CPU time must still come down before CI moves to such a machine (signoff/pending). The largest parts are the residue bench and the model bench (27 runs each), and dcstep and wake, whose four wakes simulate about 5.5 us of the whole converter a corner. These figures predate the 64 um isolation switches, with which the converter decks ran about three times slower in the .ci/run of commit 225c039 (residue about 8 CPU minutes a run, model about 6, dcstep over 30 a corner, with other runs sharing the cores), so dcstep and wake now pass their 60-minute limit on a loaded machine (signoff/pending). A 256-code record of `make sine` takes more than 3 CPU hours.
 
 Inputs come from 50 ohm sources with 1 ns edges, VREF from 1.0 V through 10 ohm, and the clock with 50 ps edges. The sequencer's outputs reach the macro through XSPICE bridges with 100 ps edges, which stand for its output cells. Benches hold no ideal element inside or between the analog blocks. The core alone is also simulated from its layout in signoff/kempas_core.toml (benches/core_alone.sp).
