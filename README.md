@@ -53,7 +53,7 @@ The sequencer takes 29,050 um2 of cells and 1,570 uW at 160 MHz (seqflow in the 
 
 ## How it works
 
-The input is sampled on the DAC top plates by bootstrapped NMOS switches. The comparator's main pair is not on the top plates while they track. Its gates are held at VSS while SAMPLE is high and joined to the top plates through bootstrapped switches in the core once the sampling switches are off, because a gate that tracks the input holds a charge that is cubic in it (a third harmonic near -60 dBc at fast_hot before this change). The sample is then shared with the gates, so the top plates keep 0.949 to 0.959 of the input over the three corners, and the benches refer the DAC weights to the input through that sampling gain. Each side's array has 256 unit capacitors. Every weight from 128 down to 2 units is split into two halves, an upper half whose bottom plate rests at VREF (1.0 V) and a lower half that rests at VSS, and one more unit rests at VREF (B0) beside a dummy tied to VSS. Eight decisions follow, MSB first. After each one the side that compared higher takes the upper half of that weight down to VSS and the other side takes its lower half up to VREF, so the differential step equals the weight while the top plates stay at the sampled 0.5 V common mode. The eighth decision moves B0 on the higher side alone, half an LSB, so the top plates end each conversion holding the whole conversion error E(N) within half an LSB.
+The input is sampled on the DAC top plates by bootstrapped NMOS switches. The comparator's main pair is not on the top plates while they track. Its gates are held at VSS while SAMPLE is high and joined to the top plates through bootstrapped switches in the core once the sampling switches are off, because a gate that tracks the input holds a charge that is cubic in it (a third harmonic near -60 dBc at fast_hot before this change). The sample is then shared with the gates, so the top plates keep 0.949 to 0.959 of the input over the three corners (model bench on the extracted core, .ci/run of commit 225c039), and the benches refer the DAC weights to the input through that sampling gain. Each side's array has 256 unit capacitors. Every weight from 128 down to 2 units is split into two halves, an upper half whose bottom plate rests at VREF (1.0 V) and a lower half that rests at VSS, and one more unit rests at VREF (B0) beside a dummy tied to VSS. Eight decisions follow, MSB first. After each one the side that compared higher takes the upper half of that weight down to VSS and the other side takes its lower half up to VREF, so the differential step equals the weight while the top plates stay at the sampled 0.5 V common mode. The eighth decision moves B0 on the higher side alone, half an LSB, so the top plates end each conversion holding the whole conversion error E(N) within half an LSB.
 
 After the last decision the residue capacitors are shorted together (CLEAR) and then shared with the top plates (SHARE), so they keep k E(N). A second PMOS input pair, twice as wide as the main pair and on the same tail, sees the residue capacitors in every decision of the next conversion and adds the stored error with weight a = w k. The code is then D(N) = Vin(N) + q(N) - a E(N-1), and the noise transfer 1 / (1 + a z^-1) attenuates the band. The weight with which E(N-1) enters the code is the loop's own a, which benches/sine.py fits to the codes and top-plate residues of a transistor sine record (0.90 at typ and 0.97 at fast_hot in 48-code sine records, signoff sim of a copy of benches/sine.py on the 16 um extraction with its switches edited to 64 um). The records' decisions bound it only to 0.82 to 0.98 at typ and 0.94 to 1.01 at fast_hot. The residue bench reads a from trip points, 0.891 to 0.913 at typ and 0.909 to 0.935 at fast_hot, so about the same at typ and about 0.05 less at fast_hot, and the residue_a figures in the results table are the bench's. The pole at -a must stay inside the unit circle, so a must stay under 1. After a clipped conversion (code 0 or 255) SHARE is skipped.
 
