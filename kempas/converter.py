@@ -193,9 +193,12 @@ MACRO_RUN = """\
 .include circuits/kempas_adc.sp
 .ic v(xadc.topp)=0.5 v(xadc.topn)=0.5 v(xadc.xcore.resp)=0.5 v(xadc.xcore.resn)=0.5
 + v(xadc.middle)=0.5 v(xadc.xcore.gp)=0.5 v(xadc.xcore.gn)=0.5
-* The extracted core found no operating point at slow_cold without this hint,
-* and at fast_hot the default solver stopped at 0.9 ns, where KLU goes on.
-.nodeset v(xadc.xcore.ref)=0.5
+* The extracted core found no operating point at slow_cold without the first
+* hint, and at fast_hot the default solver stopped at 0.9 ns, where KLU goes
+* on. The common-mode divider floats between its two off switches, and at
+* slow_cold with mismatch sample 4 the operating point found its bottom end
+* singular without the other two.
+.nodeset v(xadc.xcore.ref)=0.5 v(xadc.xcmref.top)=0.75 v(xadc.xcmref.bottom)=0.25
 * The bootstrapped switches on the pair's gates float at DC, and rshunt gives
 * them an operating point with the switch off. SAMPLE starts them.
 .option method=gear reltol=1e-4 klu rshunt=1e12
