@@ -20,6 +20,13 @@ WARMUP = 4
 CODES = 256
 TONE = 7
 
+# The short record, 5 cycles in 128 codes (391 kHz), takes half the time and
+# carries no row: an ideal noiseless loop with binary weights gives 62.6 to
+# 68.8 dBc of in-band SFDR on it from quantization alone, for a from 0.8 to 1
+# and offsets up to 10 mV. Its reconstructed sample, which has no
+# quantization, still shows the front end's own harmonics.
+SHORT = {"codes": 128, "tone": 5}
+
 # more than 3 hours of one ngspice thread for the record
 TIMEOUT = 5 * 3600
 RELTOL = 5e-4
@@ -28,6 +35,10 @@ PHASE = 0.3
 
 
 def main():
+    short = sys.argv[1:] == ["--short"]
+    if sys.argv[1:] and not short:
+        raise measure.MeasureError(f"unknown arguments {sys.argv[1:]}; the only one is --short")
+    length, tone = (SHORT["codes"], SHORT["tone"]) if short else (CODES, TONE)
     env = bench.environment()
     folder = env["SIGNOFF_DIR"]
     vdd = float(env["SIGNOFF_VDD"])
@@ -37,8 +48,8 @@ def main():
     transfer = (frontend.fit(*frontend.transfer(folder, positive, negative, gain)), np.max(frontend.INPUTS))
 
     # the tone's phase is PHASE at the end of the first conversion's sampling
-    count = WARMUP + CODES
-    frequency = TONE * model.CODE_RATE / CODES
+    count = WARMUP + length
+    frequency = tone * model.CODE_RATE / length
     amplitude = model.FULL_SCALE * 10 ** (LEVEL_DBFS / 20)
     first_sample = FIRST_CONVERSION + 5.5 * converter.PERIOD
     start_phase = PHASE - 2 * np.pi * frequency * first_sample
@@ -59,20 +70,20 @@ def main():
     sample = frontend.sampled_inputs(codes[kept], plates[kept] * converter.LSB, positive, negative, gain)
 
     # the model on the same inputs, noiseless, since devices are silent in a transient
-    inputs = amplitude * np.sin(2 * np.pi * TONE * np.arange(-WARMUP, CODES) / CODES + PHASE)
+    inputs = amplitude * np.sin(2 * np.pi * tone * np.arange(-WARMUP, length) / length + PHASE)
     model_codes, _ = model.convert(inputs, positive, negative, a, offset, transfer=transfer)
     model_record = model_codes[kept].astype(float)
 
-    print(f"sfdr_dbc = {model.sfdr_dbc(record, TONE):.2f}")
-    print(f"sndr_db = {model.sndr_db(record, TONE):.2f}")
-    print(f"second_harmonic_dbc = {model.harmonic_dbc(record, TONE, 2):.2f}")
-    print(f"third_harmonic_dbc = {model.harmonic_dbc(record, TONE, 3):.2f}")
-    print(f"sample_third_harmonic_dbc = {model.harmonic_dbc(sample, TONE, 3):.2f}")
-    print(f"sample_second_harmonic_dbc = {model.harmonic_dbc(sample, TONE, 2):.2f}")
-    print(f"sample_sfdr_dbc = {model.sfdr_dbc(sample, TONE):.2f}")
-    print(f"model_sfdr_dbc = {model.sfdr_dbc(model_record, TONE):.2f}")
-    print(f"model_sndr_db = {model.sndr_db(model_record, TONE):.2f}")
-    print(f"model_third_harmonic_dbc = {model.harmonic_dbc(model_record, TONE, 3):.2f}")
+    print(f"sfdr_dbc = {model.sfdr_dbc(record, tone):.2f}")
+    print(f"sndr_db = {model.sndr_db(record, tone):.2f}")
+    print(f"second_harmonic_dbc = {model.harmonic_dbc(record, tone, 2):.2f}")
+    print(f"third_harmonic_dbc = {model.harmonic_dbc(record, tone, 3):.2f}")
+    print(f"sample_third_harmonic_dbc = {model.harmonic_dbc(sample, tone, 3):.2f}")
+    print(f"sample_second_harmonic_dbc = {model.harmonic_dbc(sample, tone, 2):.2f}")
+    print(f"sample_sfdr_dbc = {model.sfdr_dbc(sample, tone):.2f}")
+    print(f"model_sfdr_dbc = {model.sfdr_dbc(model_record, tone):.2f}")
+    print(f"model_sndr_db = {model.sndr_db(model_record, tone):.2f}")
+    print(f"model_third_harmonic_dbc = {model.harmonic_dbc(model_record, tone, 3):.2f}")
     print(f"residue_peak_lsb = {model.residue_peak_lsb(plates[kept] * converter.LSB):.3f}")
     print(f"a_decision_1 = {a:.4f}")
     print(f"offset_mv = {1e3 * offset:.3f}")

@@ -17,35 +17,35 @@ KEMPAS is a first-order passive noise-shaping SAR ADC hard macro on IHP SG13G2, 
 
 ## Results
 
-The comparator core is simulated from its extracted layout in every bench of signoff/kempas.toml, and the other blocks from their schematics with estimated wire loads ("extracted" below). The isolation switches on the main pair's gates changed the core after the last whole CI run. The residue_a, offset and model rows come from the `signoff run signoff/kempas.toml` in the .ci/run of commit 225c039 on a clean clone, which ran beside the transistor sine records and did not finish (see signoff/pending). The rows of dcstep, wake, decision and header still come from the .ci/run of commit a423292, before the change, and are not yet rerun. The core_decision row comes from `signoff run signoff/kempas_core.toml` on the present layout. Corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives), with eight fixed-seed mismatch samples a corner where a row names them. The datasheet (doc/datasheet.md) gives the electrical characteristics, and doc/crossings.md the crossing runs.
+The comparator core is simulated from its extracted layout in every bench of signoff/kempas.toml, and the other blocks from their schematics with estimated wire loads ("extracted" below). Every row of signoff/kempas.toml comes from the `signoff run signoff/kempas.toml` in the .ci/run of commit 908238b on a clean clone, and the core_decision row from `signoff run signoff/kempas_core.toml` in the same run. Corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives), with eight fixed-seed mismatch samples a corner where a row names them. The datasheet (doc/datasheet.md) gives the electrical characteristics, and doc/crossings.md the crossing runs.
 
 | Row | Limit | typ | slow_cold | fast_hot | Source | State |
 |---|---|---|---|---|---|---|
 | residue_a, 8 mismatch samples | 0.80 to 1.02 | 0.891 to 0.913 | 0.811 to 0.820 | 0.909 to 0.935 | extracted | met |
 | offset (own row), 8 mismatch samples | -16 to 16 mV | -14.5 to 9.9 mV | -9.9 to 15.3 mV | -16.5 to 10.3 mV | extracted | missed at fast_hot in one sample |
-| function_typ, function, worst code error | at most 8 LSB | 5.06 LSB | 4.74 LSB | 5.58 LSB | extracted | met |
-| dc_transfer | at most 0.5 LSB | 0.006 LSB | 0.002 LSB | 0.038 LSB | extracted | met |
-| power | at most 400 uW | 126.2 uW | | | extracted | met |
-| pd_current, operating point at the power-down levels | at most 1000 nA | | 0.33 nA | 318.1 nA | extracted, signoff sim of the wake bench on the present core | met |
+| function_typ, function, worst code error | at most 8 LSB | 2.70 LSB | 2.65 LSB | 2.74 LSB | extracted | met |
+| dc_transfer | at most 0.5 LSB | 0.006 LSB | 0.003 LSB | 0.013 LSB | extracted | met |
+| power | at most 400 uW | 136.0 uW | | | extracted | met |
+| pd_current, operating point at the power-down levels | at most 1000 nA | | 0.33 nA | 318.1 nA | extracted | met |
 | wakeup, four wakes | at most 1000 ns | 613.2 to 618.2 ns | 613.2 to 618.2 ns | 613.2 to 618.2 ns | extracted | met |
-| first_error (own row), four wakes | -0.5 to 0.5 LSB | -0.097 to 0.096 LSB | -0.024 to 0.022 LSB | -0.141 to 0.144 LSB | extracted and model | met |
-| restore_cm (own row), four wakes | -10 to 10 mV | -3.3 to 1.0 mV | -4.1 to 1.5 mV | -2.7 to 0.5 mV | extracted | met |
+| first_error (own row), four wakes | -0.5 to 0.5 LSB | -0.058 to 0.090 LSB | -0.031 to 0.059 LSB | -0.078 to 0.112 LSB | extracted and model | met |
+| restore_cm (own row), four wakes | -10 to 10 mV | -5.8 to 1.8 mV | -5.9 to 0.9 mV | -5.2 to 6.9 mV | extracted | met |
 | midway_loop (own row) | at most 0.25 LSB | 0.0 LSB | 0.0 LSB | 0.0 LSB | extracted | met |
 | model_agreement | at most 0.3 LSB | 0.0 LSB | 0.0 LSB | 0.0 LSB | extracted and model | met |
-| msb_decision, fine_decision (own rows) | at most 3.125 ns | 0.98, 1.01 ns | 1.49, 1.88 ns | 0.70, 0.70 ns | extracted | met |
-| cm_spread (own row) | at most 5 mV | 8.3 mV | 6.9 mV | 10.4 mV | extracted | open, three attempts |
-| header_ramp, header_droop, header_gate (own rows), both ends of supply and temperature | 200 ns, 10 mV, 50 mV | 134.4 ns, 7.73 mV, 0.19 mV | 157.7 ns, 7.38 mV, 0.06 mV | 115.9 ns, 8.26 mV, 0.60 mV | schematic | met |
-| sndr, nominal and 8 mismatch samples | at least 56 dB | 59.44 dB | 59.36 dB | 58.70 dB | model | met, one slow_cold sample not run |
-| sfdr, nominal and 8 mismatch samples | at least 64 dBc | 69.4 to 78.6 dBc | 70.2 to 79.0 dBc | 65.3 to 73.0 dBc | model | met, one slow_cold sample not run |
-| loop_stability, nominal and 8 mismatch samples | at most 5 LSB | 2.24 to 2.85 LSB | 1.67 to 1.87 LSB | 2.42 to 2.92 LSB | model | met, one slow_cold sample not run |
-| word_sndr (own row), nominal and 8 mismatch samples | at least 56 dB | 57.20 dB | 57.18 dB | 56.75 dB | model | met, one slow_cold sample not run |
+| msb_decision, fine_decision (own rows) | at most 3.125 ns | 0.98, 1.02 ns | 1.49, 1.87 ns | 0.70, 0.71 ns | extracted | met |
+| cm_spread (own row) | at most 5 mV | 6.4 mV | 5.5 mV | 8.2 mV | extracted | open, three attempts |
+| header_ramp, header_droop, header_gate (own rows), both ends of supply and temperature | 200 ns, 10 mV, 50 mV | 134.4 ns, 8.03 mV, 0.19 mV | 157.7 ns, 7.38 mV, 0.06 mV | 115.9 ns, 8.66 mV, 0.60 mV | schematic | met |
+| sndr, nominal devices | at least 56 dB | 60.04 dB | 59.88 dB | 59.84 dB | model | met |
+| sfdr, nominal and 8 mismatch samples | at least 64 dBc | 69.4 to 78.6 dBc | 70.1 to 79.0 dBc | 65.3 to 73.0 dBc | model | met |
+| loop_stability, nominal and 8 mismatch samples | at most 5 LSB | 2.24 to 2.85 LSB | 1.67 to 1.87 LSB | 2.42 to 2.93 LSB | model | met |
+| word_sndr (own row), nominal devices | at least 56 dB | 57.60 dB | 57.46 dB | 57.46 dB | model | met |
 | sndr_stretch, sfdr_stretch | 59 dB, 70 dBc | 60.04 dB | | 65.3 dBc in one sample | model | printed, sfdr_stretch missed |
-| transistor_sfdr (records/sine.toml, make sine) | at least 64 dBc | not finished | not run | not finished | extracted | record of the present core not finished in this round (signoff/pending) |
+| transistor_sfdr (records/sine.toml, make sine) | at least 64 dBc | not finished | not run | not finished | extracted | no record of the present core has finished (signoff/pending) |
 | sequencer_bench, sequencer_reset | 0 | 0 failures, 0 unknown outputs | | | logic | met |
 | flow_route, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | 0, 0.179 ns, 0.075 ns | | | flow | met |
 | core_decision (kempas_core.toml) | at most 3.125 ns | 1.00 ns | 1.85 ns | 0.69 ns | extracted core alone | met |
 
-The worst code error is almost all the DAC's untrimmed gain (0.954 at typ), since the top-plate parasitics divide every weight. The model carries the front end's static transfer at each corner, so its sfdr and sndr include the front end's harmonics. A transistor sine record of the whole converter (`make sine`, outside CI) holds the codes' in-band SFDR to the same 64 dBc in a row of its own, transistor_sfdr, shown in the table from its own run.
+The worst code error is almost all the DAC's untrimmed gain (0.976 at typ), since the top-plate parasitics divide every weight. The model carries the front end's static transfer at each corner, so its sfdr and sndr include the front end's harmonics. A transistor sine record of the whole converter (`make sine`, outside CI) holds the codes' in-band SFDR to the same 64 dBc in a row of its own, transistor_sfdr, shown in the table from its own run.
 
 A DC input never gives one steady code. A noiseless loop locks onto a code only within 0.5 / (1 + a) LSB of the code's centre, and it holds idle patterns of codes c - A and c + A at fs/2 whenever round(a A) = A. dcstep and wake therefore measure a and the comparator offset v at their corner and place every DC input at the predicted code centre plus v / (1 + a), and the midway step keeps an even number of codes. Since the restore leaves the first kept conversion within 0.15 LSB of a cleared residue, the DC steps of the CI run locked onto their codes with no idle pattern at the three corners (step means on their codes, model_agreement 0.0 LSB), as did the ss, -40 C crossing with bcs passives, which held A = 2 with the old restore. A DC record of that kind leaves the loop's own residue weight open, so dcstep prints no loop_a there. The cm_spread row stays open: the top plates' common mode steps up after the MSB because the first-stage tail starts that decision from a longer rest.
 
@@ -53,7 +53,7 @@ The sequencer takes 29,050 um2 of cells and 1,570 uW at 160 MHz (seqflow in the 
 
 ## How it works
 
-The input is sampled on the DAC top plates by bootstrapped NMOS switches. The comparator's main pair is not on the top plates while they track. Its gates are held at VSS while SAMPLE is high and joined to the top plates through bootstrapped switches in the core once the sampling switches are off, because a gate that tracks the input holds a charge that is cubic in it (a third harmonic near -60 dBc at fast_hot before this change). The sample is then shared with the gates, so the top plates keep 0.949 to 0.959 of the input over the three corners (model bench on the extracted core, .ci/run of commit 225c039), and the benches refer the DAC weights to the input through that sampling gain. Each side's array has 256 unit capacitors. Every weight from 128 down to 2 units is split into two halves, an upper half whose bottom plate rests at VREF (1.0 V) and a lower half that rests at VSS, and one more unit rests at VREF (B0) beside a dummy tied to VSS. Eight decisions follow, MSB first. After each one the side that compared higher takes the upper half of that weight down to VSS and the other side takes its lower half up to VREF, so the differential step equals the weight while the top plates stay at the sampled 0.5 V common mode. The eighth decision moves B0 on the higher side alone, half an LSB, so the top plates end each conversion holding the whole conversion error E(N) within half an LSB.
+The input is sampled on the DAC top plates by bootstrapped NMOS switches. The comparator's main pair is not on the top plates while they track. Its gates are held at VSS while SAMPLE is high and joined to the top plates through bootstrapped switches in the core once the sampling switches are off, because a gate that tracks the input holds a charge that is cubic in it (a third harmonic near -60 dBc at fast_hot before this change). The sample is then shared with the gates, so the top plates keep 0.949 to 0.959 of the input over the three corners (model bench on the extracted core, .ci/run of commit 908238b), and the benches refer the DAC weights to the input through that sampling gain. Each side's array has 256 unit capacitors. Every weight from 128 down to 2 units is split into two halves, an upper half whose bottom plate rests at VREF (1.0 V) and a lower half that rests at VSS, and one more unit rests at VREF (B0) beside a dummy tied to VSS. Eight decisions follow, MSB first. After each one the side that compared higher takes the upper half of that weight down to VSS and the other side takes its lower half up to VREF, so the differential step equals the weight while the top plates stay at the sampled 0.5 V common mode. The eighth decision moves B0 on the higher side alone, half an LSB, so the top plates end each conversion holding the whole conversion error E(N) within half an LSB.
 
 After the last decision the residue capacitors are shorted together (CLEAR) and then shared with the top plates (SHARE), so they keep k E(N). A second PMOS input pair, twice as wide as the main pair and on the same tail, sees the residue capacitors in every decision of the next conversion and adds the stored error with weight a = w k. The code is then D(N) = Vin(N) + q(N) - a E(N-1), and the noise transfer 1 / (1 + a z^-1) attenuates the band. The weight with which E(N-1) enters the code is the loop's own a, which benches/sine.py fits to the codes and top-plate residues of a transistor sine record (0.90 at typ and 0.97 at fast_hot in 48-code sine records, signoff sim of a copy of benches/sine.py on the 16 um extraction with its switches edited to 64 um). The records' decisions bound it only to 0.82 to 0.98 at typ and 0.94 to 1.01 at fast_hot. The residue bench reads a from trip points, 0.891 to 0.913 at typ and 0.909 to 0.935 at fast_hot, so about the same at typ and about 0.05 less at fast_hot, and the residue_a figures in the results table are the bench's. The pole at -a must stay inside the unit circle, so a must stay under 1. After a clipped conversion (code 0 or 255) SHARE is skipped.
 
@@ -99,13 +99,13 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 | dcstep | DAC weights simulated on the macro and a and the offset from a short decision-1 bisection, then the whole converter with its sequencer from a discharged start: wake, restore with its discarded conversion, one warm-up conversion, four steps of six conversions (codes 19, 90, 166 and 237, each where the loop locks) and one step of seven on the edge between codes 110 and 111. The model converts the same inputs | code_error_lsb, inl_lsb, power_uw, midway_error_lsb, cm_spread_mv (own row cm_spread), model_error_lsb, offset, lock shift and half-window, step means, DAC gain, top-plate residue of every kept conversion, the loop's own k, w (with the range of w that its decisions allow) and a where the decisions bound w |
 | wake | DAC weights and the decision-1 bisection as in dcstep, then the whole converter from a discharged start with PD held: release at 60 ns onto code 19, then three times power-down entered in the middle of a conversion, the input moved while down (to codes 237, 90 and 166) and released after 0.5, 0.1 and 0.1 us, six kept conversions after each release. The model converts each input from a cleared residue | wake_ns for every release (row wakeup), pd_current_na (operating point at the sequencer's power-down levels, supply, reference and both inputs), pd_window_*_na (mean over the last 300 ns before the second release), first_code_ns, first_error_lsb (own row first_error), restore_cm_mv (own row restore_cm) |
 | model | DAC weights with mismatch, a and the offset from a decision-1 bisection, the front end's static transfer (below), and the comparator's input-referred noise from .noise at the integration-phase operating point (an estimate), then the model: 16,384 conversions of a -1 dBFS tone at 0.1, 0.5 and 0.9 of the band, a 0 dBFS record and an over-range burst followed by a DC input | sndr_db, sfdr_dbc, residue_peak_lsb (worst of the three tones), word_sndr_db (own row word_sndr), word_sndr_edge_db, overrange_residue_lsb, the parameters |
-| sine | Outside CI (`make sine`, records/sine.toml). DAC weights, a and the front end's static transfer as in model, then the whole converter with its sequencer and the extracted core: a -1 dBFS sine at 273 kHz (7 cycles in 256 codes) after four warm-up conversions. The model converts the same inputs, noiseless | sfdr_dbc (row transistor_sfdr), sndr_db, the second and third harmonics of the codes and of the reconstructed sample (each code plus its top-plate residue), the model's figures, residue_peak_lsb, loop_k, loop_w and loop_a |
+| sine | Outside CI (`make sine`, records/sine.toml). DAC weights, a and the front end's static transfer as in model, then the whole converter with its sequencer and the extracted core: a -1 dBFS sine at 273 kHz (7 cycles in 256 codes) after four warm-up conversions. The model converts the same inputs, noiseless. `records/run.sh sine_short` runs the same bench on 128 codes with 5 cycles (391 kHz), with no row | sfdr_dbc (row transistor_sfdr), sndr_db, the second and third harmonics of the codes and of the reconstructed sample (each code plus its top-plate residue), the model's figures, residue_peak_lsb, loop_k, loop_w and loop_a |
 | seqbench | Icarus testbench of the sequencer around a behavioural model of the analog part, WORD checked against kempas/decimator.py | failures (row sequencer_bench) |
 | seqreset | Icarus reset test at power-up, mid-conversion and in power-down | unknown_outputs (row sequencer_reset) |
 | seqflow | The sequencer through the stock OpenROAD flow, timed at the slow and fast corners with a 5 % derate, power from a simulation of the routed netlist | route_violations, setup_slack_ns, hold_slack_ns, power_uw, cell_area_um2 |
 
 The front end's static transfer (kempas/frontend.py) is simulated on the macro at each corner, in the model and sine benches. Nine DC inputs from -0.95 to 0.95 V are each sampled, the bits of their noiseless conversion are switched at once and one CMPCLK pulse follows. Each input's code centre plus its top-plate residue, over the sampling gain, is the input that the loop sees, and a fifth-order polynomial through the nine points, less its constant, which the offset already holds, bends every input of the model before its loop.
 
-CPU time of one run, one ngspice thread, from runs of this session with six to eight runs sharing 8 cores: dcstep about 14 minutes a corner, wake about 12, residue about 2.3 a run (133 to 145 s at the three corners with no mismatch, three runs sharing the cores, against 258 to 265 s before its brackets were narrowed and its reltol raised to 5e-4), model about 1.3 a run, decision about 1.7, core_alone about 1.5, header about 15 seconds a point, seqflow about 8 to 10 minutes, seqbench and seqreset a few seconds. The converter decks run at reltol 5e-4, which gave the same codes as 1e-4 and residues within 0.0002 LSB. The whole .ci/run of commit a423292 on a clean clone with 8 cores took 40 minutes of wall time and 275 CPU minutes (16,474 s user, by /usr/bin/time), against the 30 minutes aimed at. On a machine with only 2 cores that is at least 137 minutes, over CI's 120, so the benches' CPU time must still come down before CI moves to such a machine (signoff/pending). The largest parts are the residue bench and the model bench (27 runs each), and dcstep and wake, whose four wakes simulate about 5.5 us of the whole converter a corner. These figures predate the 64 um isolation switches, with which the converter decks ran about three times slower in the .ci/run of commit 225c039 (residue about 8 CPU minutes a run, model about 6, dcstep over 30 a corner, with other runs sharing the cores), so dcstep and wake now pass their 60-minute limit on a loaded machine (signoff/pending). A 256-code record of `make sine` takes more than 3 CPU hours.
+CPU time of one run, one ngspice thread, on the present core: dcstep and wake about 40 minutes a corner each (2,366 to 2,464 s user in `signoff sim` runs with nine runs sharing 8 cores), residue about 6.7 minutes a run (typ, nominal, alone), model about 6 (of which the front-end deck about 2.8 and the decision-1 bisection about 2.2), decision more than 8 a corner in the fault runs, header about 15 seconds a point, seqflow about 8 to 10 minutes, seqbench and seqreset a few seconds. The isolation switches, their timing and the tail keeper brought the extracted core to 364 transistors, about 130 more than before, and made the converter decks about three times slower than before (residue 2.3 minutes a run, dcstep 14 a corner). The converter decks run at reltol 5e-4, which gave the same codes as 1e-4 and residues within 0.0002 LSB. The whole .ci/run of commit 908238b on a clean clone with 8 cores took 1 h 59 min of wall time and 815 CPU minutes (48,891 s user, by /usr/bin/time), of which the spec group of `signoff run signoff/kempas.toml` took 91 minutes of wall time and its faults 22. That is at the 120 minutes allowed on 8 cores, and on a machine with only 2 cores it would be at least 408 minutes, so the benches' CPU time must come down by about four times (signoff/pending). The largest parts are the residue bench and the model bench (27 runs each, 180 and about 160 CPU minutes), dcstep and wake (about 240 together), and the fault runs, whose planted DAC slip runs the model bench again. A 256-code record of `make sine` takes more than 3.5 CPU hours, and the 128-code record has about half as many conversions.
 
 Inputs come from 50 ohm sources with 1 ns edges, VREF from 1.0 V through 10 ohm, and the clock with 50 ps edges. The sequencer's outputs reach the macro through XSPICE bridges with 100 ps edges, which stand for its output cells. Benches hold no ideal element inside or between the analog blocks. The core alone is also simulated from its layout in signoff/kempas_core.toml (benches/core_alone.sp).

@@ -49,38 +49,38 @@ With PD high the sequencer finishes the conversion, turns the header off and, tw
 
 ## Electrical characteristics
 
-Corners: typ is tt, 1.2 V, 27 C; slow_cold is ss, 1.08 V, -40 C with wcs passives; fast_hot is ff, 1.32 V, 85 C with bcs passives. The SNDR, SFDR, residue, residue-coefficient and offset rows come from the `signoff run signoff/kempas.toml` in the .ci/run of commit 225c039 on a clean clone, the power-down row from `signoff sim` runs of the wake bench on the present core (not run at typ), and the two rows marked make sine from the transistor sine records. The other rows come from the .ci/run of commit a423292, before the isolation switches on the main pair's gates, and are not yet rerun. Devices are nominal unless mismatch samples are named.
+Corners: typ is tt, 1.2 V, 27 C; slow_cold is ss, 1.08 V, -40 C with wcs passives; fast_hot is ff, 1.32 V, 85 C with bcs passives. Every row but the two marked make sine comes from the `signoff run signoff/kempas.toml` in the .ci/run of commit 908238b on a clean clone, and the two marked make sine from the transistor sine records. Devices are nominal unless mismatch samples are named.
 
 | Parameter | Condition | slow_cold | typ | fast_hot | Unit | Source |
 |---|---|---|---|---|---|---|
 | Resolution | code / WORD | | 8 / 10 | | bit | |
 | Conversion rate | 160 MHz clock | | 10 | | MS/s | |
-| SNDR, code record in 1.25 MHz | -1 dBFS, worst of 0.1, 0.5, 0.9 of the band | 59.89 | 60.04 | 59.84 | dB | model |
-| SNDR of WORD | -1 dBFS, 0.1 and 0.5 of the band | 57.77 | 57.91 | 57.82 | dB | model |
-| SNDR of WORD at 0.9 of the band | -1 dBFS | 54.21 | 54.36 | 54.06 | dB | model |
+| SNDR, code record in 1.25 MHz | -1 dBFS, worst of 0.1, 0.5, 0.9 of the band | 59.88 | 60.04 | 59.84 | dB | model |
+| SNDR of WORD | -1 dBFS, 0.1 and 0.5 of the band | 57.46 | 57.60 | 57.46 | dB | model |
+| SNDR of WORD at 0.9 of the band | -1 dBFS | 53.96 | 53.98 | 54.12 | dB | model |
 | SFDR in band | -1 dBFS, nominal devices | 79.0 | 78.6 | 73.0 | dBc | model |
-| SFDR in band with mismatch | -1 dBFS, 8 samples (7 at slow_cold) | 70.2 to 78.9 | 69.4 to 76.6 | 65.3 to 72.9 | dBc | model |
+| SFDR in band with mismatch | -1 dBFS, 8 samples | 70.1 to 78.8 | 69.4 to 76.5 | 65.3 to 73.0 | dBc | model |
 | Residue peak about its mean | -1 dBFS, nominal devices | 1.69 | 2.65 | 2.64 | LSB | model |
 | Residue coefficient a | residue bench, 8 mismatch samples | 0.811 to 0.820 | 0.891 to 0.913 | 0.909 to 0.935 | | extracted |
 | SFDR in band on transistors | -1 dBFS at 273 kHz, 256 codes; fast_hot also two mismatch samples | | not finished | not finished | dBc | extracted, make sine |
 | Residue weight a of the loop | fitted to the same records, nominal devices | | not finished | not finished | | extracted, make sine |
 | Comparator offset, untrimmed | 8 mismatch samples | -9.9 to 15.3 | -14.5 to 9.9 | -16.5 to 10.3 | mV | extracted |
-| Comparator noise, input-referred | .noise at the integration-phase operating point | 443 | 516 | 591 | uV rms | estimate |
-| Decision time, 0.1 mV | 0.5 V common mode | 1.88 | 1.01 | 0.70 | ns | extracted |
-| Worst code error, untrimmed | four DC steps | 4.74 | 5.06 | 5.58 | LSB | extracted |
-| DC transfer, inner steps from the line | inputs on the loop's locking points (code centre plus v / (1 + a)) | 0.002 | 0.006 | 0.038 | LSB | extracted |
-| DAC gain | | 0.957 | 0.954 | 0.950 | | extracted |
-| Power from VDD and VREF | 10 MS/s, sequencer excluded | 95.8 | 126.2 | 171.4 | uW | extracted |
+| Comparator noise, input-referred | .noise at the integration-phase operating point | 447 | 526 | 598 | uV rms | estimate |
+| Decision time, 0.1 mV | 0.5 V common mode | 1.87 | 1.02 | 0.71 | ns | extracted |
+| Worst code error, untrimmed | four DC steps | 2.65 | 2.70 | 2.74 | LSB | extracted |
+| DC transfer, inner steps from the line | inputs on the loop's locking points (code centre plus v / (1 + a)) | 0.003 | 0.006 | 0.013 | LSB | extracted |
+| DAC gain | | 0.976 | 0.976 | 0.976 | | extracted |
+| Power from VDD and VREF | 10 MS/s, sequencer excluded | 101.8 | 136.0 | 185.7 | uW | extracted |
 | Power-down current | VDD, VREF and inputs, operating point at the power-down levels | 0.33 | | 318.1 | nA | extracted |
 | Wake-up to settled codes | from release, within 1.5 LSB, four wakes | 613.2 to 618.2 | 613.2 to 618.2 | 613.2 to 618.2 | ns | extracted |
-| First kept residue against a cleared one | four wakes | -0.024 to 0.022 | -0.097 to 0.096 | -0.141 to 0.144 | LSB | extracted and model |
-| Residue common mode after the restore | against the top plates', four wakes | -4.1 to 1.5 | -3.3 to 1.0 | -2.7 to 0.5 | mV | extracted |
+| First kept residue against a cleared one | four wakes | -0.031 to 0.059 | -0.058 to 0.090 | -0.078 to 0.112 | LSB | extracted and model |
+| Residue common mode after the restore | against the top plates', four wakes | -5.9 to 0.9 | -5.8 to 1.8 | -5.2 to 6.9 | mV | extracted |
 
 The DC transfer row holds for inputs on the loop's locking points. At other inputs the five codes of a held input carry part of the loop's idle pattern, so their means lie further from the line.
 
-The power-down current is what a long power-down settles to, the operating point at the sequencer's power-down levels. In the first microseconds after PD the floating top plates still drift, and their charge through the DAC's upper halves runs back into VREF, so a mean over a short window reads lower. The wake bench prints the mean over the 300 ns before its second release beside the row (at fast_hot 61.8 nA from VREF against 104.5 nA at the operating point, with VDD at 210.7 nA and the inputs at 2.8 nA in both).
+The power-down current is what a long power-down settles to, the operating point at the sequencer's power-down levels. In the first microseconds after PD the floating top plates still drift, and their charge through the DAC's upper halves runs back into VREF, so a mean over a short window reads lower. The wake bench prints the mean over the 300 ns before its second release beside the row (at fast_hot 62.1 nA from VREF against 104.5 nA at the operating point, with VDD at 210.8 and 210.7 nA and the inputs at 2.2 and 2.8 nA). At typ the operating point converged only through ngspice's transient fallback and gave 433.9 nA, 394.6 nA of it from VREF, against 11.4 nA in the window; a solution reached that way may leave a floating node unsettled, so no typ figure is given.
 
-The model carries the front end's static transfer, fitted at each corner to a block simulation of the sampling switches, top plates and comparator input (kempas/frontend.py), so its SFDR and SNDR include the front end's harmonics. The two rows from `make sine` come from transistor sine records of the whole converter with the extracted core (-1 dBFS at 273 kHz, 256 codes, silent devices), which were not run at slow_cold.
+The model carries the front end's static transfer, fitted at each corner to a block simulation of the sampling switches, top plates and comparator input (kempas/frontend.py), so its SFDR and SNDR include the front end's harmonics. The two rows from `make sine` are to come from transistor sine records of the whole converter with the extracted core (-1 dBFS at 273 kHz, 256 codes, silent devices), none of which has finished on the present core.
 
 ![Output spectrum](datasheet_spectrum.png)
 

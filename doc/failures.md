@@ -266,6 +266,6 @@ The switch's size then set the loop's a. The clock's kick through the pair lifts
 
 The residue bench read a low at 64 um (0.71 at slow_cold) because it started the residue capacitors at the sampled 0.5 V common mode. In the loop every SHARE leaves them at the top plates' common mode in the decisions, which lies 18 to 25 mV lower because the gates join the top plates from VSS, and at slow_cold the residue pair, 20 mV higher, lost enough current to read a 0.10 low. The bench now starts them there (a = 0.8155 at slow_cold, 0.9175 at fast_hot at decision 1).
 
-On the drawn core the gates, discharged to VSS, took the tail down to VSS while tracking, and at slow_cold the coupling of its 1 V rise decided the first decision. The residue bench found trip points at the ends of its brackets in every sample. A weak pmos now holds the tail about a threshold above the lower gate. The top plates' common mode sits lower in every decision for the same reason, so the wake restore's divider taps under VREF/2. It takes 28 units of 58 (17.2 mV under), where 29 of 59 gave restore_cm of 2.7 to 15.6 mV at slow_cold and fast_hot with the 64 um switch (wake bench, signoff sim, extracted core).
+On the drawn core the gates, discharged to VSS, took the tail down to VSS while tracking, and at slow_cold the coupling of its 1 V rise decided the first decision. The residue bench found trip points at the ends of its brackets in every sample. A weak pmos now holds the tail about a threshold above the lower gate. The top plates' common mode sits lower in every decision for the same reason, so the wake restore's divider taps under VREF/2. It takes 28 units of 58 (17.2 mV under), where 29 of 59 gave restore_cm of 2.7 to 15.6 mV at slow_cold and fast_hot with the 64 um switch (wake bench, signoff sim, extracted core); with 28 of 58 the .ci/run of commit 908238b gave -5.9 to 6.9 mV over the three corners.
 
-The 256-code records of the present core at typ and fast_hot had not finished when this was written, and slow_cold was not run (signoff/pending).
+No 256-code record of the present core has finished yet (signoff/pending), so the in-band SFDR on transistors after the change is not yet known.
