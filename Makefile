@@ -44,7 +44,7 @@ oxide: cosim layout
 
 # Transistor sine record of the whole converter at every corner, nominal and
 # two mismatch samples, held to its own row in records/sine.toml, outside CI
-# (each of its nine runs takes more than 3 hours of one ngspice thread)
+# (each of its nine runs takes about 4.5 hours of one ngspice thread)
 sine: cosim layout
 	records/run.sh
 

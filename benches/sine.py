@@ -27,8 +27,9 @@ TONE = 7
 # quantization, still shows the front end's own harmonics.
 SHORT = {"codes": 128, "tone": 5}
 
-# more than 3 hours of one ngspice thread for the record
-TIMEOUT = 5 * 3600
+# About a minute of one ngspice thread a conversion on the present core (dcstep),
+# so about 4.5 hours for the 256-code record and 2.3 for the short one
+TIMEOUT = 6.5 * 3600
 RELTOL = 5e-4
 LEVEL_DBFS = -1.0
 PHASE = 0.3
