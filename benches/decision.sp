@@ -28,6 +28,9 @@ XC vdda 0 ck sample low low topp topn outp outn clear_middle kempas_core
 .nodeset v(xc.ref)=0.5
 
 .option method=gear reltol=1e-4
+* Every transient takes steps of at most 20 ps. Against the 10 ps that the
+* print step gave before, the decision times at slow_cold moved by 5 and 9 ps
+* and the run took about half the time.
 .control
 * Results are kept in shell variables, since each run makes a new plot and
 * hides the vectors of the one before. The second clock edge, at 14.5 ns,
@@ -44,7 +47,7 @@ foreach big -20m 20m
     set mid = "$&mid"
     alterparam step = $mid
     reset
-    tran 10p 20.5n
+    tran 10p 20.5n 0 20p
     let final = v(outp)[length(v(outp)) - 1] - v(outn)[length(v(outn)) - 1]
     if final > 0
       set high = $mid
@@ -64,7 +67,7 @@ end
 alterparam big = -20m
 alterparam step = 1m
 reset
-tran 10p 20.7n
+tran 10p 20.7n 0 20p
 let half = vecmax(v(vdda)) / 2
 meas tran rise_p trig v(ck) val=$&half rise=2 targ v(outp) val=$&half rise=1 td=14n
 set msb_p = "$&rise_p"
@@ -72,7 +75,7 @@ set msb_p = "$&rise_p"
 alterparam big = 20m
 alterparam step = -1m
 reset
-tran 10p 20.7n
+tran 10p 20.7n 0 20p
 let half = vecmax(v(vdda)) / 2
 meas tran rise_n trig v(ck) val=$&half rise=2 targ v(outn) val=$&half rise=1 td=14n
 set msb_n = "$&rise_n"
@@ -82,7 +85,7 @@ set over = "$&over"
 alterparam big = -20m
 alterparam step = $over
 reset
-tran 10p 20.7n
+tran 10p 20.7n 0 20p
 let half = vecmax(v(vdda)) / 2
 meas tran fine_p trig v(ck) val=$&half rise=2 targ v(outp) val=$&half rise=1 td=14n
 set fine_p = "$&fine_p"
@@ -92,7 +95,7 @@ set over = "$&over"
 alterparam big = 20m
 alterparam step = $over
 reset
-tran 10p 20.7n
+tran 10p 20.7n 0 20p
 let half = vecmax(v(vdda)) / 2
 meas tran fine_n trig v(ck) val=$&half rise=2 targ v(outn) val=$&half rise=1 td=14n
 set fine_n = "$&fine_n"

@@ -27,6 +27,11 @@ TONE = 7
 # quantization, still shows the front end's own harmonics.
 SHORT = {"codes": 128, "tone": 5}
 
+# The loop record, 1 cycle in 48 codes (208 kHz), carries no row either. It
+# is for the loop's own k, w and a, which its decisions bound, in about an
+# hour of one ngspice thread.
+LOOP = {"codes": 48, "tone": 1}
+
 # About a minute of one ngspice thread a conversion on the present core (dcstep),
 # so about 4.5 hours for the 256-code record and 2.3 for the short one
 TIMEOUT = 6.5 * 3600
@@ -36,10 +41,11 @@ PHASE = 0.3
 
 
 def main():
-    short = sys.argv[1:] == ["--short"]
-    if sys.argv[1:] and not short:
-        raise measure.MeasureError(f"unknown arguments {sys.argv[1:]}; the only one is --short")
-    length, tone = (SHORT["codes"], SHORT["tone"]) if short else (CODES, TONE)
+    records = {"--short": SHORT, "--loop": LOOP}
+    if sys.argv[1:] and (len(sys.argv) != 2 or sys.argv[1] not in records):
+        raise measure.MeasureError(f"unknown arguments {sys.argv[1:]}; give none, --short or --loop")
+    chosen = records[sys.argv[1]] if sys.argv[1:] else {"codes": CODES, "tone": TONE}
+    length, tone = chosen["codes"], chosen["tone"]
     env = bench.environment()
     folder = env["SIGNOFF_DIR"]
     vdd = float(env["SIGNOFF_VDD"])

@@ -93,13 +93,14 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| residue | Core with both DACs as load and both sampling switches from 50 ohm sources. A stored error of plus and minus 4 LSB is shared onto the residue capacitors through the real clear and share switches, then the trip point is found by bisection, all in one ngspice process. The residue capacitors start at the top plates' common mode in the decisions, which a first run finds, as SHARE leaves them in a running loop. The searches are at decision 1, at decision 8 after bits 7 to 1 of code 0xAA have switched, and with the common mode 50 mV low and high. A last pair of runs stores 16 LSB of either sign and clears it | a at decisions 1 and 8 (row residue_a), offset_mv (own row offset), offset_cm_change_mv, clear_left_pct, clear_injection_mv |
+| residue | Core with both DACs as load, their bottom plates through the converter's drivers on VREF through 10 ohm, and both sampling switches from 50 ohm sources. A stored error of plus and minus 4 LSB is shared onto the residue capacitors through the real clear and share switches, then the trip point is found by bisection to within about 60 uV, all in one ngspice process. The residue capacitors start where their common mode meets the top plates' at the decision, as SHARE leaves them in a running loop, found from two first runs. The searches are at decision 1, at decision 8 after bits 7 to 1 of code 0xAA have switched, and with the common mode 50 mV low and high. A last pair of runs stores 16 LSB of either sign and clears it | a at decisions 1 and 8 (row residue_a), offset_mv (own row offset), offset_cm_change_mv, clear_left_pct, clear_injection_mv |
 | decision | Core with both DACs as load, a large decision to set the latch the other way, then 1 mV either way at 0.5 V common mode, and 0.05 mV either side of the comparator's own threshold, found first by bisection after a large decision of either sign, with the clock high for 6.2 ns so that a slow decision is still timed | msb_decision_ns, fine_decision_ns (own rows msb_decision, fine_decision), offset_uv, hysteresis_uv |
 | header | Header loaded by the core and both sampling switches, wake, two conversions, power-down, at both ends of supply and temperature on every process corner | ramp_ns, vdda_droop_mv, gate_mv_at_start (own rows header_ramp, header_droop, header_gate), pd_current_na, inrush_ma |
 | dcstep | DAC weights simulated on the macro and a and the offset from a short decision-1 bisection, then the whole converter with its sequencer from a discharged start: wake, restore with its discarded conversion, one warm-up conversion, four steps of six conversions (codes 19, 90, 166 and 237, each where the loop locks) and one step of seven on the edge between codes 110 and 111. The model converts the same inputs | code_error_lsb, inl_lsb, power_uw, midway_error_lsb, cm_spread_mv (own row cm_spread), model_error_lsb, offset, lock shift and half-window, step means, DAC gain, top-plate residue of every kept conversion, the loop's own k, w (with the range of w that its decisions allow) and a where the decisions bound w |
 | wake | DAC weights and the decision-1 bisection as in dcstep, then the whole converter from a discharged start with PD held: release at 60 ns onto code 19, then three times power-down entered in the middle of a conversion, the input moved while down (to codes 237, 90 and 166) and released after 0.5, 0.1 and 0.1 us, six kept conversions after each release. The model converts each input from a cleared residue | wake_ns for every release (row wakeup), pd_current_na (operating point at the sequencer's power-down levels, supply, reference and both inputs), pd_window_*_na (mean over the last 300 ns before the second release), first_code_ns, first_error_lsb (own row first_error), restore_cm_mv (own row restore_cm) |
+| wake_held | The whole converter from a discharged start with PD held, released at 60 ns onto a held 0.2989 V differential, between the centres of codes 166 and 167, and converted until eight codes have followed the first 1 us | deviation_lsb (own row wake_held: the largest distance of those eight codes from their mean), settled_code, wake_ns, every code after the release, and the loop's own k, w and a where the decisions bound w |
 | model | DAC weights with mismatch, a and the offset from a decision-1 bisection, the front end's static transfer (below), and the comparator's input-referred noise from .noise at the integration-phase operating point (an estimate), then the model: 16,384 conversions of a -1 dBFS tone at 0.1, 0.5 and 0.9 of the band, a 0 dBFS record and an over-range burst followed by a DC input | sndr_db, sfdr_dbc, residue_peak_lsb (worst of the three tones), word_sndr_db (own row word_sndr), word_sndr_edge_db, overrange_residue_lsb, the parameters |
-| sine | Outside CI (`make sine`, records/sine.toml). DAC weights, a and the front end's static transfer as in model, then the whole converter with its sequencer and the extracted core: a -1 dBFS sine at 273 kHz (7 cycles in 256 codes) after four warm-up conversions. The model converts the same inputs, noiseless. `records/run.sh sine_short` runs the same bench on 128 codes with 5 cycles (391 kHz), with no row | sfdr_dbc (row transistor_sfdr), sndr_db, the second and third harmonics of the codes and of the reconstructed sample (each code plus its top-plate residue), the model's figures, residue_peak_lsb, loop_k, loop_w and loop_a |
+| sine | Outside CI (`make sine`, records/sine.toml). DAC weights, a and the front end's static transfer as in model, then the whole converter with its sequencer and the extracted core: a -1 dBFS sine at 273 kHz (7 cycles in 256 codes) after four warm-up conversions. The model converts the same inputs, noiseless. `records/run.sh sine_short` runs the same bench on 128 codes with 5 cycles (391 kHz) and `records/run.sh sine_loop` on 48 codes with 1 cycle (208 kHz), both with no row; the second is for the loop's own k, w and a | sfdr_dbc (row transistor_sfdr), sndr_db, the second and third harmonics of the codes and of the reconstructed sample (each code plus its top-plate residue), the model's figures, residue_peak_lsb, loop_k, loop_w and loop_a |
 | seqbench | Icarus testbench of the sequencer around a behavioural model of the analog part, WORD checked against kempas/decimator.py | failures (row sequencer_bench) |
 | seqreset | Icarus reset test at power-up, mid-conversion and in power-down | unknown_outputs (row sequencer_reset) |
 | seqflow | The sequencer through the stock OpenROAD flow, timed at the slow and fast corners with a 5 % derate, power from a simulation of the routed netlist | route_violations, setup_slack_ns, hold_slack_ns, power_uw, cell_area_um2 |

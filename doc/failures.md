@@ -227,7 +227,7 @@ One run of a cold wake and the first kept conversions at ff, 1.32 V, -40 C (make
 
 Fix so far: none. The clear switches could be driven without boost during the first part of the wait, until the divider has lifted the residue nodes, and the sampling switch's boost could be limited at the start of tracking. This stands in signoff/pending.
 
-## Residue bench below the loop's own a (open)
+## Residue bench below the loop's own a
 
 The residue bench gives a = 0.855 at typ on the extracted core, against about 0.96 from the converter's own records (design review, finding 26). Scratch decks built from the bench's own deck (typ, extracted core, no mismatch) found both trip points of decision 1 to 23 uV, and read the top-plate and residue-node differences 0.1 ns before CMPCLK rises. In the bench as it stands the top plates hold x within 0.2 % and the residue nodes hold 0.4935 of the stored error, so k matches the converter's 0.488 (dcstep record at typ), and the low a comes from the weight, w = 1.73.
 
@@ -248,7 +248,7 @@ The dcstep record cannot settle w on its own. Its DC steps hold period-2 idle pa
 
 While the bench's searches were narrowed to save time, two shorter timelines were tried at slow_cold (signoff sim, extracted core, no mismatch). Sampling E for 3 ns in place of 6 ns left a within 0.003 and saved no measurable time. Sampling x for 8 ns in place of 12 ns raised a from 0.808 to 0.894 at decision 1 and 0.904 at decision 8, so the top plates are still settling after 8 ns there, and some of that may remain at 12 ns, which would put the bench's a at slow_cold slightly high, not low. Both were left out.
 
-Fix so far: the bench starts its residue nodes at the top plates' common mode in the decision, found by a first run of the same deck, since the gates of the main pair now join the top plates from VSS and lower it by 18 to 25 mV (Front end's third harmonic, below). The single decision after a long rest is unchanged, and the residue capacitors are not retrimmed on the bench.
+Fix so far: the bench started its residue nodes at the top plates' common mode in the decision, found by a first run of the same deck, since the gates of the main pair join the top plates from VSS and lower it by 18 to 25 mV (Front end's third harmonic, below). Most of the rest of the gap was found later, in the bench's ideal bottom plates and in how it met the common modes (Loop unstable at fast_hot, below).
 
 ## Front end's third harmonic
 
@@ -269,3 +269,19 @@ The residue bench read a low at 64 um (0.71 at slow_cold) because it started the
 On the drawn core the gates, discharged to VSS, took the tail down to VSS while tracking, and at slow_cold the coupling of its 1 V rise decided the first decision. The residue bench found trip points at the ends of its brackets in every sample. A weak pmos now holds the tail about a threshold above the lower gate. The top plates' common mode sits lower in every decision for the same reason, so the wake restore's divider taps under VREF/2. It takes 28 units of 58 (17.2 mV under), where 29 of 59 gave restore_cm of 2.7 to 15.6 mV at slow_cold and fast_hot with the 64 um switch (wake bench, signoff sim, extracted core); with 28 of 58 the .ci/run of commit 908238b gave -5.9 to 6.9 mV over the three corners.
 
 No 256-code record of the present core has finished yet (signoff/pending), so the in-band SFDR on transistors after the change is not yet known.
+
+## Loop unstable at fast_hot
+
+With the residue capacitors at 42.1 um, a cold wake at fast_hot onto a held 0.2989 V differential, between the centres of codes 166 and 167, never settled: the codes ran 167, 166, 168, 165, 169 and on, one code further each conversion, and the eight codes after 1 us spread from 160 to 174, 6.5 LSB from their mean (wake_held bench, signoff sim, extracted core, nominal devices). The same wake held 166 and 167 in turn at typ and slow_cold. The wake and dcstep benches place their inputs on the loop's predicted locking points, where a held input gives one steady code, so none of the rows had shown it. The record's own fit gave k = 0.4955 and w = 2.18 (2.02 to 2.33), so a = 1.08, above 1, while the residue bench gave 0.918.
+
+48-code sine records (sine_loop in records/sine.toml, signoff sim, extracted core, nominal devices) gave the loop's own a at each corner in two ways: as the bench prints it, from the signs of the decisions (k times the fitted w), and as the a that keeps E(N) + a E(N-1) in the narrowest window, computed from the same records' residues by a scratch script that is not in the repository. At fast_hot, typ and slow_cold these were 1.058, 1.016 and 0.967 by the first and 0.982, 0.980 and 0.974 by the second, against 0.918, 0.908 and 0.812 from the residue bench at decision 1. The residue pair weighs about 2 in the loop, its width ratio, and the capacitors had been trimmed for a = 0.9 on a bench that read it as 1.65 to 1.86.
+
+Cause: two faults of the residue bench, each tried in scratch runs of its own deck at decision 1 (extracted core, no mismatch).
+
+1. Its DAC bottom plates were ideal sources. In the converter they hang on the drivers, whose outputs have time constants near 0.5 ns with their halves of the DAC, so the top plates yield to the comparator's kickback within the integration and the main pair loses more of its input than the residue pair does. With kempas_drivers in the deck, on VREF through 10 ohm as in the converter, a became 1.039, 1.036 and 0.909 at fast_hot, typ and slow_cold.
+2. It started the residue nodes at the top plates' common mode at the decision. SHARE averages them with the top plates, so their common mode at the decision followed the start by only 0.48 to 0.50, and with the charge of the clear and share switches it sat about 6 mV above the top plates at slow_cold, where the pairs are near weak inversion and a moves by about 1.5 % a mV. Found from two runs, so that the two common modes meet at the decision (the loop's records have them within 0.4 to 1.4 mV from the third decision on), a became 1.017, 1.014 and 0.999.
+
+Tried and not kept, in the same kind of runs: sampling x 20 ns longer (a within 0.002), stored errors of 0.5 and 1 LSB in place of 4 (within 0.003), and seven CMPCLK pulses with the bits of 0xAA switched before decision 8, which gave 0.902 at fast_hot with ideal bottom plates, 0.824 at slow_cold with the drivers and 1.016 with the drivers and the common modes met at decision 8, and tripled the bench's time.
+
+Fix: the residue bench with both changes, and residue capacitors of 48.9 um (from 42.1), for k near 0.43. At 48.7 um the bench gave a = 0.928 to 0.931 at fast_hot and 0.897 to 0.914 at slow_cold, and the held wake settled onto code 167 at fast_hot and onto 166 and 167 in turn at typ and slow_cold, 0 and 0.5 LSB from their means (signoff sim, extracted core, nominal devices). Sine records at 48.0 um gave the window estimate 0.916 at fast_hot and 0.906 at slow_cold. Their decision-sign fits disagree with it (0.86 with w from 1.75 to 2.17 at fast_hot, and 1.017 at slow_cold, where four decisions fit no single w), so the 48-code record does not settle the loop's a within a few per cent. The layout at 48.5, 48.7 and 51 to 52 um broke LVS or DRC (layout/README.md).
+
