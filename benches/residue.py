@@ -27,7 +27,7 @@ alterparam residue_cm = {COMMON}
 alterparam top_p = {COMMON + stored / 2}
 alterparam top_n = {COMMON - stored / 2}
 reset
-{residue.bottom_state("", t)}
+{residue.bottom_state("", vref, t)}
 alter @vcl[pwl] = [ {pwl} ]
 {residue.inputs(COMMON, stored, 0, t)}
 tran 20p {t['clear_again_end'] + 0.6:.4g}n 0 100p

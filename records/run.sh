@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
 # The sine record at every corner, nominal and two mismatch samples, as six
 # signoff sim runs side by side (one signoff run takes the corners in turn).
-# records/run.sh sine_short runs the 128-code record instead.
+# records/run.sh sine_short runs the 128-code record instead, and
+# records/run.sh sine_loop the 48-code record for the loop's own a.
 set -uo pipefail
 cd "$(dirname "$0")/.."
 bench=${1:-sine}

@@ -17,7 +17,7 @@ KEMPAS is a first-order passive noise-shaping SAR ADC hard macro on IHP SG13G2, 
 
 ## Results
 
-The comparator core is simulated from its extracted layout in every bench of signoff/kempas.toml, and the other blocks from their schematics with estimated wire loads ("extracted" below). Every row of signoff/kempas.toml comes from the `signoff run signoff/kempas.toml` in the .ci/run of commit 908238b on a clean clone, and the core_decision row from `signoff run signoff/kempas_core.toml` in the same run. Corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives), with eight fixed-seed mismatch samples a corner where a row names them. The datasheet (doc/datasheet.md) gives the electrical characteristics, and doc/crossings.md the crossing runs.
+The comparator core is simulated from its extracted layout in every bench of signoff/kempas.toml, and the other blocks from their schematics with estimated wire loads ("extracted" below). Every row of signoff/kempas.toml but wake_held comes from the `signoff run signoff/kempas.toml` in the .ci/run of commit 908238b on a clean clone (wake_held from `signoff sim` runs of its bench on the same core, one a corner), and the core_decision row from `signoff run signoff/kempas_core.toml` in the same run. Corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives), with eight fixed-seed mismatch samples a corner where a row names them. The datasheet (doc/datasheet.md) gives the electrical characteristics, and doc/crossings.md the crossing runs.
 
 | Row | Limit | typ | slow_cold | fast_hot | Source | State |
 |---|---|---|---|---|---|---|
@@ -28,6 +28,7 @@ The comparator core is simulated from its extracted layout in every bench of sig
 | power | at most 400 uW | 136.0 uW | | | extracted | met |
 | pd_current, operating point at the power-down levels | at most 1000 nA | | 0.33 nA | 318.1 nA | extracted | met |
 | wakeup, four wakes | at most 1000 ns | 613.2 to 618.2 ns | 613.2 to 618.2 ns | 613.2 to 618.2 ns | extracted | met |
+| wake_held (own row), held input between two code centres | at most 1.5 LSB | 0.5 LSB | 0.5 LSB | 5.5 LSB | extracted, signoff sim runs | missed at fast_hot (signoff/pending) |
 | first_error (own row), four wakes | -0.5 to 0.5 LSB | -0.058 to 0.090 LSB | -0.031 to 0.059 LSB | -0.078 to 0.112 LSB | extracted and model | met |
 | restore_cm (own row), four wakes | -10 to 10 mV | -5.8 to 1.8 mV | -5.9 to 0.9 mV | -5.2 to 6.9 mV | extracted | met |
 | midway_loop (own row) | at most 0.25 LSB | 0.0 LSB | 0.0 LSB | 0.0 LSB | extracted | met |
@@ -55,7 +56,7 @@ The sequencer takes 29,050 um2 of cells and 1,570 uW at 160 MHz (seqflow in the 
 
 The input is sampled on the DAC top plates by bootstrapped NMOS switches. The comparator's main pair is not on the top plates while they track. Its gates are held at VSS while SAMPLE is high and joined to the top plates through bootstrapped switches in the core once the sampling switches are off, because a gate that tracks the input holds a charge that is cubic in it (a third harmonic near -60 dBc at fast_hot before this change). The sample is then shared with the gates, so the top plates keep 0.949 to 0.959 of the input over the three corners (model bench on the extracted core, .ci/run of commit 908238b), and the benches refer the DAC weights to the input through that sampling gain. Each side's array has 256 unit capacitors. Every weight from 128 down to 2 units is split into two halves, an upper half whose bottom plate rests at VREF (1.0 V) and a lower half that rests at VSS, and one more unit rests at VREF (B0) beside a dummy tied to VSS. Eight decisions follow, MSB first. After each one the side that compared higher takes the upper half of that weight down to VSS and the other side takes its lower half up to VREF, so the differential step equals the weight while the top plates stay at the sampled 0.5 V common mode. The eighth decision moves B0 on the higher side alone, half an LSB, so the top plates end each conversion holding the whole conversion error E(N) within half an LSB.
 
-After the last decision the residue capacitors are shorted together (CLEAR) and then shared with the top plates (SHARE), so they keep k E(N). A second PMOS input pair, twice as wide as the main pair and on the same tail, sees the residue capacitors in every decision of the next conversion and adds the stored error with weight a = w k. The code is then D(N) = Vin(N) + q(N) - a E(N-1), and the noise transfer 1 / (1 + a z^-1) attenuates the band. The weight with which E(N-1) enters the code is the loop's own a, which benches/sine.py fits to the codes and top-plate residues of a transistor sine record (0.90 at typ and 0.97 at fast_hot in 48-code sine records, signoff sim of a copy of benches/sine.py on the 16 um extraction with its switches edited to 64 um). The records' decisions bound it only to 0.82 to 0.98 at typ and 0.94 to 1.01 at fast_hot. The residue bench reads a from trip points, 0.891 to 0.913 at typ and 0.909 to 0.935 at fast_hot, so about the same at typ and about 0.05 less at fast_hot, and the residue_a figures in the results table are the bench's. The pole at -a must stay inside the unit circle, so a must stay under 1. After a clipped conversion (code 0 or 255) SHARE is skipped.
+After the last decision the residue capacitors are shorted together (CLEAR) and then shared with the top plates (SHARE), so they keep k E(N). A second PMOS input pair, twice as wide as the main pair and on the same tail, sees the residue capacitors in every decision of the next conversion and adds the stored error with weight a = w k. The code is then D(N) = Vin(N) + q(N) - a E(N-1), and the noise transfer 1 / (1 + a z^-1) attenuates the band. The weight with which E(N-1) enters the code is the loop's own a, which benches/sine.py fits to the codes, top-plate residues and residue nodes of a transistor sine record: k from the residue nodes and w from the signs of the decisions. In 48-code records of the present core (sine_loop, signoff sim of records/sine.toml, nominal devices) it came out at 1.058 at fast_hot (w from 2.10 to 2.17), 1.016 at typ and 0.967 at slow_cold, so the residue pair weighs about 2 there, its width ratio. The residue bench reads a from trip points, 0.891 to 0.913 at typ, 0.811 to 0.820 at slow_cold and 0.909 to 0.935 at fast_hot (results table), 0.10 to 0.16 lower, mostly because its DAC bottom plates are ideal sources (doc/failures.md, Loop unstable at fast_hot). The pole at -a must stay inside the unit circle, so a must stay under 1. At fast_hot it does not, and a held input between two code centres grows a pattern after a wake (row wake_held, signoff/pending). After a clipped conversion (code 0 or 255) SHARE is skipped.
 
 Because every comparator input sits at the input common mode in every decision, the comparator's offset is the same in all eight decisions and only shifts the transfer. Both pairs are built from one 4 / 1.04 um unit (four a side for the main pair, eight for the residue pair), so the weight w is 2 by construction. The share and clear switches are bootstrapped NMOS switches of their own, and the clear switch is two switches in series, each boosted from its own side, so that it leaves no charge of its own across the residue capacitors. The comparator's SR latch is buffered from the latch outputs, because its state otherwise shows up as hysteresis. The failures that led to these choices are in [doc/failures.md](doc/failures.md).
 
@@ -93,7 +94,7 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| residue | Core with both DACs as load, their bottom plates through the converter's drivers on VREF through 10 ohm, and both sampling switches from 50 ohm sources. A stored error of plus and minus 4 LSB is shared onto the residue capacitors through the real clear and share switches, then the trip point is found by bisection to within about 60 uV, all in one ngspice process. The residue capacitors start where their common mode meets the top plates' at the decision, as SHARE leaves them in a running loop, found from two first runs. The searches are at decision 1, at decision 8 after bits 7 to 1 of code 0xAA have switched, and with the common mode 50 mV low and high. A last pair of runs stores 16 LSB of either sign and clears it | a at decisions 1 and 8 (row residue_a), offset_mv (own row offset), offset_cm_change_mv, clear_left_pct, clear_injection_mv |
+| residue | Core with both DACs as load and both sampling switches from 50 ohm sources. A stored error of plus and minus 4 LSB is shared onto the residue capacitors through the real clear and share switches, then the trip point is found by bisection, all in one ngspice process. The residue capacitors start at the top plates' common mode in the decisions, which a first run finds, as SHARE leaves them in a running loop. The searches are at decision 1, at decision 8 after bits 7 to 1 of code 0xAA have switched, and with the common mode 50 mV low and high. A last pair of runs stores 16 LSB of either sign and clears it | a at decisions 1 and 8 (row residue_a), offset_mv (own row offset), offset_cm_change_mv, clear_left_pct, clear_injection_mv |
 | decision | Core with both DACs as load, a large decision to set the latch the other way, then 1 mV either way at 0.5 V common mode, and 0.05 mV either side of the comparator's own threshold, found first by bisection after a large decision of either sign, with the clock high for 6.2 ns so that a slow decision is still timed | msb_decision_ns, fine_decision_ns (own rows msb_decision, fine_decision), offset_uv, hysteresis_uv |
 | header | Header loaded by the core and both sampling switches, wake, two conversions, power-down, at both ends of supply and temperature on every process corner | ramp_ns, vdda_droop_mv, gate_mv_at_start (own rows header_ramp, header_droop, header_gate), pd_current_na, inrush_ma |
 | dcstep | DAC weights simulated on the macro and a and the offset from a short decision-1 bisection, then the whole converter with its sequencer from a discharged start: wake, restore with its discarded conversion, one warm-up conversion, four steps of six conversions (codes 19, 90, 166 and 237, each where the loop locks) and one step of seven on the edge between codes 110 and 111. The model converts the same inputs | code_error_lsb, inl_lsb, power_uw, midway_error_lsb, cm_spread_mv (own row cm_spread), model_error_lsb, offset, lock shift and half-window, step means, DAC gain, top-plate residue of every kept conversion, the loop's own k, w (with the range of w that its decisions allow) and a where the decisions bound w |
@@ -107,6 +108,6 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 
 The front end's static transfer (kempas/frontend.py) is simulated on the macro at each corner, in the model and sine benches. Nine DC inputs from -0.95 to 0.95 V are each sampled, the bits of their noiseless conversion are switched at once and one CMPCLK pulse follows. Each input's code centre plus its top-plate residue, over the sampling gain, is the input that the loop sees, and a fifth-order polynomial through the nine points, less its constant, which the offset already holds, bends every input of the model before its loop.
 
-CPU time of one run, one ngspice thread, on the present core: dcstep and wake about 40 minutes a corner each (2,366 to 2,464 s user in `signoff sim` runs with nine runs sharing 8 cores), residue about 9 minutes a run in the .ci/run of commit 908238b with eight runs on 8 cores (6.7 alone, typ nominal), model about 8 there (typ: DAC weights 1.1, decision-1 bisection 3.2, front-end deck 3.5, from its files' times), decision more than 8 a corner in the fault runs, header about 15 seconds a point, seqflow about 8 to 10 minutes, seqbench and seqreset a few seconds. The isolation switches, their timing and the tail keeper brought the extracted core to 364 transistors, about 130 more than before, and made the converter decks about three times slower than before (residue 2.3 minutes a run, dcstep 14 a corner). The converter decks run at reltol 5e-4, which gave the same codes as 1e-4 and residues within 0.0002 LSB. The whole .ci/run of commit 908238b on a clean clone with 8 cores took 1 h 59 min of wall time and 815 CPU minutes (48,891 s user, by /usr/bin/time), of which the spec group of `signoff run signoff/kempas.toml` took 91 minutes of wall time and its faults 22. That is at the 120 minutes allowed on 8 cores, and on a machine with only 2 cores it would be at least 408 minutes, so the benches' CPU time must come down by about four times (signoff/pending). The largest parts are the residue bench and the model bench (24 and 27 runs, about 210 CPU minutes each), dcstep and wake (about 240 together), and the fault runs, whose planted DAC slip runs the model bench again. A 256-code record of `make sine` takes more than 3.5 CPU hours (about a minute a conversion, as in dcstep, so about 4.5 in all), and the 128-code record has about half as many conversions.
+CPU time of one run, one ngspice thread, on the present core: dcstep and wake about 40 minutes a corner each (2,366 to 2,464 s user in `signoff sim` runs with nine runs sharing 8 cores), residue about 9 minutes a run in the .ci/run of commit 908238b with eight runs on 8 cores (6.7 alone, typ nominal), model about 8 there (typ: DAC weights 1.1, decision-1 bisection 3.2, front-end deck 3.5, from its files' times), decision more than 8 a corner in the fault runs before its steps were limited to 20 ps (about 5 minutes at slow_cold since, in a signoff sim run sharing the machine), wake_held about 13 a corner (signoff sim, three runs on 8 cores, not yet timed in a .ci/run), header about 15 seconds a point, seqflow about 8 to 10 minutes, seqbench and seqreset a few seconds. The isolation switches, their timing and the tail keeper brought the extracted core to 364 transistors, about 130 more than before, and made the converter decks about three times slower than before (residue 2.3 minutes a run, dcstep 14 a corner). The converter decks run at reltol 5e-4, which gave the same codes as 1e-4 and residues within 0.0002 LSB. The whole .ci/run of commit 908238b on a clean clone with 8 cores took 1 h 59 min of wall time and 815 CPU minutes (48,891 s user, by /usr/bin/time), of which the spec group of `signoff run signoff/kempas.toml` took 91 minutes of wall time and its faults 22. That is at the 120 minutes allowed on 8 cores, and on a machine with only 2 cores it would be at least 408 minutes, so the benches' CPU time must come down by about four times (signoff/pending). The largest parts are the residue bench and the model bench (24 and 27 runs, about 210 CPU minutes each), dcstep and wake (about 240 together), and the fault runs, whose planted DAC slip runs the model bench again. A 256-code record of `make sine` takes more than 3.5 CPU hours (about a minute a conversion, as in dcstep, so about 4.5 in all), and the 128-code record has about half as many conversions.
 
 Inputs come from 50 ohm sources with 1 ns edges, VREF from 1.0 V through 10 ohm, and the clock with 50 ps edges. The sequencer's outputs reach the macro through XSPICE bridges with 100 ps edges, which stand for its output cells. Benches hold no ideal element inside or between the analog blocks. The core alone is also simulated from its layout in signoff/kempas_core.toml (benches/core_alone.sp).

@@ -35,7 +35,7 @@ The macro's own pins towards the sequencer (SAMPLE, CMPCLK, CLEAR, SHARE, CMREF,
 
 ## Operation
 
-A conversion takes 16 clock cycles. The bottom plates return to rest at cycle 0, the input is sampled on the DAC top plates from 0f to 5f, and eight decisions follow in cycles 6 to 13, MSB first. CLEAR in cycle 14 shorts the two residue capacitors, and SHARE in cycle 15 shares them with the top plates, so that the next conversion's eight decisions see the stored error with weight a (about 0.90 at typ and 0.97 at fast_hot, fitted to transistor sine records, where the residue bench reads about the same at typ and about 0.05 less at fast_hot). After a clipped conversion (code 0 or 255) SHARE is skipped.
+A conversion takes 16 clock cycles. The bottom plates return to rest at cycle 0, the input is sampled on the DAC top plates from 0f to 5f, and eight decisions follow in cycles 6 to 13, MSB first. CLEAR in cycle 14 shorts the two residue capacitors, and SHARE in cycle 15 shares them with the top plates, so that the next conversion's eight decisions see the stored error with weight a (0.967 at slow_cold, 1.016 at typ and 1.058 at fast_hot, fitted to 48-code transistor sine records, where the residue bench reads 0.10 to 0.16 less). After a clipped conversion (code 0 or 255) SHARE is skipped.
 
 The code follows D(N) = Vin(N) + q(N) - a E(N-1), so the quantization noise is shaped by 1 / (1 + a z^-1). A DC input does not give one steady code. The loop either locks onto the code whose centre lies within 0.5 / (1 + a) LSB of the input, or holds an idle pattern of codes c - A and c + A at fs/2 whenever round(a A) = A. With the old wake restore the transistor records held A = 1, and A = 2 at the ss, -40 C crossing with bcs passives. With the new restore the first kept conversion starts within 0.15 LSB of a cleared residue, and every DC step of the CI run locked onto its code. These patterns lie outside the band, and WORD's filter removes them.
 
@@ -49,7 +49,7 @@ With PD high the sequencer finishes the conversion, turns the header off and, tw
 
 ## Electrical characteristics
 
-Corners: typ is tt, 1.2 V, 27 C; slow_cold is ss, 1.08 V, -40 C with wcs passives; fast_hot is ff, 1.32 V, 85 C with bcs passives. Every row but the two marked make sine comes from the `signoff run signoff/kempas.toml` in the .ci/run of commit 908238b on a clean clone, and the two marked make sine from the transistor sine records. Devices are nominal unless mismatch samples are named.
+Corners: typ is tt, 1.2 V, 27 C; slow_cold is ss, 1.08 V, -40 C with wcs passives; fast_hot is ff, 1.32 V, 85 C with bcs passives. Every row but those marked make sine or signoff sim comes from the `signoff run signoff/kempas.toml` in the .ci/run of commit 908238b on a clean clone. The row marked make sine is to come from the 256-code transistor sine records, and the two marked signoff sim come from `signoff sim` runs of the wake_held bench and of 48-code sine records (sine_loop) on the same core. Devices are nominal unless mismatch samples are named.
 
 | Parameter | Condition | slow_cold | typ | fast_hot | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -63,7 +63,7 @@ Corners: typ is tt, 1.2 V, 27 C; slow_cold is ss, 1.08 V, -40 C with wcs passive
 | Residue peak about its mean | -1 dBFS, nominal devices | 1.69 | 2.65 | 2.64 | LSB | model |
 | Residue coefficient a | residue bench, 8 mismatch samples | 0.811 to 0.820 | 0.891 to 0.913 | 0.909 to 0.935 | | extracted |
 | SFDR in band on transistors | -1 dBFS at 273 kHz, 256 codes; fast_hot also two mismatch samples | | not finished | not finished | dBc | extracted, make sine |
-| Residue weight a of the loop | fitted to the same records, nominal devices | | not finished | not finished | | extracted, make sine |
+| Residue weight a of the loop | fitted to 48-code sine records (sine_loop), nominal devices | 0.967 | 1.016 | 1.058 | | extracted, signoff sim |
 | Comparator offset, untrimmed | 8 mismatch samples | -9.9 to 15.3 | -14.5 to 9.9 | -16.5 to 10.3 | mV | extracted |
 | Comparator noise, input-referred | .noise at the integration-phase operating point | 447 | 526 | 598 | uV rms | estimate |
 | Decision time, 0.1 mV | 0.5 V common mode | 1.87 | 1.02 | 0.71 | ns | extracted |
@@ -73,14 +73,15 @@ Corners: typ is tt, 1.2 V, 27 C; slow_cold is ss, 1.08 V, -40 C with wcs passive
 | Power from VDD and VREF | 10 MS/s, sequencer excluded | 101.8 | 136.0 | 185.7 | uW | extracted |
 | Power-down current | VDD, VREF and inputs, operating point at the power-down levels | 0.33 | | 318.1 | nA | extracted |
 | Wake-up to settled codes | from release, within 1.5 LSB, four wakes | 613.2 to 618.2 | 613.2 to 618.2 | 613.2 to 618.2 | ns | extracted |
+| Wake-up onto a held input between two code centres | 0.2989 V differential, codes after 1 us from their mean | 0.5 | 0.5 | 5.5, not settled | LSB | extracted, signoff sim |
 | First kept residue against a cleared one | four wakes | -0.031 to 0.059 | -0.058 to 0.090 | -0.078 to 0.112 | LSB | extracted and model |
 | Residue common mode after the restore | against the top plates', four wakes | -5.9 to 0.9 | -5.8 to 1.8 | -5.2 to 6.9 | mV | extracted |
 
-The DC transfer row holds for inputs on the loop's locking points. At other inputs the five codes of a held input carry part of the loop's idle pattern, so their means lie further from the line.
+At fast_hot the loop's own a is above 1 (about 1.06 to 1.09 in the converter's records), so an input held between two code centres can start a pattern that grows by about a code a conversion, and the codes of the held-input wake do not settle (signoff/pending). The DC transfer row holds for inputs on the loop's locking points. At other inputs the five codes of a held input carry part of the loop's idle pattern, so their means lie further from the line.
 
 The power-down current is what a long power-down settles to, the operating point at the sequencer's power-down levels. In the first microseconds after PD the floating top plates still drift, and their charge through the DAC's upper halves runs back into VREF, so a mean over a short window reads lower. The wake bench prints the mean over the 300 ns before its second release beside the row (at fast_hot 62.1 nA from VREF against 104.5 nA at the operating point, with VDD at 210.8 and 210.7 nA and the inputs at 2.2 and 2.8 nA). At typ the operating point converged only through ngspice's transient fallback and gave 433.9 nA, 394.6 nA of it from VREF, against 11.4 nA in the window; a solution reached that way may leave a floating node unsettled, so no typ figure is given.
 
-The model carries the front end's static transfer, fitted at each corner to a block simulation of the sampling switches, top plates and comparator input (kempas/frontend.py), so its SFDR and SNDR include the front end's harmonics. The two rows from `make sine` are to come from transistor sine records of the whole converter with the extracted core (-1 dBFS at 273 kHz, 256 codes, silent devices), none of which has finished on the present core.
+The model carries the front end's static transfer, fitted at each corner to a block simulation of the sampling switches, top plates and comparator input (kempas/frontend.py), so its SFDR and SNDR include the front end's harmonics. The row from `make sine` is to come from transistor sine records of the whole converter with the extracted core (-1 dBFS at 273 kHz, 256 codes, silent devices), none of which has finished on the present core.
 
 ![Output spectrum](datasheet_spectrum.png)
 

@@ -248,7 +248,7 @@ The dcstep record cannot settle w on its own. Its DC steps hold period-2 idle pa
 
 While the bench's searches were narrowed to save time, two shorter timelines were tried at slow_cold (signoff sim, extracted core, no mismatch). Sampling E for 3 ns in place of 6 ns left a within 0.003 and saved no measurable time. Sampling x for 8 ns in place of 12 ns raised a from 0.808 to 0.894 at decision 1 and 0.904 at decision 8, so the top plates are still settling after 8 ns there, and some of that may remain at 12 ns, which would put the bench's a at slow_cold slightly high, not low. Both were left out.
 
-Fix so far: the bench started its residue nodes at the top plates' common mode in the decision, found by a first run of the same deck, since the gates of the main pair join the top plates from VSS and lower it by 18 to 25 mV (Front end's third harmonic, below). Most of the rest of the gap was found later, in the bench's ideal bottom plates and in how it met the common modes (Loop unstable at fast_hot, below).
+Fix so far: the bench started its residue nodes at the top plates' common mode in the decision, found by a first run of the same deck, since the gates of the main pair join the top plates from VSS and lower it by 18 to 25 mV (Front end's third harmonic, below). Most of the rest of the gap was found later, in the bench's ideal bottom plates and in how it meets the common modes (Loop unstable at fast_hot, below).
 
 ## Front end's third harmonic
 
@@ -270,11 +270,11 @@ On the drawn core the gates, discharged to VSS, took the tail down to VSS while 
 
 No 256-code record of the present core has finished yet (signoff/pending), so the in-band SFDR on transistors after the change is not yet known.
 
-## Loop unstable at fast_hot
+## Loop unstable at fast_hot (open)
 
 With the residue capacitors at 42.1 um, a cold wake at fast_hot onto a held 0.2989 V differential, between the centres of codes 166 and 167, never settled: the codes ran 167, 166, 168, 165, 169 and on, one code further each conversion, and the eight codes after 1 us spread from 160 to 174, 6.5 LSB from their mean (wake_held bench, signoff sim, extracted core, nominal devices). The same wake held 166 and 167 in turn at typ and slow_cold. The wake and dcstep benches place their inputs on the loop's predicted locking points, where a held input gives one steady code, so none of the rows had shown it. The record's own fit gave k = 0.4955 and w = 2.18 (2.02 to 2.33), so a = 1.08, above 1, while the residue bench gave 0.918.
 
-48-code sine records (sine_loop in records/sine.toml, signoff sim, extracted core, nominal devices) gave the loop's own a at each corner in two ways: as the bench prints it, from the signs of the decisions (k times the fitted w), and as the a that keeps E(N) + a E(N-1) in the narrowest window, computed from the same records' residues by a scratch script that is not in the repository. At fast_hot, typ and slow_cold these were 1.058, 1.016 and 0.967 by the first and 0.982, 0.980 and 0.974 by the second, against 0.918, 0.908 and 0.812 from the residue bench at decision 1. The residue pair weighs about 2 in the loop, its width ratio, and the capacitors had been trimmed for a = 0.9 on a bench that read it as 1.65 to 1.86.
+48-code sine records (sine_loop in records/sine.toml, signoff sim, extracted core, nominal devices) gave the loop's own a at each corner in two ways: as the bench prints it, from the signs of the decisions (k times the fitted w), and as the a that keeps E(N) + a E(N-1) in the narrowest window, computed from the same records' residues by a scratch script that is not in the repository. Neither estimate is sharp on 48 codes: on ideal-loop records of the same tone and length, whose residues spread over only 1.3 LSB, the window gave 0.927 for a loop of a = 0.7 and for one of 0.9, and found both only on 256 codes. At fast_hot, typ and slow_cold these were 1.058, 1.016 and 0.967 by the first and 0.982, 0.980 and 0.974 by the second, against 0.918, 0.908 and 0.812 from the residue bench at decision 1. The residue pair weighs about 2 in the loop, its width ratio, and the capacitors had been trimmed for a = 0.9 on a bench that read it as 1.65 to 1.86.
 
 Cause: two faults of the residue bench, each tried in scratch runs of its own deck at decision 1 (extracted core, no mismatch).
 
@@ -283,5 +283,4 @@ Cause: two faults of the residue bench, each tried in scratch runs of its own de
 
 Tried and not kept, in the same kind of runs: sampling x 20 ns longer (a within 0.002), stored errors of 0.5 and 1 LSB in place of 4 (within 0.003), and seven CMPCLK pulses with the bits of 0xAA switched before decision 8, which gave 0.902 at fast_hot with ideal bottom plates, 0.824 at slow_cold with the drivers and 1.016 with the drivers and the common modes met at decision 8, and tripled the bench's time.
 
-Fix: the residue bench with both changes, and residue capacitors of 48.9 um (from 42.1), for k near 0.43. At 48.7 um the bench gave a = 0.928 to 0.931 at fast_hot and 0.897 to 0.914 at slow_cold, and the held wake settled onto code 167 at fast_hot and onto 166 and 167 in turn at typ and slow_cold, 0 and 0.5 LSB from their means (signoff sim, extracted core, nominal devices). Sine records at 48.0 um gave the window estimate 0.916 at fast_hot and 0.906 at slow_cold. Their decision-sign fits disagree with it (0.86 with w from 1.75 to 2.17 at fast_hot, and 1.017 at slow_cold, where four decisions fit no single w), so the 48-code record does not settle the loop's a within a few per cent. The layout at 48.5, 48.7 and 51 to 52 um broke LVS or DRC (layout/README.md).
-
+Attempt 1, not kept: the residue bench with both changes, and residue capacitors of 48.9 um (from 42.1), for k near 0.43 (commit 0956951). At 48.7 um the bench gave a = 0.928 to 0.931 at fast_hot and 0.897 to 0.914 at slow_cold, and the held wake settled onto code 167 at fast_hot and onto 166 and 167 in turn at typ and slow_cold, 0 and 0.5 LSB from their means (signoff sim, extracted core, nominal devices). Sine records at 48.0 um (a hand-edited copy of the 42.1 um extraction) gave the window estimate 0.916 at fast_hot and 0.906 at slow_cold, and decision-sign fits that disagree with it (0.86, w from 1.75 to 2.17, at fast_hot, and 1.017 at slow_cold, where four decisions fit no single w). In the .ci/run of that commit the bench gave a = 0.916 to 0.943 at fast_hot and 0.908 to 0.941 at typ over eight mismatch samples, and 0.884 to 0.938 in seven samples at slow_cold. The eighth stopped with "timestep too small" in its clear check, and its decision-1 search for the negative stored error ended at the end of its bracket. Rerun by hand with a wider bracket, that sample gave a = 1.83 and an offset of 11.3 mV, and with the residue nodes started 18.9 mV under the common mode, where the former bench started them at nominal slow_cold, 0.83 and -16.6 mV. So at slow_cold, in that sample, a step of about 10 mV in the residue nodes' start more than doubled a. The comparator offsets moved as well, to -16.5 to 14.6 mV at typ, -18.7 to 23.2 mV at slow_cold (seven samples) and -19.3 to 13.9 mV at fast_hot, against -16 to 16 mV. Which common mode the loop has in that sample, and so whether its loop is stable there, is not known, so the change was taken back. The layout script also broke DRC (Metal2 or Metal3 spacing near the switches over the residue capacitors) or LVS (VDDA joined to control nets) at 48.0, 48.2, 48.5, 48.7, 51.0, 51.5 and 52.0 um, and passed at 48.9 and 49.0 um, with the schematic changed to match. The next step is a whole-converter record at slow_cold in that mismatch sample.
