@@ -74,14 +74,6 @@ def main():
     model_means = measure.step_means(model_codes[kept], np.array(labels)[kept], discard=1)
     model_error = float(np.max(np.abs(model_means - means)))
 
-    # The loop's own a gates nothing. A record whose codes all lock without an
-    # idle pattern leaves w open, and then it is left out with the reason.
-    try:
-        loop = converter.loop_coefficient(table, vdd)
-    except measure.MeasureError as reason:
-        loop = None
-        print(f"dcstep: loop_k, loop_w and loop_a not printed: {reason}", file=sys.stderr)
-
     time = table["time"]
     decisions = measure.crossings(time, table["v(cmpclk)"], vdd / 2, rising=True)
     common = (table["v(xadc.topp)"] + table["v(xadc.topn)"]) / 2
@@ -100,13 +92,7 @@ def main():
     print(f"model_error_lsb = {model_error:.4f}")
     print(f"offset_mv = {1e3 * offset:.3f}")
     print(f"a_decision_1 = {a:.4f}")
-    if loop:
-        loop_k, loop_w, loop_a, (low, high) = loop
-        print(f"loop_k = {loop_k:.4f}")
-        print(f"loop_w = {loop_w:.3f}")
-        print(f"loop_w_low = {low:.3f}")
-        print(f"loop_w_high = {high:.3f}")
-        print(f"loop_a = {loop_a:.4f}")
+    converter.print_loop_coefficient("dcstep", table, vdd)
     print(f"lock_shift_lsb = {shift / LSB:.4f}")
     print(f"clearance_lsb = {converter.lock_half_window(a):.3f}")
     for code, centre, mean in zip(STEP_CODES, centres, means):

@@ -94,16 +94,7 @@ def main():
     print(f"residue_peak_lsb = {model.residue_peak_lsb(plates[kept] * converter.LSB):.3f}")
     print(f"a_decision_1 = {a:.4f}")
     print(f"offset_mv = {1e3 * offset:.3f}")
-    try:
-        loop_k, loop_w, loop_a, (low, high) = converter.loop_coefficient(table, vdd)
-    except measure.MeasureError as reason:
-        print(f"sine: loop_k, loop_w and loop_a not printed: {reason}", file=sys.stderr)
-    else:
-        print(f"loop_k = {loop_k:.4f}")
-        print(f"loop_w = {loop_w:.3f}")
-        print(f"loop_w_low = {low:.3f}")
-        print(f"loop_w_high = {high:.3f}")
-        print(f"loop_a = {loop_a:.4f}")
+    converter.print_loop_coefficient("sine", table, vdd)
 
 
 if __name__ == "__main__":

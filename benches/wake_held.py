@@ -43,16 +43,15 @@ def judged(code_times, codes):
 def main():
     env = bench.environment()
     vdd = float(env["SIGNOFF_VDD"])
-    level = INPUT
 
     pd = [(0, vdd), (RELEASE, vdd), (RELEASE + 50e-12, 0)]
     stop = RELEASE + SETTLE + (JUDGED + 0.5) * converter.CONVERSION
-    table = converter.run("wake_held", stop, [], level, pd)
+    table = converter.run("wake_held", stop, [], INPUT, pd)
     _, code_times, codes, plates = converter.conversions(table, vdd)
 
     settled, deviation = judged(code_times, codes)
     late = code_times > RELEASE + SETTLE
-    print(f"input_v = {level:.5f}")
+    print(f"input_v = {INPUT:.5f}")
     print(f"settled_code = {settled:.3f}")
     print(f"deviation_lsb = {deviation:.3f}")
     print(f"residue_peak_lsb = {np.max(np.abs(plates[late][:JUDGED])):.3f}")
@@ -64,16 +63,7 @@ def main():
         print(f"wake_held: wake_ns not printed: {reason}", file=sys.stderr)
     else:
         print(f"wake_ns = {wake:.1f}")
-    try:
-        loop_k, loop_w, loop_a, (low, high) = converter.loop_coefficient(table, vdd)
-    except measure.MeasureError as reason:
-        print(f"wake_held: loop_k, loop_w and loop_a not printed: {reason}", file=sys.stderr)
-    else:
-        print(f"loop_k = {loop_k:.4f}")
-        print(f"loop_w = {loop_w:.3f}")
-        print(f"loop_w_low = {low:.3f}")
-        print(f"loop_w_high = {high:.3f}")
-        print(f"loop_a = {loop_a:.4f}")
+    converter.print_loop_coefficient("wake_held", table, vdd)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 """Whole-converter testbench: the macro, its sequencer and the bench sources."""
 
 import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -174,6 +175,24 @@ def loop_coefficient(table, vdd):
     w, low, high, _ = measure.decision_weight(record["top"].ravel(), record["held"].ravel(),
                                               record["decided"].ravel())
     return k, w, w * k, (low, high)
+
+
+def print_loop_coefficient(name, table, vdd):
+    """Prints the record's own k, w with the range its decisions allow, and a.
+
+    They gate nothing, so a record whose decisions leave w open, such as one
+    whose codes lock without an idle pattern, only says why on stderr.
+    """
+    try:
+        loop_k, loop_w, loop_a, (low, high) = loop_coefficient(table, vdd)
+    except measure.MeasureError as reason:
+        print(f"{name}: loop_k, loop_w and loop_a not printed: {reason}", file=sys.stderr)
+        return
+    print(f"loop_k = {loop_k:.4f}")
+    print(f"loop_w = {loop_w:.3f}")
+    print(f"loop_w_low = {low:.3f}")
+    print(f"loop_w_high = {high:.3f}")
+    print(f"loop_a = {loop_a:.4f}")
 
 
 # supply, reference and inputs of the weights and power-down decks

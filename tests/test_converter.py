@@ -233,3 +233,20 @@ def test_sine_sources_give_the_differential_tone():
     assert (offset, amplitude, frequency, delay, degrees) == pytest.approx((0.5, 0.4, 273e3, 2e-9, 90.0))
     assert float(fields_n[1]) == pytest.approx(-0.4)
     assert float(fields_n[0]) == pytest.approx(0.5)
+
+
+def test_printed_loop_coefficient_names_every_figure(capsys):
+    converter.print_loop_coefficient("bench", _loop_table(0.49, 1.95), 1.2)
+    out = capsys.readouterr()
+    figures = dict(line.split(" = ") for line in out.out.splitlines())
+    assert list(figures) == ["loop_k", "loop_w", "loop_w_low", "loop_w_high", "loop_a"]
+    assert float(figures["loop_k"]) == pytest.approx(0.49, abs=1e-3)
+    assert float(figures["loop_w_low"]) <= 1.95 <= float(figures["loop_w_high"])
+    assert out.err == ""
+
+
+def test_an_open_weight_is_printed_as_a_reason_only(capsys):
+    converter.print_loop_coefficient("bench", _loop_table(0.49, -1.95), 1.2)
+    out = capsys.readouterr()
+    assert out.out == ""
+    assert out.err.startswith("bench: loop_k, loop_w and loop_a not printed: ")
