@@ -37,6 +37,10 @@ XC vdda 0 ck sample low low topp topn outp outn clear_middle kempas_core
 .nodeset v(clear_middle)=0.1
 
 .option method=gear reltol=1e-4
+* Every transient takes steps of at most 20 ps. Against the 10 ps that the
+* print step gave before, the decision times moved by 8 ps at slow_cold and
+* under 1 ps at fast_hot, the offsets not at all, and the run took a third
+* less.
 .control
 * Results are kept in shell variables, since each run makes a new plot and
 * hides the vectors of the one before.
@@ -53,7 +57,7 @@ foreach big -20m 20m
     set mid = "$&mid"
     alterparam step = $mid
     reset
-    tran 10p 11.3n
+    tran 10p 11.3n 0 20p
     let final = v(outp)[length(v(outp)) - 1] - v(outn)[length(v(outn)) - 1]
     if final > 0
       set high = $mid
@@ -75,7 +79,7 @@ set over = "$&over"
 alterparam big = -20m
 alterparam step = $over
 reset
-tran 10p 11.5n
+tran 10p 11.5n 0 20p
 let half = vecmax(v(vdda)) / 2
 meas tran rise_p trig v(ck) val=$&half rise=2 targ v(outp) val=$&half rise=1 td=8n
 set delay_p = "$&rise_p"
@@ -84,7 +88,7 @@ set over = "$&over"
 alterparam big = 20m
 alterparam step = $over
 reset
-tran 10p 11.5n
+tran 10p 11.5n 0 20p
 let half = vecmax(v(vdda)) / 2
 meas tran rise_n trig v(ck) val=$&half rise=2 targ v(outn) val=$&half rise=1 td=8n
 set delay_n = "$&rise_n"

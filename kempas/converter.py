@@ -45,11 +45,14 @@ Xseq clk rst_n pd outp outn sample cmpclk clear share hdr_en disch cmref
 .include circuits/kempas_seq.sp
 {initial}
 * reltol=5e-4 gave the same codes as 1e-4 and top-plate residues within
-* 0.0002 LSB in a whole DC-step record at typ, with 30 % fewer time points
+* 0.0002 LSB in a whole DC-step record at typ, with 30 % fewer time points.
+* Steps of up to 1 ns in place of 200 ps gave the same codes and top-plate
+* residues within 0.002 LSB in held wakes at every corner, with 22 % fewer
+* time points.
 .option method=gear reltol={reltol}
 .save {saved}
 .control
-tran 200p {stop}
+tran 200p {stop} 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata {table} {saved}
@@ -222,7 +225,7 @@ MACRO_RUN = """\
 * them an operating point with the switch off. SAMPLE starts them.
 .option method=gear reltol=1e-4 klu rshunt=1e12
 .control
-tran 100p {stop}
+tran 100p {stop}{limit}
 let differential = v(xadc.topp) - v(xadc.topn)
 {measures}
 .endc
@@ -300,7 +303,7 @@ def dac_weights(folder, first):
             label = "%s_%d" % (name, bit)
             measures.append("meas tran %s find differential at=%gn" % (label, at * 1e9))
             measures.append('echo "weight_%s = $&%s"' % (label, label))
-    body = WEIGHTS_DECK.format(drives="\n".join(drives), measures="\n".join(measures),
+    body = WEIGHTS_DECK.format(drives="\n".join(drives), measures="\n".join(measures), limit="",
                                inp=0.5 + sign * SAMPLED_INPUT / 2, inn=0.5 - sign * SAMPLED_INPUT / 2,
                                stop="%gn" % (35 + 10 * 8))
     deck = bench.write_deck(folder, "weights_%s.sp" % first, "KEMPAS DAC weights", body)

@@ -24,6 +24,10 @@ ORDER = 5
 # one by one. CLEAR and SHARE never run, so the residue capacitors stay cleared.
 CYCLES = 10
 PULSE = 8
+# Steps of up to 300 ps, where the weights deck takes 100 ps: at slow_cold in
+# mismatch sample 8 the nine residues moved by at most 10 uV (0.0013 LSB)
+# and the run took 27 % less time.
+STEP_LIMIT = 300e-12
 DECK = """
 Vdd vdd 0 {{vdd}}
 Vref vref_src 0 {{vref}}
@@ -99,7 +103,8 @@ def transfer(folder, positive, negative, gain, inputs=INPUTS, name="frontend"):
         measures.append('echo "frontend_residue_%d = $&read_%d"' % (index, index))
     body = DECK.format(inp=_analog_pwl(level_p), inn=_analog_pwl(level_n),
                        sample=_pwl(sample), cmpclk=_pwl(cmpclk),
-                       drives=drives, measures="\n".join(measures), stop="%.4fn" % (stop * 1e9))
+                       drives=drives, measures="\n".join(measures), stop="%.4fn" % (stop * 1e9),
+                       limit=" 0 %gp" % (STEP_LIMIT * 1e12))
     deck = bench.write_deck(folder, name + ".sp", "KEMPAS front-end static transfer", body)
     values = bench.echoed(bench.run_ngspice(deck, name + ".log"), "frontend_residue_")
     try:
