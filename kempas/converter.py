@@ -47,8 +47,8 @@ Xseq clk rst_n pd outp outn sample cmpclk clear share hdr_en disch cmref
 * reltol=5e-4 gave the same codes as 1e-4 and top-plate residues within
 * 0.0002 LSB in a whole DC-step record at typ, with 30 % fewer time points.
 * Steps of up to 1 ns in place of 200 ps gave the same codes and top-plate
-* residues within 0.002 LSB in held wakes at every corner, with 22 % fewer
-* time points.
+* residues within 0.002 LSB in held wakes at every corner, and 23 % fewer
+* time points and 24 % less CPU time on 700 ns of the held wake at typ.
 .option method=gear reltol={reltol}
 .save {saved}
 .control

@@ -108,6 +108,6 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 
 The front end's static transfer (kempas/frontend.py) is simulated on the macro at each corner, in the model and sine benches. Nine DC inputs from -0.95 to 0.95 V are each sampled, the bits of their noiseless conversion are switched at once and one CMPCLK pulse follows. Each input's code centre plus its top-plate residue, over the sampling gain, is the input that the loop sees, and a fifth-order polynomial through the nine points, less its constant, which the offset already holds, bends every input of the model before its loop.
 
-CPU time of one run, one ngspice thread, on the present core: dcstep and wake about 40 minutes a corner each (2,366 to 2,464 s user in `signoff sim` runs with nine runs sharing 8 cores), residue about 9 minutes a run in the .ci/run of commit 908238b with eight runs on 8 cores (6.7 alone, typ nominal), model about 8 there (typ: DAC weights 1.1, decision-1 bisection 3.2, front-end deck 3.5, from its files' times), decision more than 8 a corner in the fault runs before its steps were limited to 20 ps (about 5 minutes at slow_cold since, in a signoff sim run sharing the machine), wake_held about 13 a corner (signoff sim, three runs on 8 cores, not yet timed in a .ci/run), header about 15 seconds a point, seqflow about 8 to 10 minutes, seqbench and seqreset a few seconds. The isolation switches, their timing and the tail keeper brought the extracted core to 364 transistors, about 130 more than before, and made the converter decks about three times slower than before (residue 2.3 minutes a run, dcstep 14 a corner). The converter decks run at reltol 5e-4, which gave the same codes as 1e-4 and residues within 0.0002 LSB, and with steps of up to 1 ns in place of 200 ps, which gave the same codes and residues within 0.002 LSB in wake_held at each corner with 22 % fewer time points (24 % less CPU time on a 700 ns cut of that deck at typ). The front-end deck takes steps of up to 300 ps in place of 100 ps (27 % less CPU time, residues within 10 uV, slow_cold mismatch sample 8), and core_alone in signoff/kempas_core.toml steps of up to 20 ps in place of 10 ps (a third less time, decision times within 8 ps); these figures are from scratch runs of each deck, and the CPU minutes above were taken before these changes. The .ci/run of commit 84ba630, which has them, took 1 h 49 min of wall time and 715 CPU minutes (42,907 s user, by /usr/bin/time) on a clean clone with 8 cores, one scratch ngspice run sharing the machine for its first half hour. Of that, the spec group of `signoff run signoff/kempas.toml` took 93 minutes, its faults 12, and the spec group of signoff/kempas_core.toml 3 (6 before). dcstep and wake took 33 to 34 minutes a corner there and wake_held 12. signoff starts the runs in the order of the rows, and wake_held's three runs started only as dcstep and wake ended, so its row now comes first among the own rows. The .ci/run of commit d7c2196, with that order and the machine to itself, took 1 h 41 min of wall time and 711 CPU minutes (42,658 s user), its spec group 86 minutes, its faults 11 and the spec group of signoff/kempas_core.toml 3. The whole .ci/run of commit 908238b on a clean clone with 8 cores took 1 h 59 min of wall time and 815 CPU minutes (48,891 s user, by /usr/bin/time), of which the spec group of `signoff run signoff/kempas.toml` took 91 minutes of wall time and its faults 22. That is at the 120 minutes allowed on 8 cores, and on a machine with only 2 cores it would be at least 408 minutes, so the benches' CPU time must come down by about four times (signoff/pending). The largest parts are the residue bench and the model bench (24 and 27 runs, about 210 CPU minutes each), dcstep and wake (about 240 together), and the fault runs, whose planted DAC slip runs the model bench again. A 256-code record of `make sine` takes more than 3.5 CPU hours (about a minute a conversion, as in dcstep, so about 4.5 in all), and the 128-code record has about half as many conversions.
+CPU time of one run, one ngspice thread, on the present core: dcstep and wake about 40 minutes a corner each (2,366 to 2,464 s user in `signoff sim` runs with nine runs sharing 8 cores), residue about 9 minutes a run in the .ci/run of commit 908238b with eight runs on 8 cores (6.7 alone, typ nominal), model about 8 there (typ: DAC weights 1.1, decision-1 bisection 3.2, front-end deck 3.5, from its files' times), decision more than 8 a corner in the fault runs before its steps were limited to 20 ps (about 5 minutes at slow_cold since, in a signoff sim run sharing the machine), wake_held about 13 a corner (signoff sim, three runs on 8 cores, before the longer steps below; 12 in the .ci/run of commit 84ba630), header about 15 seconds a point, seqflow about 8 to 10 minutes, seqbench and seqreset a few seconds. The isolation switches, their timing and the tail keeper brought the extracted core to 364 transistors, about 130 more than before, and made the converter decks about three times slower than before (residue 2.3 minutes a run, dcstep 14 a corner). The converter decks run at reltol 5e-4, which gave the same codes as 1e-4 and residues within 0.0002 LSB, and with steps of up to 1 ns in place of 200 ps, which gave the same codes and residues within 0.002 LSB in wake_held at each corner, and 23 % fewer time points and 24 % less CPU time on the first 700 ns of that deck at typ. The front-end deck takes steps of up to 300 ps in place of 100 ps (27 % less CPU time, residues within 10 uV, slow_cold mismatch sample 8), and core_alone in signoff/kempas_core.toml steps of up to 20 ps in place of 10 ps (a third less time, decision times within 8 ps); these figures are from scratch runs of each deck, and the CPU minutes above were taken before these changes. The .ci/run of commit 84ba630, which has them, took 1 h 49 min of wall time and 715 CPU minutes (42,907 s user, by /usr/bin/time) on a clean clone with 8 cores, one scratch ngspice run sharing the machine for its first half hour. Of that, the spec group of `signoff run signoff/kempas.toml` took 93 minutes, its faults 12, and the spec group of signoff/kempas_core.toml 3 (6 before). dcstep and wake took 33 to 34 minutes a corner there and wake_held 12. signoff starts the runs in the order of the rows, and wake_held's three runs started only as dcstep and wake ended, so its row now comes first among the own rows. The .ci/run of commit d7c2196, with that order and the machine to itself, took 1 h 41 min of wall time and 711 CPU minutes (42,658 s user), its spec group 86 minutes, its faults 11 and the spec group of signoff/kempas_core.toml 3. The whole .ci/run of commit 908238b on a clean clone with 8 cores took 1 h 59 min of wall time and 815 CPU minutes (48,891 s user, by /usr/bin/time), of which the spec group of `signoff run signoff/kempas.toml` took 91 minutes of wall time and its faults 22. That is at the 120 minutes allowed on 8 cores, and on a machine with only 2 cores it would be at least 408 minutes, so the benches' CPU time must come down by about four times (signoff/pending). The largest parts are the residue bench and the model bench (24 and 27 runs, about 210 CPU minutes each), dcstep and wake (about 240 together), and the fault runs, whose planted DAC slip runs the model bench again. A 256-code record of `make sine` takes more than 3.5 CPU hours (about a minute a conversion, as in dcstep, so about 4.5 in all), and the 128-code record has about half as many conversions.
 
 Inputs come from 50 ohm sources with 1 ns edges, VREF from 1.0 V through 10 ohm, and the clock with 50 ps edges. The sequencer's outputs reach the macro through XSPICE bridges with 100 ps edges, which stand for its output cells. Benches hold no ideal element inside or between the analog blocks. The core alone is also simulated from its layout in signoff/kempas_core.toml (benches/core_alone.sp).

@@ -64,7 +64,7 @@ Corners: typ is tt, 1.2 V, 27 C; slow_cold is ss, 1.08 V, -40 C with wcs passive
 | Residue coefficient a | residue bench, 8 mismatch samples | 0.811 to 0.820 | 0.891 to 0.913 | 0.909 to 0.935 | | extracted |
 | SFDR in band on transistors | -1 dBFS at 273 kHz, 256 codes; fast_hot also two mismatch samples | | not finished | not finished | dBc | extracted, make sine |
 | Residue weight a of the loop | fitted to 48-code sine records (sine_loop), nominal devices | 0.967 | 1.016 | 1.058 | | extracted, signoff sim |
-| Residue weight a of the loop, one mismatch sample | as above, the converter deck's sample 8 | 0.695 | | | | extracted, run by hand |
+| Residue weight a of the loop, one mismatch sample | 48-code sine record, sine_loop's bench run by hand in the converter deck's sample 8 | 0.695 | | | | extracted, run by hand |
 | Comparator offset, untrimmed | 8 mismatch samples | -9.9 to 15.3 | -14.5 to 9.9 | -16.5 to 10.3 | mV | extracted |
 | Comparator noise, input-referred | .noise at the integration-phase operating point | 447 | 526 | 598 | uV rms | estimate |
 | Decision time, 0.1 mV | 0.5 V common mode | 1.87 | 1.02 | 0.71 | ns | extracted |
