@@ -27,10 +27,10 @@ alterparam residue_cm = {COMMON}
 alterparam top_p = {COMMON + stored / 2}
 alterparam top_n = {COMMON - stored / 2}
 reset
-{residue.bottom_state("", vref, t)}
+{residue.bottom_state("", t)}
 alter @vcl[pwl] = [ {pwl} ]
 {residue.inputs(COMMON, stored, 0, t)}
-tran 20p {t['clear_again_end'] + 0.6:.4g}n 0 100p
+tran 20p {t['clear_again_end'] + 0.6:.4g}n 0 {residue.MAX_STEP}
 let residue = v(xc.resp) - v(xc.resn)
 meas tran stored_{sign} find residue at={t['clear_again'] - 0.1:.4g}n
 meas tran left_{sign} find residue at={t['clear_again_end'] + 0.5:.4g}n

@@ -226,9 +226,12 @@ XCLP VDDA VSS CLEAR RESP MIDDLE REF kempas_core_boot w=16u ng=8 cboost=16u
 XCLN VDDA VSS CLEAR RESN MIDDLE REF kempas_core_boot w=16u ng=8 cboost=16u
 
 * residue capacitors
-* trimmed once on the extracted core, where a was lowest at slow_cold
-XCRP RESP VSS cap_cmim w=42.1u l=42.1u
-XCRN RESN VSS cap_cmim w=42.1u l=42.1u
+* In the running loop the residue pair weighs about 2, its width ratio, so a
+* share ratio k near 0.43 keeps the loop's own a under 1 with room at
+* fast_hot, where it is highest. 48.9 um a side, trimmed on the residue bench
+* with the DAC's drivers in place.
+XCRP RESP VSS cap_cmim w=48.9u l=48.9u
+XCRN RESN VSS cap_cmim w=48.9u l=48.9u
 
 * main pair gates off the top plates while they track
 * A gate on a tracking top plate holds a charge that is cubic in the input,

@@ -156,7 +156,7 @@ The drawn core, returned to the wake bench at slow_cold, seemed to break the con
      - a on the extracted core at slow_cold is 0.802 to 0.816 by the residue bench, close to the 0.80 floor, while the loop's own a is higher (finding 26), so a smaller residue capacitor would take the loop towards 1.
      - medium
      - First make the residue bench agree with the loop's own a, then trim the residue capacitors on the extracted core.
-     - Now: residue bench on the extracted core, row residue_a, and dcstep prints the record's k, w and a where its decisions bound w. Later: the trim, once the bench agrees with the loop (findings 26 and 27).
+     - Now: residue capacitors of 48.9 um, trimmed on the residue bench with the loop's conditions (findings 26 and 27), row residue_a; the sine records and dcstep print the loop's own k, w and a where its decisions bound w.
    * - 19
      - A comparator offset v moves the input that a noiseless loop locks onto a code from the weights' centre c to c + v / (1 + a) in our sign, and the lock half-window is only 0.5 / (1 + a) LSB. The midway step was 0.3 LSB off on the extracted core at typ and fast_hot.
      - medium
@@ -196,9 +196,9 @@ The drawn core, returned to the wake bench at slow_cold, seemed to break the con
      - The residue bench and the converter's own record disagree on a (0.87 against 0.96 at typ on the schematic), so residue_a reads a number the loop does not have.
      - high
      - Change the residue bench until it agrees with the record within 0.02, then trim the residue capacitors.
-     - Now: the bench starts the residue capacitors at the top plates' common mode in the decisions. The sine records (sine_loop, make sine) print the loop's own k, w and a, and dcstep and wake_held print them where their decisions bound w. Later: the DAC's drivers in the bench and a settled common mode (doc/failures.md, Loop unstable at fast_hot), then the trim. The model takes a from the decision-1 bisection.
+     - Now: the bench drives the DAC's bottom plates through the converter's drivers and starts the residue capacitors where their common mode meets the top plates' at the decision. The sine records (sine_loop, make sine) print the loop's own k, w and a, and dcstep and wake_held print them where their decisions bound w. The model takes a from the decision-1 bisection.
    * - 27
-     - The loop's own a reached 1.06 at fast_hot, so a held DC input grew a pattern; C_R was trimmed on a bench with ideal bottom plates.
+     - The loop's own a reached 1.06 at fast_hot, so a held DC input grew a pattern.
      - high
-     - Bench with drivers, then retrim C_R.
-     - Now: wake_held row (unmet). Later: the mend.
+     - Residue bench with the DAC's drivers and met common modes; C_R grown to 48.9 um.
+     - Now: rows wake_held and residue_a.

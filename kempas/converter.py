@@ -46,13 +46,13 @@ Xseq clk rst_n pd outp outn sample cmpclk clear share hdr_en disch cmref
 {initial}
 * reltol=5e-4 gave the same codes as 1e-4 and top-plate residues within
 * 0.0002 LSB in a whole DC-step record at typ, with 30 % fewer time points.
-* Steps of up to 1 ns in place of 200 ps gave the same codes and top-plate
-* residues within 0.002 LSB in held wakes at every corner, and 23 % fewer
-* time points and 24 % less CPU time on 700 ns of the held wake at typ.
+* Steps of up to 500 ps. With 1 ns two decks at slow_cold stopped with
+* "timestep too small", a sine record 89 ns after its release and the wake
+* deck in a decision 1.1 us after its last release.
 .option method=gear reltol={reltol}
 .save {saved}
 .control
-tran 200p {stop} 0 1n
+tran 200p {stop} 0 500p
 set wr_singlescale
 set wr_vecnames
 wrdata {table} {saved}
@@ -217,10 +217,12 @@ MACRO_RUN = """\
 + v(xadc.middle)=0.5 v(xadc.xcore.gp)=0.5 v(xadc.xcore.gn)=0.5
 * The extracted core found no operating point at slow_cold without the first
 * hint, and at fast_hot the default solver stopped at 0.9 ns, where KLU goes
-* on. The common-mode divider floats between its two off switches, and at
-* slow_cold with mismatch sample 4 the operating point found its bottom end
-* singular without the other two.
-.nodeset v(xadc.xcore.ref)=0.5 v(xadc.xcmref.top)=0.75 v(xadc.xcmref.bottom)=0.25
+* on. The common-mode divider floats between its two off switches. Its ends
+* are held for the operating point: with hints alone, KLU found its bottom end
+* singular at slow_cold in one mismatch sample, and held there, another
+* sample's residues moved by at most 4 uV.
+.nodeset v(xadc.xcore.ref)=0.5
+.ic v(xadc.xcmref.top)=0.75 v(xadc.xcmref.bottom)=0.25
 * The bootstrapped switches on the pair's gates float at DC, and rshunt gives
 * them an operating point with the switch off. SAMPLE starts them.
 .option method=gear reltol=1e-4 klu rshunt=1e12

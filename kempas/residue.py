@@ -1,22 +1,23 @@
-"""Trip-point searches on the comparator core with both DACs and the sampling switches."""
+"""Trip-point searches on the comparator core with both DACs, their drivers and the sampling switches."""
 
 from . import bench, measure
 
 LSB = 2.0 / 256
 STORED = 4 * LSB
 
-# Bisection brackets (half-width in V, steps), each ending within about 30 uV.
+# Bisection brackets (half-width in V, steps), each ending within about 60 uV,
+# which puts a within 0.002 and the offset within 0.06 mV.
 # The first search starts where an a of 0.87 puts it and covers any offset
 # within 16 mV with a from 0.45 to 1.3, and the others are centred on what it
 # found. Decision 8 is searched wider once, because the DAC's gain moves it
 # about 8 mV from the ideal shift, and its other sign then lies where decision
 # 1's did.
 QUICK_A = 0.87
-WIDE = (0.03, 10)
-NEAR_MINUS = (0.016, 9)
-WIDE_EIGHT = (0.03, 10)
-NEAR_EIGHT = (0.008, 8)
-NEAR_OFFSET = (0.004, 7)
+WIDE = (0.03, 9)
+NEAR_MINUS = (0.016, 8)
+WIDE_EIGHT = (0.03, 9)
+NEAR_EIGHT = (0.008, 7)
+NEAR_OFFSET = (0.004, 6)
 COMMON = 0.5
 COMMON_SHIFT = 0.05
 EDGE = 0.1
@@ -35,6 +36,12 @@ FULL_PHASE = 6.15
 
 # 5e-4 moved a by at most 0.002 against 1e-4 at typ and took a third less time
 RELTOL = 5e-4
+
+# Every transient takes steps of at most 50 ps. With 100 ps, SHARE of a
+# negative stored error stopped with "timestep too small" in every run of
+# one mismatch sample at slow_cold, which 50 ps ran. In another sample the
+# trips moved by at most 0.12 mV, and the deck took a third more CPU time.
+MAX_STEP = "50p"
 
 # The second CLEAR pulse of the source waits past the end of every run, so
 # that the source keeps one PWL length when the clear check moves it in.
@@ -90,7 +97,8 @@ Rinn inn_src inn 50
 XSWP vdda 0 sa inp topp kempas_bootsw
 XSWN vdda 0 sa inn topn kempas_bootsw
 
-* DAC, bottom plates from the bench
+* DAC, its bottom plates through the converter's drivers on VREF, which
+* comes through 10 ohm as in the converter; their controls from the bench
 {bottoms}
 XDP topp hp7 hp6 hp5 hp4 hp3 hp2 hp1 lp7 lp6 lp5 lp4 lp3 lp2 lp1 bp0 0 kempas_cdac
 XDN topn hn7 hn6 hn5 hn4 hn3 hn2 hn1 ln7 ln6 ln5 ln4 ln3 ln2 ln1 bn0 0 kempas_cdac
@@ -109,28 +117,37 @@ XC vdda 0 ck sa sh cl topp topn outp outn clear_middle kempas_core
 """
 
 
+# The bottom plates are driven as in the converter. With ideal sources on them
+# the top plates were stiffer against the comparator's kickback than the
+# drivers leave them, and the bench read a 0.10 to 0.12 under what it gives
+# with the drivers (0.918 against 1.039 at fast_hot, 0.812 against 0.909 at
+# slow_cold, extracted core, no mismatch).
 def bottom_sources(vref):
-    lines = []
+    lines = [f"Vref vref_src 0 {vref}", "Rref vref_src vref 10"]
     for side in "pn":
-        lines += [f"Vh{side}{bit} h{side}{bit} 0 pwl(0 {vref} 1n {vref} 2n {vref})" for bit in range(7, 0, -1)]
-        lines += [f"Vl{side}{bit} l{side}{bit} 0 pwl(0 0 1n 0 2n 0)" for bit in range(7, 0, -1)]
-        lines.append(f"Vb{side}0 b{side}0 0 {vref}")
+        lines += [f"Vd{side}{bit} d{side}{bit} 0 pwl(0 0 1n 0 2n 0)" for bit in range(7, -1, -1)]
+    # at the top level the P side takes D = DP and U = DN, the N side the reverse
+    lines.append("XDRVP vref 0 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn7 dn6 dn5 dn4 dn3 dn2 dn1\n"
+                 "+ hp7 hp6 hp5 hp4 hp3 hp2 hp1 lp7 lp6 lp5 lp4 lp3 lp2 lp1 bp0 kempas_drivers")
+    lines.append("XDRVN vref 0 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 dp7 dp6 dp5 dp4 dp3 dp2 dp1\n"
+                 "+ hn7 hn6 hn5 hn4 hn3 hn2 hn1 ln7 ln6 ln5 ln4 ln3 ln2 ln1 bn0 kempas_drivers")
     return "\n".join(lines)
 
 
-def bottom_state(bits, vref, t):
-    """Bottom plates at rest, then switched after x is sampled for each decided bit."""
+def bottom_state(bits, t, high=None):
+    """Bottom plates at rest, then switched after x is sampled for each decided
+    bit: a 1 raises DP to high, which takes the P side's upper half down and
+    the N side's lower half up, a 0 raises DN."""
+    if bits and high is None:
+        raise measure.MeasureError("decided bits need the controls' high level")
     at, after = t["switch"], t["switch"] + EDGE
     lines = []
     for index in range(7):
         bit = 7 - index
         decided = bits[index] if index < len(bits) else None
-        moves = {("p", "h"): decided == "1", ("n", "l"): decided == "1",
-                 ("n", "h"): decided == "0", ("p", "l"): decided == "0"}
-        for (side, half), moved in moves.items():
-            rest = vref if half == "h" else 0.0
-            end = (vref - rest) if moved else rest
-            lines.append(f"alter @v{half}{side}{bit}[pwl] = [ 0 {rest} {at:.4g}n {rest} {after:.4g}n {end} ]")
+        for side, raised in (("p", decided == "1"), ("n", decided == "0")):
+            end = high if raised else 0
+            lines.append(f"alter @vd{side}{bit}[pwl] = [ 0 0 {at:.4g}n 0 {after:.4g}n {end} ]")
     return "\n".join(lines)
 
 
@@ -155,7 +172,7 @@ alterparam residue_cm = $&residue_start
 alterparam top_p = {common + stored / 2}
 alterparam top_n = {common - stored / 2}
 reset
-{bottom_state(bits, vref, t)}
+{bottom_state(bits, t, vdd)}
 let centre_{name} = {centre}
 let start = centre_{name} - {half}
 set lo = "$&start"
@@ -165,7 +182,7 @@ repeat {steps}
   let mid = ($lo + $hi) / 2
   set midv = "$&mid"
   {inputs(common, stored, "mid", t)}
-  tran 20p {t['read'] + 0.2:.4g}n 0 100p
+  tran 20p {t['read'] + 0.2:.4g}n 0 {MAX_STEP}
   meas tran decided find v(outp) at={t['read']:.4g}n
   if decided > {vdd / 2}
     set hi = "$midv"
@@ -181,24 +198,45 @@ echo "centre_{name} = $&centre_{name}"
 
 
 # In a running loop every SHARE leaves the residue capacitors at the top
-# plates' common mode in the decisions, which lies under COMMON because the
-# main pair's gates join the top plates from VSS. Started at COMMON instead,
-# the residue pair sat that far above the main pair, and at slow_cold, where
-# the pairs are near weak inversion, it lost enough current to read a low.
+# plates' common mode in the decisions (within 0.4 to 1.4 mV from the third
+# decision on, in sine records at every corner), which lies under COMMON
+# because the main pair's gates join the top plates from VSS. The bench finds
+# the residue nodes' start that puts their common mode on the top plates' at
+# the decision, with no stored error and x at zero, from two runs: SHARE
+# averages the residue nodes with the top plates, so the common mode at the
+# decision follows the start by only about a half, and the charge of the
+# clear and share switches moves it too. A start at the top plates' common
+# mode left the residue nodes 6 mV high at slow_cold, where the pairs are
+# near weak inversion and a fell by 0.09 for it.
+CM_PROBE = 0.02
+
+
 def plates_drop(vref, t):
-    """Control text that finds how far the top plates' common mode lies under
-    COMMON at the decision, with no stored error and x at zero."""
-    return f"""
-alterparam residue_cm = {COMMON}
+    """Control text that sets $plates_drop to how far under COMMON the residue
+    nodes must start, so that their common mode meets the top plates' at the
+    decision."""
+    def gap(start, name):
+        return f"""
+alterparam residue_cm = {start}
 alterparam top_p = {COMMON}
 alterparam top_n = {COMMON}
 reset
-{bottom_state("", vref, t)}
+{bottom_state("", t)}
 {inputs(COMMON, 0, 0, t)}
-tran 20p {t['decide']:.4g}n 0 100p
+tran 20p {t['decide']:.4g}n 0 {MAX_STEP}
 meas tran plates_p find v(topp) at={t['decide'] - 0.1:.4g}n
 meas tran plates_n find v(topn) at={t['decide'] - 0.1:.4g}n
-let plates_drop = {COMMON} - (plates_p + plates_n) / 2
+meas tran held_p find v(xc.resp) at={t['decide'] - 0.1:.4g}n
+meas tran held_n find v(xc.resn) at={t['decide'] - 0.1:.4g}n
+let {name} = (held_p + held_n) / 2 - (plates_p + plates_n) / 2
+echo "{name} = $&{name}"
+set {name} = "$&{name}"
+destroy all
+"""
+    return gap(COMMON, "cm_gap_high") + gap(COMMON - CM_PROBE, "cm_gap_low") + f"""
+let cm_follows = ($cm_gap_high - $cm_gap_low) / {CM_PROBE}
+echo "cm_follows = $&cm_follows"
+let plates_drop = $cm_gap_high / cm_follows
 echo "plates_drop = $&plates_drop"
 set plates_drop = "$&plates_drop"
 destroy all

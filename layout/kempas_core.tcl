@@ -2,7 +2,7 @@
 
 # Device sizes as in circuits/kempas_core.sp: total width, length and fingers,
 # or nmos and pmos widths at 0.13 um (um)
-set size(residue_cap) 42.1      ;# XCRP, XCRN, square
+set size(residue_cap) 48.9      ;# XCRP, XCRN, square
 set size(main_units) 4          ;# XM1A-D and XM2A-D
 set size(residue_units) 8       ;# XMR1A-H and XMR2A-H
 set size(pair) {4.0 1.04 2}     ;# every pair unit

@@ -67,20 +67,20 @@ Every device size sits at the top of the script and must equal circuits/kempas_c
 
 The REF column passes through the SHARE switch on the M3 track that `boot_cell` returns, so a change inside the switch must keep that track free from its bottom to its top. In the same way GP and GN pass through the isolation switch at x = 4.0 um of its frame, the track of B, which must stay free below y = 10.2 um.
 
-The switches stand on the top edge of the residue capacitors, so they move with the capacitor side, while the comparator under them keeps its own height. At 42.1 um the gate via stack of the tail keeper ends about 5.6 um below the VSS rail of the switches, and the script stops with an error when less than 0.4 um is left there. The isolation switches stand 1.1 um above the larger of the CLEAR and SHARE capacitors, and their outer ends follow the edge of the residue capacitors. The gate control row between them needs the switches to keep 10.3 um from the centre line, and the script stops with an error when they come closer. With 30 um boost capacitors this happens for a residue side under 42.05 um, so the residue capacitors cannot shrink without a new floorplan. They can grow. The layout was also built at 44.1 um (92.0 x 97.6 um), with the schematic changed to match in a scratch copy, and passed DRC and LVS.
+The switches stand on the top edge of the residue capacitors, so they move with the capacitor side, while the comparator under them keeps its own height. The gate via stack of the tail keeper ends below the VSS rail of the switches, and the script stops with an error when less than 0.4 um is left there. The isolation switches stand 1.1 um above the larger of the CLEAR and SHARE capacitors, and their outer ends follow the edge of the residue capacitors. The gate control row between them needs the switches to keep 10.3 um from the centre line, and the script stops with an error when they come closer. With 30 um boost capacitors this happens for a residue side under 42.05 um, so the residue capacitors cannot shrink without a new floorplan. Not every larger side works either. With the schematic changed to match, the layout passed DRC and LVS at 42.1, 44.1, 48.9 and 49.0 um. At 48.0, 48.2, 48.7, 51.0 and 51.5 um Metal2 or Metal3 came 0.21 um or less from a neighbour (M2.b, M3.b) near x = 22.4 to 23.1 um either side of the centre line, 65 to 71 um up, and at 48.5 and 52.0 um LVS found VDDA joined to the clock inverter's output and to the SHARE switches' control nets. The cause in the script has not been found, so a new side must be checked by DRC and LVS.
 
-The residue capacitors are 42.1 um a side, beyond the 30 um that Magic's generator allows. Their side is the single number size(residue_cap). The script lifts its bound to 75 um, the side of the kit's largest MIM (MIM.g, 5625 um2). Via4 is kept 0.81 um from every MIM, as Magic's MIM.i rule asks, so the bottom plates are met on tabs or in the gap.
+The residue capacitors are 48.9 um a side, beyond the 30 um that Magic's generator allows. Their side is the single number size(residue_cap). The script lifts its bound to 75 um, the side of the kit's largest MIM (MIM.g, 5625 um2). Via4 is kept 0.81 um from every MIM, as Magic's MIM.i rule asks, so the bottom plates are met on tabs or in the gap.
 
 ## Results
 
-The checks and the figures below come from one whole run of `signoff run signoff/kempas_core.toml` (signoff 1.6c) on the present layout and schematic, with 42.1 um residue capacitors and 64 um isolation switches. It ended SIGNOFF PASS, and every simulation in it uses the extracted netlist.
+The checks and the figures below come from one whole run of `signoff run signoff/kempas_core.toml` (signoff 1.6c) on the present layout and schematic, with 48.9 um residue capacitors and 64 um isolation switches (101.6 x 102.4 um, 10,406 um2). It ended SIGNOFF PASS, and every simulation in it uses the extracted netlist.
 
 | Check | Result |
 |---|---|
 | DRC (KLayout, kit deck) | no violation |
 | LVS | 224 devices and 11 ports match |
 | Planted fault (tests/faults/core_layout_short_tracks.patch) | caught by LVS, and by DRC (M2.d) when built alone |
-| Extracted wiring | 650 fF in all, RESP and RESN 67 fF each, GP 41.5 fF, GN 42.3 fF, TOPP and TOPN 26.8 fF each, connect 7.2 fF, tail 54 fF, a and b 19 fF each, oa and ob 6.9 fF each, qp 3.0 fF, qn 3.1 fF, lt 2.3 fF, ckb 18 fF, REF 58 fF, boost 13.4 fF and bottom 26.0 fF in each isolation switch |
+| Extracted wiring | 669 fF in all, RESP 70.8 fF and RESN 71.3 fF, GP 42.3 fF, GN 43.1 fF, TOPP and TOPN 26.8 fF each, connect 8.8 fF, tail 54 fF, a and b 19 fF each, oa and ob 6.9 fF each, qp 3.0 fF, qn 3.1 fF, lt 2.3 fF, ckb 18 fF, REF 60 fF, boost 13.2 fF and bottom 25.8 fF in each isolation switch |
 
 The wiring figures are the sums of the Cw elements on each net in build/signoff/kempas_core/netlists/kempas_core.spice. The largest couplings on the fast nodes are these:
 
@@ -90,7 +90,8 @@ The wiring figures are the sums of the Cw elements on each net in build/signoff/
 | a to tail (b to tail) | 7.7 fF |
 | a to RESP (b to RESN) | 4.9 fF |
 | GP to GN | 4.6 fF |
-| GP to RESP (GN to RESN) | 3.2 fF (3.7 fF) |
+| GP to RESP (GN to RESN) | 4.2 fF (4.6 fF) |
+| RESP to RESN | 16.0 fF |
 | a to GP (b to GN) | 2.4 fF |
 | TOPP to RESP (TOPN to RESN) | 1.7 fF |
 | a to b | 0.54 fF |
