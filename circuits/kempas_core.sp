@@ -227,9 +227,8 @@ XCLN VDDA VSS CLEAR RESN MIDDLE REF kempas_core_boot w=16u ng=8 cboost=16u
 
 * residue capacitors
 * In the running loop the residue pair weighs about 2, its width ratio, so a
-* share ratio k near 0.43 keeps the loop's own a under 1 with room at
-* fast_hot, where it is highest. 48.9 um a side, trimmed on the residue bench
-* with the DAC's drivers in place.
+* share ratio k near 0.43 keeps the loop's own a near 0.9 (0.86 at fast_hot,
+* 0.91 at typ and 1.016 at slow_cold in 48-code sine records).
 XCRP RESP VSS cap_cmim w=48.9u l=48.9u
 XCRN RESN VSS cap_cmim w=48.9u l=48.9u
 

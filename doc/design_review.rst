@@ -156,7 +156,7 @@ The drawn core, returned to the wake bench at slow_cold, seemed to break the con
      - a on the extracted core at slow_cold is 0.802 to 0.816 by the residue bench, close to the 0.80 floor, while the loop's own a is higher (finding 26), so a smaller residue capacitor would take the loop towards 1.
      - medium
      - First make the residue bench agree with the loop's own a, then trim the residue capacitors on the extracted core.
-     - Now: residue capacitors of 48.9 um, trimmed on the residue bench with the loop's conditions (findings 26 and 27), row residue_a; the sine records and dcstep print the loop's own k, w and a where its decisions bound w.
+     - Now: residue capacitors of 48.9 um, for k near 0.43 against the loop's w of about 2 (findings 26 and 27), row residue_a; the sine records and dcstep print the loop's own k, w and a where its decisions bound w.
    * - 19
      - A comparator offset v moves the input that a noiseless loop locks onto a code from the weights' centre c to c + v / (1 + a) in our sign, and the lock half-window is only 0.5 / (1 + a) LSB. The midway step was 0.3 LSB off on the extracted core at typ and fast_hot.
      - medium

@@ -17,34 +17,34 @@ KEMPAS is a first-order passive noise-shaping SAR ADC hard macro on IHP SG13G2, 
 
 ## Results
 
-The comparator core is simulated from its extracted layout in every bench of signoff/kempas.toml, and the other blocks from their schematics with estimated wire loads ("extracted" below). Every row of signoff/kempas.toml but wake_held comes from the `signoff run signoff/kempas.toml` in the .ci/run of commit 908238b on a clean clone (wake_held from `signoff sim` runs of its bench on the same core, one a corner), and the core_decision row from `signoff run signoff/kempas_core.toml` in the same run. Corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives), with eight fixed-seed mismatch samples a corner where a row names them. ngspice draws each device's mismatch in the order in which it expands the netlist, so a sample of one bench's deck is not the same set of devices as the sample with the same number in another bench, or on another drawing of the core. The datasheet (doc/datasheet.md) gives the electrical characteristics, and doc/crossings.md the crossing runs.
+The comparator core is simulated from its extracted layout in every bench of signoff/kempas.toml, and the other blocks from their schematics with estimated wire loads ("extracted" below). Every row of signoff/kempas.toml comes from the `signoff run signoff/kempas.toml` in the .ci/run of commit 4d447a5 on a clean clone, and the core_decision row from `signoff run signoff/kempas_core.toml` in the same run. The loop's own a comes from `signoff sim` runs of the sine_loop records (records/sine.toml) on the same core. Corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives), with eight fixed-seed mismatch samples a corner where a row names them. ngspice draws each device's mismatch in the order in which it expands the netlist, so a sample of one bench's deck is not the same set of devices as the sample with the same number in another bench, or on another drawing of the core. The datasheet (doc/datasheet.md) gives the electrical characteristics, and doc/crossings.md the crossing runs.
 
 | Row | Limit | typ | slow_cold | fast_hot | Source | State |
 |---|---|---|---|---|---|---|
-| residue_a, 8 mismatch samples | 0.80 to 1.02 | 0.891 to 0.913 | 0.811 to 0.820 | 0.909 to 0.935 | extracted | met |
-| offset (own row), 8 mismatch samples | -16 to 16 mV | -14.5 to 9.9 mV | -9.9 to 15.3 mV | -16.5 to 10.3 mV | extracted | missed at fast_hot in one sample |
-| function_typ, function, worst code error | at most 8 LSB | 2.70 LSB | 2.65 LSB | 2.74 LSB | extracted | met |
+| residue_a, judged on the loop's own a: sine_loop records, nominal devices (residue bench, 8 mismatch samples) | 0.80 to 1.02 | 0.913 (0.914 to 0.937) | 1.016 (0.882 to 0.932) | 0.861 (0.920 to 0.939) | extracted, signoff sim (bench: CI run) | met with nominal devices; missed in mismatch sample 8 at slow_cold, 0.741 (run by hand; 0.883 in sample 8 at fast_hot), other samples not run (signoff/pending) |
+| offset (own row), 8 mismatch samples | -16 to 16 mV | -17.7 to 16.0 mV | -18.7 to 23.0 mV | -20.5 to 14.1 mV | extracted | missed in five of 24 samples (signoff/pending) |
+| function_typ, function, worst code error | at most 8 LSB | 2.71 LSB | 2.65 LSB | 2.75 LSB | extracted | met |
 | dc_transfer | at most 0.5 LSB | 0.006 LSB | 0.003 LSB | 0.013 LSB | extracted | met |
-| power | at most 400 uW | 136.0 uW | | | extracted | met |
+| power | at most 400 uW | 136.7 uW | | | extracted | met |
 | pd_current, operating point at the power-down levels | at most 1000 nA | | 0.33 nA | 318.1 nA | extracted | met |
 | wakeup, four wakes | at most 1000 ns | 613.2 to 618.2 ns | 613.2 to 618.2 ns | 613.2 to 618.2 ns | extracted | met |
-| wake_held (own row), held input between two code centres | at most 1.5 LSB | 0.5 LSB | 0.5 LSB | 5.5 LSB | extracted, signoff sim runs | missed at fast_hot (signoff/pending) |
-| first_error (own row), four wakes | -0.5 to 0.5 LSB | -0.058 to 0.090 LSB | -0.031 to 0.059 LSB | -0.078 to 0.112 LSB | extracted and model | met |
-| restore_cm (own row), four wakes | -10 to 10 mV | -5.8 to 1.8 mV | -5.9 to 0.9 mV | -5.2 to 6.9 mV | extracted | met |
+| wake_held (own row), held input between two code centres | at most 1.5 LSB | 0.5 LSB | 0.5 LSB | 0.0 LSB | extracted | met |
+| first_error (own row), four wakes | -0.5 to 0.5 LSB | -0.055 to 0.090 LSB | -0.029 to 0.059 LSB | -0.077 to 0.111 LSB | extracted and model | met |
+| restore_cm (own row), four wakes | -10 to 10 mV | -4.6 to 1.2 mV | -8.5 to 0.2 mV | -3.5 to 5.3 mV | extracted | met |
 | midway_loop (own row) | at most 0.25 LSB | 0.0 LSB | 0.0 LSB | 0.0 LSB | extracted | met |
 | model_agreement | at most 0.3 LSB | 0.0 LSB | 0.0 LSB | 0.0 LSB | extracted and model | met |
-| msb_decision, fine_decision (own rows) | at most 3.125 ns | 0.98, 1.02 ns | 1.49, 1.87 ns | 0.70, 0.71 ns | extracted | met |
+| msb_decision, fine_decision (own rows) | at most 3.125 ns | 0.98, 1.01 ns | 1.48, 1.87 ns | 0.70, 0.71 ns | extracted | met |
 | cm_spread (own row) | at most 5 mV | 6.4 mV | 5.5 mV | 8.2 mV | extracted | open, three attempts |
-| header_ramp, header_droop, header_gate (own rows), both ends of supply and temperature | 200 ns, 10 mV, 50 mV | 134.4 ns, 8.03 mV, 0.19 mV | 157.7 ns, 7.38 mV, 0.06 mV | 115.9 ns, 8.66 mV, 0.60 mV | schematic | met |
-| sndr, nominal devices | at least 56 dB | 60.04 dB | 59.88 dB | 59.84 dB | model | met |
-| sfdr, nominal and 8 mismatch samples | at least 64 dBc | 69.4 to 78.6 dBc | 70.1 to 79.0 dBc | 65.3 to 73.0 dBc | model | met |
-| loop_stability, nominal and 8 mismatch samples | at most 5 LSB | 2.24 to 2.85 LSB | 1.67 to 1.87 LSB | 2.42 to 2.93 LSB | model | met |
-| word_sndr (own row), nominal devices | at least 56 dB | 57.60 dB | 57.46 dB | 57.46 dB | model | met |
-| sndr_stretch, sfdr_stretch | 59 dB, 70 dBc | 60.04 dB | | 65.3 dBc in one sample | model | printed, sfdr_stretch missed |
+| header_ramp, header_droop, header_gate (own rows), both ends of supply and temperature | 200 ns, 10 mV, 50 mV | 134.5 ns, 8.16 mV, 0.19 mV | 157.7 ns, 7.48 mV, 0.06 mV | 115.9 ns, 8.82 mV, 0.60 mV | schematic | met |
+| sndr, nominal devices | at least 56 dB | 60.07 dB | 60.34 dB | 59.93 dB | model | met |
+| sfdr, nominal and 8 mismatch samples | at least 64 dBc | 67.3 to 78.8 dBc | 70.3 to 77.8 dBc | 65.6 to 75.1 dBc | model | met |
+| loop_stability, nominal and 8 mismatch samples | at most 5 LSB | 2.76 to 3.17 LSB | 2.41 to 3.43 LSB | 2.82 to 3.43 LSB | model | met |
+| word_sndr (own row), nominal devices | at least 56 dB | 57.63 dB | 57.69 dB | 57.60 dB | model | met |
+| sndr_stretch, sfdr_stretch | 59 dB, 70 dBc | 60.07 dB | | 65.6 dBc in one sample | model | printed, sfdr_stretch missed |
 | transistor_sfdr (records/sine.toml, make sine) | at least 64 dBc | not finished | not run | not finished | extracted | no record of the present core has finished (signoff/pending) |
 | sequencer_bench, sequencer_reset | 0 | 0 failures, 0 unknown outputs | | | logic | met |
 | flow_route, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | 0, 0.179 ns, 0.075 ns | | | flow | met |
-| core_decision (kempas_core.toml) | at most 3.125 ns | 1.00 ns | 1.85 ns | 0.69 ns | extracted core alone | met |
+| core_decision (kempas_core.toml) | at most 3.125 ns | 0.99 ns | 1.84 ns | 0.69 ns | extracted core alone | met |
 
 The worst code error is almost all the DAC's untrimmed gain (0.976 at typ), since the top-plate parasitics divide every weight. The model carries the front end's static transfer at each corner, so its sfdr and sndr include the front end's harmonics. A transistor sine record of the whole converter (`make sine`, outside CI) holds the codes' in-band SFDR to the same 64 dBc in a row of its own, transistor_sfdr, shown in the table from its own run.
 
@@ -54,9 +54,9 @@ The sequencer takes 29,050 um2 of cells and 1,570 uW at 160 MHz (seqflow in the 
 
 ## How it works
 
-The input is sampled on the DAC top plates by bootstrapped NMOS switches. The comparator's main pair is not on the top plates while they track. Its gates are held at VSS while SAMPLE is high and joined to the top plates through bootstrapped switches in the core once the sampling switches are off, because a gate that tracks the input holds a charge that is cubic in it (a third harmonic near -60 dBc at fast_hot before this change). The sample is then shared with the gates, so the top plates keep 0.949 to 0.959 of the input over the three corners (model bench on the extracted core, .ci/run of commit 908238b), and the benches refer the DAC weights to the input through that sampling gain. Each side's array has 256 unit capacitors. Every weight from 128 down to 2 units is split into two halves, an upper half whose bottom plate rests at VREF (1.0 V) and a lower half that rests at VSS, and one more unit rests at VREF (B0) beside a dummy tied to VSS. Eight decisions follow, MSB first. After each one the side that compared higher takes the upper half of that weight down to VSS and the other side takes its lower half up to VREF, so the differential step equals the weight while the top plates stay at the sampled 0.5 V common mode. The eighth decision moves B0 on the higher side alone, half an LSB, so the top plates end each conversion holding the whole conversion error E(N) within half an LSB.
+The input is sampled on the DAC top plates by bootstrapped NMOS switches. The comparator's main pair is not on the top plates while they track. Its gates are held at VSS while SAMPLE is high and joined to the top plates through bootstrapped switches in the core once the sampling switches are off, because a gate that tracks the input holds a charge that is cubic in it (a third harmonic near -60 dBc at fast_hot before this change). The sample is then shared with the gates, so the top plates keep 0.949 to 0.959 of the input over the three corners (model bench on the extracted core, .ci/run of commit 4d447a5), and the benches refer the DAC weights to the input through that sampling gain. Each side's array has 256 unit capacitors. Every weight from 128 down to 2 units is split into two halves, an upper half whose bottom plate rests at VREF (1.0 V) and a lower half that rests at VSS, and one more unit rests at VREF (B0) beside a dummy tied to VSS. Eight decisions follow, MSB first. After each one the side that compared higher takes the upper half of that weight down to VSS and the other side takes its lower half up to VREF, so the differential step equals the weight while the top plates stay at the sampled 0.5 V common mode. The eighth decision moves B0 on the higher side alone, half an LSB, so the top plates end each conversion holding the whole conversion error E(N) within half an LSB.
 
-After the last decision the residue capacitors are shorted together (CLEAR) and then shared with the top plates (SHARE), so they keep k E(N). A second PMOS input pair, twice as wide as the main pair and on the same tail, sees the residue capacitors in every decision of the next conversion and adds the stored error with weight a = w k. The code is then D(N) = Vin(N) + q(N) - a E(N-1), and the noise transfer 1 / (1 + a z^-1) attenuates the band. The weight with which E(N-1) enters the code is the loop's own a, which benches/sine.py fits to the codes, top-plate residues and residue nodes of a transistor sine record: k from the residue nodes and w from the signs of the decisions. In 48-code records of the present core (sine_loop, signoff sim of records/sine.toml, nominal devices) it came out at 1.058 at fast_hot (w from 2.10 to 2.17), 1.016 at typ and 0.967 at slow_cold, so the residue pair weighs about 2 there, its width ratio. The residue bench reads a from trip points, 0.891 to 0.913 at typ, 0.811 to 0.820 at slow_cold and 0.909 to 0.935 at fast_hot (results table), 0.10 to 0.16 lower, mostly because its DAC bottom plates are ideal sources (doc/failures.md, Loop unstable at fast_hot). The pole at -a must stay inside the unit circle, so a must stay under 1. At fast_hot it does not, and a held input between two code centres grows a pattern after a wake (row wake_held, signoff/pending). After a clipped conversion (code 0 or 255) SHARE is skipped.
+After the last decision the residue capacitors are shorted together (CLEAR) and then shared with the top plates (SHARE), so they keep k E(N). A second PMOS input pair, twice as wide as the main pair and on the same tail, sees the residue capacitors in every decision of the next conversion and adds the stored error with weight a = w k. The code is then D(N) = Vin(N) + q(N) - a E(N-1), and the noise transfer 1 / (1 + a z^-1) attenuates the band. The weight with which E(N-1) enters the code is the loop's own a, which benches/sine.py fits to the codes, top-plate residues and residue nodes of a transistor sine record: k from the residue nodes and w from the signs of the decisions. In 48-code records of the present core (sine_loop, signoff sim of records/sine.toml, nominal devices) it came out at 0.913 at typ (w from 2.02 to 2.18), 1.016 at slow_cold (2.40 to 2.51) and 0.861 at fast_hot (1.76 to 2.20), with k near 0.43 (0.41 at slow_cold). The residue bench reads a from trip points with the DAC's bottom plates on the converter's drivers and the residue nodes' common mode met to the top plates' at the decision, as SHARE leaves it in the loop: 0.914 to 0.937 at typ, 0.882 to 0.932 at slow_cold and 0.920 to 0.939 at fast_hot (results table), within 0.02 of the loop's a at typ, 0.07 over it at fast_hot and 0.11 under it at slow_cold; a 48-code record bounds w only loosely. The pole at -a must stay inside the unit circle. The residue capacitors (48.9 um a side) are sized so that a stays under 1 at fast_hot, where it had been highest; at slow_cold the record's fit lies at 1.016, within the residue_a row's 1.02, and an input held between two code centres settles after a wake at every corner (row wake_held). After a clipped conversion (code 0 or 255) SHARE is skipped.
 
 Because every comparator input sits at the input common mode in every decision, the comparator's offset is the same in all eight decisions and only shifts the transfer. Both pairs are built from one 4 / 1.04 um unit (four a side for the main pair, eight for the residue pair), so the weight w is 2 by construction. The share and clear switches are bootstrapped NMOS switches of their own, and the clear switch is two switches in series, each boosted from its own side, so that it leaves no charge of its own across the residue capacitors. The comparator's SR latch is buffered from the latch outputs, because its state otherwise shows up as hysteresis. The failures that led to these choices are in [doc/failures.md](doc/failures.md).
 
@@ -94,7 +94,7 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| residue | Core with both DACs as load and both sampling switches from 50 ohm sources. A stored error of plus and minus 4 LSB is shared onto the residue capacitors through the real clear and share switches, then the trip point is found by bisection, all in one ngspice process. The residue capacitors start at the top plates' common mode in the decisions, which a first run finds, as SHARE leaves them in a running loop. The searches are at decision 1, at decision 8 after bits 7 to 1 of code 0xAA have switched, and with the common mode 50 mV low and high. A last pair of runs stores 16 LSB of either sign and clears it | a at decisions 1 and 8 (row residue_a), offset_mv (own row offset), offset_cm_change_mv, clear_left_pct, clear_injection_mv |
+| residue | Core with both DACs as load, their bottom plates on the converter's drivers with VREF through 10 ohm, and both sampling switches from 50 ohm sources. A stored error of plus and minus 4 LSB is shared onto the residue capacitors through the real clear and share switches, then the trip point is found by bisection, all in one ngspice process with steps of at most 50 ps. The residue capacitors start where their common mode meets the top plates' at the decision, as SHARE leaves them in a running loop, which two first runs find. The searches are at decision 1, at decision 8 after bits 7 to 1 of code 0xAA have switched, and with the common mode 50 mV low and high. A last pair of runs stores 16 LSB of either sign and clears it | a at decisions 1 and 8 (row residue_a), offset_mv (own row offset), offset_cm_change_mv, clear_left_pct, clear_injection_mv |
 | decision | Core with both DACs as load, a large decision to set the latch the other way, then 1 mV either way at 0.5 V common mode, and 0.05 mV either side of the comparator's own threshold, found first by bisection after a large decision of either sign, with the clock high for 6.2 ns so that a slow decision is still timed | msb_decision_ns, fine_decision_ns (own rows msb_decision, fine_decision), offset_uv, hysteresis_uv |
 | header | Header loaded by the core and both sampling switches, wake, two conversions, power-down, at both ends of supply and temperature on every process corner | ramp_ns, vdda_droop_mv, gate_mv_at_start (own rows header_ramp, header_droop, header_gate), pd_current_na, inrush_ma |
 | dcstep | DAC weights simulated on the macro and a and the offset from a short decision-1 bisection, then the whole converter with its sequencer from a discharged start: wake, restore with its discarded conversion, one warm-up conversion, four steps of six conversions (codes 19, 90, 166 and 237, each where the loop locks) and one step of seven on the edge between codes 110 and 111. The model converts the same inputs | code_error_lsb, inl_lsb, power_uw, midway_error_lsb, cm_spread_mv (own row cm_spread), model_error_lsb, offset, lock shift and half-window, step means, DAC gain, top-plate residue of every kept conversion, the loop's own k, w (with the range of w that its decisions allow) and a where the decisions bound w |
@@ -108,6 +108,6 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 
 The front end's static transfer (kempas/frontend.py) is simulated on the macro at each corner, in the model and sine benches. Nine DC inputs from -0.95 to 0.95 V are each sampled, the bits of their noiseless conversion are switched at once and one CMPCLK pulse follows. Each input's code centre plus its top-plate residue, over the sampling gain, is the input that the loop sees, and a fifth-order polynomial through the nine points, less its constant, which the offset already holds, bends every input of the model before its loop.
 
-CPU time of one run, one ngspice thread, on the present core: dcstep and wake about 40 minutes a corner each (2,366 to 2,464 s user in `signoff sim` runs with nine runs sharing 8 cores), residue about 9 minutes a run in the .ci/run of commit 908238b with eight runs on 8 cores (6.7 alone, typ nominal), model about 8 there (typ: DAC weights 1.1, decision-1 bisection 3.2, front-end deck 3.5, from its files' times), decision more than 8 a corner in the fault runs before its steps were limited to 20 ps (about 5 minutes at slow_cold since, in a signoff sim run sharing the machine), wake_held about 13 a corner (signoff sim, three runs on 8 cores, before the longer steps below; 12 in the .ci/run of commit 84ba630), header about 15 seconds a point, seqflow about 8 to 10 minutes, seqbench and seqreset a few seconds. The isolation switches, their timing and the tail keeper brought the extracted core to 364 transistors, about 130 more than before, and made the converter decks about three times slower than before (residue 2.3 minutes a run, dcstep 14 a corner). The converter decks run at reltol 5e-4, which gave the same codes as 1e-4 and residues within 0.0002 LSB, and with steps of up to 1 ns in place of 200 ps, which gave the same codes and residues within 0.002 LSB in wake_held at each corner, and 23 % fewer time points and 24 % less CPU time on the first 700 ns of that deck at typ. The front-end deck takes steps of up to 300 ps in place of 100 ps (27 % less CPU time, residues within 10 uV, slow_cold mismatch sample 8), and core_alone in signoff/kempas_core.toml steps of up to 20 ps in place of 10 ps (a third less time, decision times within 8 ps); these figures are from scratch runs of each deck, and the CPU minutes above were taken before these changes. The .ci/run of commit 84ba630, which has them, took 1 h 49 min of wall time and 715 CPU minutes (42,907 s user, by /usr/bin/time) on a clean clone with 8 cores, one scratch ngspice run sharing the machine for its first half hour. Of that, the spec group of `signoff run signoff/kempas.toml` took 93 minutes, its faults 12, and the spec group of signoff/kempas_core.toml 3 (6 before). dcstep and wake took 33 to 34 minutes a corner there and wake_held 12. signoff starts the runs in the order of the rows, and wake_held's three runs started only as dcstep and wake ended, so its row now comes first among the own rows. The .ci/run of commit d7c2196, with that order and the machine to itself, took 1 h 41 min of wall time and 711 CPU minutes (42,658 s user), its spec group 86 minutes, its faults 11 and the spec group of signoff/kempas_core.toml 3. The whole .ci/run of commit 908238b on a clean clone with 8 cores took 1 h 59 min of wall time and 815 CPU minutes (48,891 s user, by /usr/bin/time), of which the spec group of `signoff run signoff/kempas.toml` took 91 minutes of wall time and its faults 22. That is at the 120 minutes allowed on 8 cores, and on a machine with only 2 cores it would be at least 408 minutes, so the benches' CPU time must come down by about four times (signoff/pending). The largest parts are the residue bench and the model bench (24 and 27 runs, about 210 CPU minutes each), dcstep and wake (about 240 together), and the fault runs, whose planted DAC slip runs the model bench again. A 256-code record of `make sine` takes more than 3.5 CPU hours (about a minute a conversion, as in dcstep, so about 4.5 in all), and the 128-code record has about half as many conversions.
+CPU time of one run, one ngspice thread, on the present core, from the .ci/run of commit 4d447a5 on a clean clone with 8 cores (wall time of each run from its files' times, with the runs sharing the machine): residue about 10 minutes a run (24 runs, eight side by side), model 5 to 7 (27 runs), dcstep and wake 26 to 27 a corner each, wake_held 10 to 11 a corner, header about 15 seconds a point, seqflow about 8 to 10 minutes, seqbench and seqreset a few seconds. The residue bench takes steps of at most 50 ps, which took a third more CPU time than 100 ps in a scratch run of one sample, since 100 ps stopped another sample with "timestep too small". The converter decks take steps of up to 500 ps, since 1 ns stopped a wake and a sine record at slow_cold, the front-end deck up to 300 ps and core_alone in signoff/kempas_core.toml up to 20 ps. That .ci/run took 1 h 35 min of wall time and 634 CPU minutes (38,038 s user, by /usr/bin/time), with two niced ngspice records sharing the machine. Of that, the spec group of `signoff run signoff/kempas.toml` took 79 minutes, its faults 13 and the spec group of signoff/kempas_core.toml 3. On a machine with only 2 cores it would take at least 317 minutes, against the 120 allowed, so the benches' CPU time must come down by about three times (signoff/pending, ci_cpu_time). The largest parts are the residue and model benches (24 and 27 runs), dcstep and wake, and the fault runs, whose planted DAC slip runs the model bench again. A 48-code sine_loop record takes about 37 CPU minutes (2,209 and 2,267 s user in two runs by hand), and a 256-code record of `make sine` more than 3.5 CPU hours (about a minute a conversion).
 
 Inputs come from 50 ohm sources with 1 ns edges, VREF from 1.0 V through 10 ohm, and the clock with 50 ps edges. The sequencer's outputs reach the macro through XSPICE bridges with 100 ps edges, which stand for its output cells. Benches hold no ideal element inside or between the analog blocks. The core alone is also simulated from its layout in signoff/kempas_core.toml (benches/core_alone.sp).

@@ -35,7 +35,7 @@ The macro's own pins towards the sequencer (SAMPLE, CMPCLK, CLEAR, SHARE, CMREF,
 
 ## Operation
 
-A conversion takes 16 clock cycles. The bottom plates return to rest at cycle 0, the input is sampled on the DAC top plates from 0f to 5f, and eight decisions follow in cycles 6 to 13, MSB first. CLEAR in cycle 14 shorts the two residue capacitors, and SHARE in cycle 15 shares them with the top plates, so that the next conversion's eight decisions see the stored error with weight a (0.967 at slow_cold, 1.016 at typ and 1.058 at fast_hot, fitted to 48-code transistor sine records, where the residue bench reads 0.10 to 0.16 less). After a clipped conversion (code 0 or 255) SHARE is skipped.
+A conversion takes 16 clock cycles. The bottom plates return to rest at cycle 0, the input is sampled on the DAC top plates from 0f to 5f, and eight decisions follow in cycles 6 to 13, MSB first. CLEAR in cycle 14 shorts the two residue capacitors, and SHARE in cycle 15 shares them with the top plates, so that the next conversion's eight decisions see the stored error with weight a (1.016 at slow_cold, 0.913 at typ and 0.861 at fast_hot, fitted to 48-code transistor sine records with nominal devices). After a clipped conversion (code 0 or 255) SHARE is skipped.
 
 The code follows D(N) = Vin(N) + q(N) - a E(N-1), so the quantization noise is shaped by 1 / (1 + a z^-1). A DC input does not give one steady code. The loop either locks onto the code whose centre lies within 0.5 / (1 + a) LSB of the input, or holds an idle pattern of codes c - A and c + A at fs/2 whenever round(a A) = A. With the old wake restore the transistor records held A = 1, and A = 2 at the ss, -40 C crossing with bcs passives. With the new restore the first kept conversion starts within 0.15 LSB of a cleared residue, and every DC step of the CI run locked onto its code. These patterns lie outside the band, and WORD's filter removes them.
 
@@ -49,38 +49,38 @@ With PD high the sequencer finishes the conversion, turns the header off and, tw
 
 ## Electrical characteristics
 
-Corners: typ is tt, 1.2 V, 27 C; slow_cold is ss, 1.08 V, -40 C with wcs passives; fast_hot is ff, 1.32 V, 85 C with bcs passives. Every row but those marked make sine or signoff sim comes from the `signoff run signoff/kempas.toml` in the .ci/run of commit 908238b on a clean clone. The row marked make sine is to come from the 256-code transistor sine records, and the two marked signoff sim come from `signoff sim` runs of the wake_held bench and of 48-code sine records (sine_loop) on the same core. Devices are nominal unless mismatch samples are named.
+Corners: typ is tt, 1.2 V, 27 C; slow_cold is ss, 1.08 V, -40 C with wcs passives; fast_hot is ff, 1.32 V, 85 C with bcs passives. Every row but those marked make sine, signoff sim or run by hand comes from the `signoff run signoff/kempas.toml` in the .ci/run of commit 4d447a5 on a clean clone. The row marked make sine is to come from the 256-code transistor sine records, the one marked signoff sim comes from `signoff sim` runs of 48-code sine records (sine_loop) on the same core, and the ones run by hand from the same bench with a mismatch sample's header. Devices are nominal unless mismatch samples are named.
 
 | Parameter | Condition | slow_cold | typ | fast_hot | Unit | Source |
 |---|---|---|---|---|---|---|
 | Resolution | code / WORD | | 8 / 10 | | bit | |
 | Conversion rate | 160 MHz clock | | 10 | | MS/s | |
-| SNDR, code record in 1.25 MHz | -1 dBFS, worst of 0.1, 0.5, 0.9 of the band | 59.88 | 60.04 | 59.84 | dB | model |
-| SNDR of WORD | -1 dBFS, 0.1 and 0.5 of the band | 57.46 | 57.60 | 57.46 | dB | model |
-| SNDR of WORD at 0.9 of the band | -1 dBFS | 53.96 | 53.98 | 54.12 | dB | model |
-| SFDR in band | -1 dBFS, nominal devices | 79.0 | 78.6 | 73.0 | dBc | model |
-| SFDR in band with mismatch | -1 dBFS, 8 samples | 70.1 to 78.8 | 69.4 to 76.5 | 65.3 to 73.0 | dBc | model |
-| Residue peak about its mean | -1 dBFS, nominal devices | 1.69 | 2.65 | 2.64 | LSB | model |
-| Residue coefficient a | residue bench, 8 mismatch samples | 0.811 to 0.820 | 0.891 to 0.913 | 0.909 to 0.935 | | extracted |
+| SNDR, code record in 1.25 MHz | -1 dBFS, worst of 0.1, 0.5, 0.9 of the band | 60.34 | 60.07 | 59.93 | dB | model |
+| SNDR of WORD | -1 dBFS, 0.1 and 0.5 of the band | 57.69 | 57.63 | 57.60 | dB | model |
+| SNDR of WORD at 0.9 of the band | -1 dBFS | 54.23 | 54.07 | 54.09 | dB | model |
+| SFDR in band | -1 dBFS, nominal devices | 77.8 | 78.8 | 73.1 | dBc | model |
+| SFDR in band with mismatch | -1 dBFS, 8 samples | 70.3 to 77.5 | 67.3 to 77.3 | 65.6 to 75.1 | dBc | model |
+| Residue peak about its mean | -1 dBFS, nominal devices | 2.73 | 2.91 | 3.20 | LSB | model |
+| Residue coefficient a, residue bench | decisions 1 and 8, 8 mismatch samples | 0.882 to 0.932 | 0.914 to 0.937 | 0.920 to 0.939 | | extracted |
 | SFDR in band on transistors | -1 dBFS at 273 kHz, 256 codes; fast_hot also two mismatch samples | | not finished | not finished | dBc | extracted, make sine |
-| Residue weight a of the loop | fitted to 48-code sine records (sine_loop), nominal devices | 0.967 | 1.016 | 1.058 | | extracted, signoff sim |
-| Residue weight a of the loop, one mismatch sample | 48-code sine record, sine_loop's bench run by hand in the converter deck's sample 8 | 0.695 | | | | extracted, run by hand |
-| Comparator offset, untrimmed | 8 mismatch samples | -9.9 to 15.3 | -14.5 to 9.9 | -16.5 to 10.3 | mV | extracted |
+| Residue weight a of the loop | fitted to 48-code sine records (sine_loop), nominal devices | 1.016 | 0.913 | 0.861 | | extracted, signoff sim |
+| Residue weight a of the loop, one mismatch sample | 48-code sine record, sine_loop's bench run by hand in mismatch sample 8 | 0.741, missed | | 0.883 | | extracted, run by hand |
+| Comparator offset, untrimmed | 8 mismatch samples | -18.7 to 23.0 | -17.7 to 16.0 | -20.5 to 14.1 | mV | extracted |
 | Comparator noise, input-referred | .noise at the integration-phase operating point | 447 | 526 | 598 | uV rms | estimate |
-| Decision time, 0.1 mV | 0.5 V common mode | 1.87 | 1.02 | 0.71 | ns | extracted |
-| Worst code error, untrimmed | four DC steps | 2.65 | 2.70 | 2.74 | LSB | extracted |
+| Decision time, 0.1 mV | 0.5 V common mode | 1.87 | 1.01 | 0.71 | ns | extracted |
+| Worst code error, untrimmed | four DC steps | 2.65 | 2.71 | 2.75 | LSB | extracted |
 | DC transfer, inner steps from the line | inputs on the loop's locking points (code centre plus v / (1 + a)) | 0.003 | 0.006 | 0.013 | LSB | extracted |
 | DAC gain | | 0.976 | 0.976 | 0.976 | | extracted |
-| Power from VDD and VREF | 10 MS/s, sequencer excluded | 101.8 | 136.0 | 185.7 | uW | extracted |
+| Power from VDD and VREF | 10 MS/s, sequencer excluded | 102.0 | 136.7 | 187.0 | uW | extracted |
 | Power-down current | VDD, VREF and inputs, operating point at the power-down levels | 0.33 | | 318.1 | nA | extracted |
 | Wake-up to settled codes | from release, within 1.5 LSB, four wakes | 613.2 to 618.2 | 613.2 to 618.2 | 613.2 to 618.2 | ns | extracted |
-| Wake-up onto a held input between two code centres | 0.2989 V differential, codes after 1 us from their mean | 0.5 | 0.5 | 5.5, not settled | LSB | extracted, signoff sim |
-| First kept residue against a cleared one | four wakes | -0.031 to 0.059 | -0.058 to 0.090 | -0.078 to 0.112 | LSB | extracted and model |
-| Residue common mode after the restore | against the top plates', four wakes | -5.9 to 0.9 | -5.8 to 1.8 | -5.2 to 6.9 | mV | extracted |
+| Wake-up onto a held input between two code centres | 0.2989 V differential, codes after 1 us from their mean | 0.5 | 0.5 | 0.0 | LSB | extracted |
+| First kept residue against a cleared one | four wakes | -0.029 to 0.059 | -0.055 to 0.090 | -0.077 to 0.111 | LSB | extracted and model |
+| Residue common mode after the restore | against the top plates', four wakes | -8.5 to 0.2 | -4.6 to 1.2 | -3.5 to 5.3 | mV | extracted |
 
-At fast_hot the loop's own a is above 1 (about 1.06 to 1.09 in the converter's records), so an input held between two code centres can start a pattern that grows by about a code a conversion, and the codes of the held-input wake do not settle (signoff/pending). The DC transfer row holds for inputs on the loop's locking points. At other inputs the five codes of a held input carry part of the loop's idle pattern, so their means lie further from the line.
+The loop's own a lies under 1 at typ and fast_hot. At slow_cold the record's fit gives 1.016, within the residue coefficient row's 1.02, where the residue bench reads 0.88 to 0.93; an input held between two code centres settles after a wake at every corner. The DC transfer row holds for inputs on the loop's locking points. At other inputs the five codes of a held input carry part of the loop's idle pattern, so their means lie further from the line.
 
-The power-down current is what a long power-down settles to, the operating point at the sequencer's power-down levels. In the first microseconds after PD the floating top plates still drift, and their charge through the DAC's upper halves runs back into VREF, so a mean over a short window reads lower. The wake bench prints the mean over the 300 ns before its second release beside the row (at fast_hot 62.1 nA from VREF against 104.5 nA at the operating point, with VDD at 210.8 and 210.7 nA and the inputs at 2.2 and 2.8 nA). At typ the operating point converged only through ngspice's transient fallback and gave 433.9 nA, 394.6 nA of it from VREF, against 11.4 nA in the window; a solution reached that way may leave a floating node unsettled, so no typ figure is given.
+The power-down current is what a long power-down settles to, the operating point at the sequencer's power-down levels. In the first microseconds after PD the floating top plates still drift, and their charge through the DAC's upper halves runs back into VREF, so a mean over a short window reads lower. The wake bench prints the mean over the 300 ns before its second release beside the row (at fast_hot 64.4 nA from VREF against 104.5 nA at the operating point, with VDD at 210.8 and 210.7 nA and the inputs at 2.2 and 2.8 nA). At typ the operating point depends on how ngspice reaches it: in the CI run it converged by gmin stepping and gave 5.9 nA (4.2 nA from VDD, 1.7 nA from VREF), against 11.4 nA in the window, while in a run of the same deck with the input 0.5 uV away gmin and source stepping failed and its transient fallback gave 423.7 nA, 384.3 nA of it from VREF. Which of the two is the settled state has not been shown, so no typ figure is given.
 
 The model carries the front end's static transfer, fitted at each corner to a block simulation of the sampling switches, top plates and comparator input (kempas/frontend.py), so its SFDR and SNDR include the front end's harmonics. The row from `make sine` is to come from transistor sine records of the whole converter with the extracted core (-1 dBFS at 273 kHz, 256 codes, silent devices), none of which has finished on the present core.
 

@@ -287,7 +287,7 @@ Attempt 1, not kept: the residue bench with both changes, and residue capacitors
 
 Those samples are not the devices of the residue bench's sample 8, though. ngspice draws each device's mismatch as it expands the netlist, in order, so one seed gives other devices in another deck, or on another drawing of the core. In a test deck with seed 8, one transistor placed ahead of another moved the second's drain current from 84.83 to 83.63 uA. A 48-code sine record at slow_cold in the converter deck's sample 8 on the present core (the sine_loop bench run by hand with the header and netlist of the wake_held run of that sample) was then made. The loop's own fit in that record gave k = 0.484, w = 1.44 (1.15 to 1.72) and a = 0.695, against 0.967 with nominal devices. Its residue nodes sat 6.9 to 7.6 mV under the top plates at the first decision and 1.2 to 1.4 mV under at the eighth. At slow_cold both PMOS pairs run near weak inversion on one tail, so the tail's split between them, and with it w, should follow the difference between their common modes and threshold voltages nearly exponentially (a moved by about 1.5 % for each millivolt of start in the scratch runs above); that is the likely cause, not yet tested by a run of its own. In this one sample mismatch moved the loop's a at slow_cold by three times the spread between the corners, and the bench's a in a sample cannot be checked against a converter record of the sample with the same number. The next step was to find the loop's own a over the mismatch samples from the converter's own decks at fast_hot and slow_cold, and to make w depend less on the pairs' common modes.
 
-Attempt 2, kept: attempt 1 again, the residue bench with the DAC's drivers and met common modes and residue capacitors of 48.9 um, with the bench's transients limited to steps of 50 ps in place of 100 ps. The a of 1.83 that had taken attempt 1 back was no reading of the circuit. In the residue bench's slow_cold sample 8 every run with a negative stored error stopped at 10.85 ns, in SHARE, with "timestep too small" (the clear check's too). The bisection took each stopped run for a decision of 0 and so walked to the end of its bracket, wherever the bracket lay. With steps of at most 50 ps those runs ran, and that sample gave a = 0.907 at decision 1 and 0.882 at decision 8 (signoff run of this change). In slow_cold sample 1 the trips moved by at most 0.12 mV against 100 ps, and the deck took a third more CPU time (531 against 398 s, the two side by side). In the same run the bench gave a = 0.914 to 0.937 at typ, 0.882 to 0.932 at slow_cold and 0.920 to 0.939 at fast_hot over the eight samples (both decisions). 48-code sine records (sine_loop, signoff sim, nominal devices) gave the loop's own a as 0.913 at typ (w from 2.02 to 2.18) 0.861 at fast_hot (w from 1.76 to 2.20, so a from 0.77 to 0.96) and 1.016 at slow_cold (w from 2.40 to 2.51, so a from 0.99 to 1.04, and k = 0.4145 against 0.434 at the other two). At slow_cold that lies above 1, within the residue_a row's 1.02, where the bench reads 0.88 to 0.93; the loop's a and the bench's now disagree in both directions, by 0.07 at fast_hot and 0.11 at slow_cold, and 48 codes do not fit w sharply. wake_held held code 167 at fast_hot, 0 LSB from its mean, and codes 166 and 167 in turn at typ and slow_cold, 0.5 LSB (signoff sim). The comparator offsets read by the bench moved out, to -18.7 to 23.0 mV at slow_cold, -17.7 to 16.0 mV at typ and -20.5 to 14.1 mV at fast_hot, against -16 to 16 mV, as in attempt 1: with the residue nodes met to the top plates' common mode, the residue pair's own mismatch enters the threshold with its weight of about 2. On this core three decks at slow_cold stopped in the same run or in scratch runs, each fixed in the bench: the sine_loop record 89 ns after its release and the wake deck in a decision 1.1 us after its last release, both with "timestep too small" under the converter decks' steps of up to 1 ns (now 500 ps, with which the sine record ran), and the model's front-end deck in mismatch sample 7, whose operating point KLU found singular at the common-mode divider's bottom end (its ends are now held for the operating point, which moved another sample's residues by at most 4 uV).
+Attempt 2, kept: attempt 1 again, the residue bench with the DAC's drivers and met common modes and residue capacitors of 48.9 um, with the bench's transients limited to steps of 50 ps in place of 100 ps. The a of 1.83 that had taken attempt 1 back was no reading of the circuit. In the residue bench's slow_cold sample 8 every run with a negative stored error stopped at 10.85 ns, in SHARE, with "timestep too small". The bisection took each stopped run for a decision of 0 and so walked to the end of its bracket, wherever the bracket lay. With steps of at most 50 ps those runs ran, and that sample gave a = 0.907 at decision 1 and 0.882 at decision 8 (signoff run of the circuits and benches of commit 4d447a5, before that commit). In slow_cold sample 1 the trips moved by at most 0.12 mV against 100 ps, and the deck took a third more CPU time (531 against 398 s, the two side by side). In the same run the bench gave a = 0.914 to 0.937 at typ, 0.882 to 0.932 at slow_cold and 0.920 to 0.939 at fast_hot over the eight samples (both decisions). 48-code sine records (sine_loop, signoff sim, nominal devices) gave the loop's own a as 0.913 at typ (w from 2.02 to 2.18), 0.861 at fast_hot (w from 1.76 to 2.20, so a from 0.77 to 0.96) and 1.016 at slow_cold (w from 2.40 to 2.51, so a from 0.99 to 1.04, and k = 0.4145 against 0.434 at the other two). At slow_cold that lies above 1, within the residue_a row's 1.02, where the bench reads 0.88 to 0.93; the loop's a and the bench's now disagree in both directions, by 0.07 at fast_hot and 0.11 at slow_cold, and 48 codes do not fit w sharply. wake_held held code 167 at fast_hot, 0 LSB from its mean, and codes 166 and 167 in turn at typ and slow_cold, 0.5 LSB (signoff sim). The comparator offsets read by the bench moved out, to -18.7 to 23.0 mV at slow_cold, -17.7 to 16.0 mV at typ and -20.5 to 14.1 mV at fast_hot, against -16 to 16 mV, as in attempt 1: with the residue nodes met to the top plates' common mode, the residue pair's own mismatch enters the threshold with its weight of about 2. On this core three decks at slow_cold stopped in the same run or in scratch runs, each fixed in the bench: the sine_loop record 89 ns after its release and the wake deck in a decision 1.1 us after its last release, both with "timestep too small" under the converter decks' steps of up to 1 ns (now 500 ps, with which both ran), and the model's front-end deck in mismatch sample 7, whose operating point KLU found singular at the common-mode divider's bottom end (its ends are now held for the operating point, which moved another sample's residues by at most 4 uV). After the change, 48-code sine records run by hand in mismatch sample 8 (the converter deck's own draw) gave the loop's own a as 0.741 at slow_cold (k = 0.415, w = 1.79 from 1.60 to 1.97), against 0.695 on 42.1 um, and 0.883 at fast_hot (w from 1.97 to 2.13). So the held wake is mended at every corner with nominal devices and the loop's a at fast_hot is under 1, but the residue coefficient row, judged on the loop's own a, is still missed in that slow_cold sample (signoff/pending, residue_a_loop). The .ci/run of commit 4d447a5 on a clean clone passed, with the bench's figures above and wake_held at 0.5, 0.5 and 0 LSB.
 
 ## CI past its time
 
