@@ -21,7 +21,7 @@ The comparator core is simulated from its extracted layout in every bench of sig
 
 | Row | Limit | typ | slow_cold | fast_hot | Source | State |
 |---|---|---|---|---|---|---|
-| residue_a, judged on the loop's own a: sine_loop records, nominal devices (residue bench, 8 mismatch samples) | 0.80 to 1.02 | 0.913 (0.914 to 0.937) | 1.016 (0.882 to 0.932) | 0.861 (0.920 to 0.939) | extracted, signoff sim (bench: CI run) | met with nominal devices; missed in mismatch sample 8 at slow_cold, 0.741 (run by hand; 0.883 in sample 8 at fast_hot), other samples not run (signoff/pending) |
+| residue_a, judged on the loop's own a: sine_loop records, nominal devices (residue bench, 8 mismatch samples) | 0.80 to 1.02 | 0.913 (0.914 to 0.937) | 1.016 (0.882 to 0.932) | 0.861 (0.920 to 0.939) | extracted, signoff sim (bench: CI run) | missed in mismatch sample 8 at slow_cold, 0.741 (run by hand; 0.883 in sample 8 at fast_hot; other samples not run; signoff/pending); within the limit with nominal devices |
 | offset (own row), 8 mismatch samples | -16 to 16 mV | -17.7 to 16.0 mV | -18.7 to 23.0 mV | -20.5 to 14.1 mV | extracted | missed in five of 24 samples (signoff/pending) |
 | function_typ, function, worst code error | at most 8 LSB | 2.71 LSB | 2.65 LSB | 2.75 LSB | extracted | met |
 | dc_transfer | at most 0.5 LSB | 0.006 LSB | 0.003 LSB | 0.013 LSB | extracted | met |
