@@ -41,7 +41,7 @@ The comparator core is simulated from its extracted layout in every bench of sig
 | loop_stability, nominal and 8 mismatch samples | at most 5 LSB | 2.76 to 3.17 LSB | 2.41 to 3.43 LSB | 2.82 to 3.43 LSB | model | met |
 | word_sndr (own row), nominal devices | at least 56 dB | 57.63 dB | 57.69 dB | 57.60 dB | model | met |
 | sndr_stretch, sfdr_stretch | 59 dB, 70 dBc | 60.07 dB | | 65.6 dBc in one sample | model | printed, sfdr_stretch missed |
-| transistor_sfdr (records/sine.toml, make sine) | at least 64 dBc | not finished | not run | not finished | extracted | no record of the present core has finished (signoff/pending) |
+| transistor_sfdr (records/sine.toml, make sine) | at least 64 dBc | not run | not run | not run | extracted | no 256-code record of the present core has been run (signoff/pending) |
 | sequencer_bench, sequencer_reset | 0 | 0 failures, 0 unknown outputs | | | logic | met |
 | flow_route, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | 0, 0.179 ns, 0.075 ns | | | flow | met |
 | core_decision (kempas_core.toml) | at most 3.125 ns | 0.99 ns | 1.84 ns | 0.69 ns | extracted core alone | met |

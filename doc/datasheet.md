@@ -62,7 +62,7 @@ Corners: typ is tt, 1.2 V, 27 C; slow_cold is ss, 1.08 V, -40 C with wcs passive
 | SFDR in band with mismatch | -1 dBFS, 8 samples | 70.3 to 77.5 | 67.3 to 77.3 | 65.6 to 75.1 | dBc | model |
 | Residue peak about its mean | -1 dBFS, nominal devices | 2.73 | 2.91 | 3.20 | LSB | model |
 | Residue coefficient a, residue bench | decisions 1 and 8, 8 mismatch samples | 0.882 to 0.932 | 0.914 to 0.937 | 0.920 to 0.939 | | extracted |
-| SFDR in band on transistors | -1 dBFS at 273 kHz, 256 codes; fast_hot also two mismatch samples | | not finished | not finished | dBc | extracted, make sine |
+| SFDR in band on transistors | -1 dBFS at 273 kHz, 256 codes; fast_hot also two mismatch samples | not run | not run | not run | dBc | extracted, make sine |
 | Residue weight a of the loop | fitted to 48-code sine records (sine_loop), nominal devices | 1.016 | 0.913 | 0.861 | | extracted, signoff sim |
 | Residue weight a of the loop, one mismatch sample | 48-code sine record, sine_loop's bench run by hand in mismatch sample 8 | 0.741, missed | | 0.883 | | extracted, run by hand |
 | Comparator offset, untrimmed | 8 mismatch samples | -18.7 to 23.0 | -17.7 to 16.0 | -20.5 to 14.1 | mV | extracted |
@@ -82,7 +82,7 @@ The loop's own a lies under 1 at typ and fast_hot. At slow_cold the record's fit
 
 The power-down current is what a long power-down settles to, the operating point at the sequencer's power-down levels. In the first microseconds after PD the floating top plates still drift, and their charge through the DAC's upper halves runs back into VREF, so a mean over a short window reads lower. The wake bench prints the mean over the 300 ns before its second release beside the row (at fast_hot 64.4 nA from VREF against 104.5 nA at the operating point, with VDD at 210.8 and 210.7 nA and the inputs at 2.2 and 2.8 nA). At typ the operating point depends on how ngspice reaches it: in the CI run it converged by gmin stepping and gave 5.9 nA (4.2 nA from VDD, 1.7 nA from VREF), against 11.4 nA in the window, while in a run of the same deck with the input 0.5 uV away gmin and source stepping failed and its transient fallback gave 423.7 nA, 384.3 nA of it from VREF. Which of the two is the settled state has not been shown, so no typ figure is given.
 
-The model carries the front end's static transfer, fitted at each corner to a block simulation of the sampling switches, top plates and comparator input (kempas/frontend.py), so its SFDR and SNDR include the front end's harmonics. The row from `make sine` is to come from transistor sine records of the whole converter with the extracted core (-1 dBFS at 273 kHz, 256 codes, silent devices), none of which has finished on the present core.
+The model carries the front end's static transfer, fitted at each corner to a block simulation of the sampling switches, top plates and comparator input (kempas/frontend.py), so its SFDR and SNDR include the front end's harmonics. The row from `make sine` is to come from transistor sine records of the whole converter with the extracted core (-1 dBFS at 273 kHz, 256 codes, silent devices), none of which has been run on the present core.
 
 ![Output spectrum](datasheet_spectrum.png)
 

@@ -283,12 +283,12 @@ Cause: two faults of the residue bench, each tried in scratch runs of its own de
 
 Tried and not kept, in the same kind of runs: sampling x 20 ns longer (a within 0.002), stored errors of 0.5 and 1 LSB in place of 4 (within 0.003), and seven CMPCLK pulses with the bits of 0xAA switched before decision 8, which gave 0.902 at fast_hot with ideal bottom plates, 0.824 at slow_cold with the drivers and 1.016 with the drivers and the common modes met at decision 8, and tripled the bench's time.
 
-Attempt 1, not kept: the residue bench with both changes, and residue capacitors of 48.9 um (from 42.1), for k near 0.43 (commit 0956951). At 48.7 um the bench gave a = 0.928 to 0.931 at fast_hot and 0.897 to 0.914 at slow_cold, and the held wake settled onto code 167 at fast_hot and onto 166 and 167 in turn at typ and slow_cold, 0 and 0.5 LSB from their means (signoff sim, extracted core, nominal devices). Sine records at 48.0 um (a hand-edited copy of the 42.1 um extraction) gave the window estimate 0.916 at fast_hot and 0.906 at slow_cold, and decision-sign fits that disagree with it (0.86, w from 1.75 to 2.17, at fast_hot, and 1.017 at slow_cold, where four decisions fit no single w). In the .ci/run of that commit the bench gave a = 0.916 to 0.943 at fast_hot and 0.908 to 0.941 at typ over eight mismatch samples, and 0.884 to 0.938 in seven samples at slow_cold. The eighth stopped with "timestep too small" in its clear check, and its decision-1 search for the negative stored error ended at the end of its bracket. Rerun by hand with a wider bracket, that sample gave a = 1.83 and an offset of 11.3 mV, and with the residue nodes started 18.9 mV under the common mode, where the former bench started them at nominal slow_cold, 0.83 and -16.6 mV. So at slow_cold, in that sample, a step of about 10 mV in the residue nodes' start more than doubled a. The comparator offsets moved as well, to -16.5 to 14.6 mV at typ, -18.7 to 23.2 mV at slow_cold (seven samples) and -19.3 to 13.9 mV at fast_hot, against -16 to 16 mV. Which common mode the loop has in that sample, and so whether its loop is stable there, is not known, so the change was taken back. The layout script also broke DRC (Metal2 or Metal3 spacing near the switches over the residue capacitors) or LVS (VDDA joined to control nets) at 48.0, 48.2, 48.5, 48.7, 51.0, 51.5 and 52.0 um, and passed at 48.9 and 49.0 um, with the schematic changed to match. On the present core (42.1 um) wake_held at slow_cold held within 1 LSB in all eight mismatch samples, sample 8 on codes 166 and 167 in turn and sample 4 on 166 and 168 (signoff sim), so no growing pattern showed there.
+Attempt 1, not kept: the residue bench with both changes, and residue capacitors of 48.9 um (from 42.1), for k near 0.43 (commit 0956951). At 48.7 um the bench gave a = 0.928 to 0.931 at fast_hot and 0.897 to 0.914 at slow_cold, and the held wake settled onto code 167 at fast_hot and onto 166 and 167 in turn at typ and slow_cold, 0 and 0.5 LSB from their means (signoff sim, extracted core, nominal devices). Sine records at 48.0 um (a hand-edited copy of the 42.1 um extraction) gave the window estimate 0.916 at fast_hot and 0.906 at slow_cold, and decision-sign fits that disagree with it (0.86, w from 1.75 to 2.17, at fast_hot, and 1.017 at slow_cold, where four decisions fit no single w). In the .ci/run of that commit the bench gave a = 0.916 to 0.943 at fast_hot and 0.908 to 0.941 at typ over eight mismatch samples, and 0.884 to 0.938 in seven samples at slow_cold. The eighth stopped with "timestep too small" in its clear check, and its decision-1 search for the negative stored error ended at the end of its bracket. Rerun by hand with a wider bracket, that sample gave a = 1.83 and an offset of 11.3 mV, and with the residue nodes started 18.9 mV under the common mode, where the former bench started them at nominal slow_cold, 0.83 and -16.6 mV. So at slow_cold, in that sample, a step of about 10 mV in the residue nodes' start more than doubled a. The comparator offsets moved as well, to -16.5 to 14.6 mV at typ, -18.7 to 23.2 mV at slow_cold (seven samples) and -19.3 to 13.9 mV at fast_hot, against -16 to 16 mV. Which common mode the loop has in that sample, and so whether its loop is stable there, is not known, so the change was taken back. The layout script also broke DRC (Metal2 or Metal3 spacing near the switches over the residue capacitors) or LVS (VDDA joined to control nets) at 48.0, 48.2, 48.5, 48.7, 51.0, 51.5 and 52.0 um, and passed at 48.9 and 49.0 um, with the schematic changed to match. On the 42.1 um core wake_held at slow_cold held within 1 LSB in all eight mismatch samples, sample 8 on codes 166 and 167 in turn and sample 4 on 166 and 168 (signoff sim), so no growing pattern showed there.
 
-Those samples are not the devices of the residue bench's sample 8, though. ngspice draws each device's mismatch as it expands the netlist, in order, so one seed gives other devices in another deck, or on another drawing of the core. In a test deck with seed 8, one transistor placed ahead of another moved the second's drain current from 84.83 to 83.63 uA. A 48-code sine record at slow_cold in the converter deck's sample 8 on the present core (the sine_loop bench run by hand with the header and netlist of the wake_held run of that sample) was then made. The loop's own fit in that record gave k = 0.484, w = 1.44 (1.15 to 1.72) and a = 0.695, against 0.967 with nominal devices. Its residue nodes sat 6.9 to 7.6 mV under the top plates at the first decision and 1.2 to 1.4 mV under at the eighth. At slow_cold both PMOS pairs run near weak inversion on one tail, so the tail's split between them, and with it w, should follow the difference between their common modes and threshold voltages nearly exponentially (a moved by about 1.5 % for each millivolt of start in the scratch runs above); that is the likely cause, not yet tested by a run of its own. In this one sample mismatch moved the loop's a at slow_cold by three times the spread between the corners, and the bench's a in a sample cannot be checked against a converter record of the sample with the same number. The next step was to find the loop's own a over the mismatch samples from the converter's own decks at fast_hot and slow_cold, and to make w depend less on the pairs' common modes.
+Those samples are not the devices of the residue bench's sample 8, though. ngspice draws each device's mismatch as it expands the netlist, in order, so one seed gives other devices in another deck, or on another drawing of the core. In a test deck with seed 8, one transistor placed ahead of another moved the second's drain current from 84.83 to 83.63 uA. A 48-code sine record at slow_cold in the converter deck's sample 8 on the 42.1 um core (the sine_loop bench run by hand with the header and netlist of the wake_held run of that sample) was then made. The loop's own fit in that record gave k = 0.484, w = 1.44 (1.15 to 1.72) and a = 0.695, against 0.967 with nominal devices. Its residue nodes sat 6.9 to 7.6 mV under the top plates at the first decision and 1.2 to 1.4 mV under at the eighth. At slow_cold both PMOS pairs run near weak inversion on one tail, so the tail's split between them, and with it w, should follow the difference between their common modes and threshold voltages nearly exponentially (a moved by about 1.5 % for each millivolt of start in the scratch runs above); that is the likely cause, not yet tested by a run of its own. In this one sample mismatch moved the loop's a at slow_cold by three times the spread between the corners, and the bench's a in a sample cannot be checked against a converter record of the sample with the same number. The next step was to find the loop's own a over the mismatch samples from the converter's own decks at fast_hot and slow_cold, and to make w depend less on the pairs' common modes.
 
 Attempt 2, kept: attempt 1 again, the residue bench with the DAC's drivers and met common modes and residue capacitors of 48.9 um, with the bench's transients limited to steps of 50 ps in place of 100 ps. The a of 1.83 that had taken attempt 1 back was no reading of the circuit. In the residue bench's slow_cold sample 8 every run with a negative stored error stopped at 10.85 ns, in SHARE, with "timestep too small". The bisection took each stopped run for a decision of 0 and so walked to the end of its bracket, wherever the bracket lay. With steps of at most 50 ps those runs ran, and that sample gave a = 0.907 at decision 1 and 0.882 at decision 8 (signoff run of the circuits and benches of commit 4d447a5, before that commit). In slow_cold sample 1 the trips moved by at most 0.12 mV against 100 ps, and the deck took a third more CPU time (531 against 398 s, the two side by side). In the same run the bench gave a = 0.914 to 0.937 at typ, 0.882 to 0.932 at slow_cold and 0.920 to 0.939 at fast_hot over the eight samples (both decisions). 48-code sine records (sine_loop, signoff sim, nominal devices) gave the loop's own a as 0.913 at typ (w from 2.02 to 2.18), 0.861 at fast_hot (w from 1.76 to 2.20, so a from 0.77 to 0.96) and 1.016 at slow_cold (w from 2.40 to 2.51, so a from 0.99 to 1.04, and k = 0.4145 against 0.434 at the other two). At slow_cold that lies above 1, within the residue_a row's 1.02, where the bench reads 0.88 to 0.93; the loop's a and the bench's now disagree in both directions, by 0.07 at fast_hot and 0.11 at slow_cold, and 48 codes do not fit w sharply. wake_held held code 167 at fast_hot, 0 LSB from its mean, and codes 166 and 167 in turn at typ and slow_cold, 0.5 LSB (signoff sim). The comparator offsets read by the bench moved out, to -18.7 to 23.0 mV at slow_cold, -17.7 to 16.0 mV at typ and -20.5 to 14.1 mV at fast_hot, against -16 to 16 mV, as in attempt 1: with the residue nodes met to the top plates' common mode, the residue pair's own mismatch enters the threshold with its weight of about 2. On this core three decks at slow_cold stopped in the same run or in scratch runs, each fixed in the bench: the sine_loop record 89 ns after its release and the wake deck in a decision 1.1 us after its last release, both with "timestep too small" under the converter decks' steps of up to 1 ns (now 500 ps, with which both ran), and the model's front-end deck in mismatch sample 7, whose operating point KLU found singular at the common-mode divider's bottom end (its ends are now held for the operating point, which moved another sample's residues by at most 4 uV). After the change, 48-code sine records run by hand in mismatch sample 8 (the converter deck's own draw) gave the loop's own a as 0.741 at slow_cold (k = 0.415, w = 1.79 from 1.60 to 1.97), against 0.695 on 42.1 um, and 0.883 at fast_hot (w from 1.97 to 2.13). So the held wake is mended at every corner with nominal devices and the loop's a at fast_hot is under 1, but the residue coefficient row, judged on the loop's own a, is still missed in that slow_cold sample (signoff/pending, residue_a_loop). The .ci/run of commit 4d447a5 on a clean clone passed, with the bench's figures above and wake_held at 0.5, 0.5 and 0 LSB.
 
 ## CI past its time
 
-The project's CI of commit be73487 did not finish within its 7200 s, and was stopped in the sign-off of signoff/kempas_core.toml. Cause: the wake_held bench added three runs of about 13 CPU minutes to a CI that had taken 1 h 59 min (commit 908238b), and signoff starts runs in the order of the rows, so wake_held's runs waited until dcstep and wake ended and then ran on their own. Fix: longer time steps where the figures did not move (converter decks up to 1 ns, the front-end deck up to 300 ps, core_alone up to 20 ps, each checked in a scratch run of its deck; README, Benches), and the wake_held row first among the own rows. Tried and not kept: the residue bench's steps of up to 200 ps in place of 100 ps, under which a trip at slow_cold ended at the end of its bracket, and KLU in place of the default solver, which made no difference since the device models take most of the time. The .ci/run of commit d7c2196 then took 1 h 41 min on a clean clone with 8 cores; the 2-core target is still open (signoff/pending, ci_cpu_time).
+The project's CI of commit be73487 did not finish within its 7200 s, and was stopped in the sign-off of signoff/kempas_core.toml. Cause: the wake_held bench added three runs of about 13 CPU minutes to a CI that had taken 1 h 59 min (commit 908238b), and signoff starts runs in the order of the rows, so wake_held's runs waited until dcstep and wake ended and then ran on their own. Fix: longer time steps where the figures did not move (converter decks up to 1 ns, since brought back to 500 ps on the 48.9 um core, where 1 ns stopped two decks at slow_cold (Loop unstable at fast_hot); the front-end deck up to 300 ps; core_alone up to 20 ps; each checked in a scratch run of its deck; README, Benches), and the wake_held row first among the own rows. Tried and not kept: the residue bench's steps of up to 200 ps in place of 100 ps, under which a trip at slow_cold ended at the end of its bracket, and KLU in place of the default solver, which made no difference since the device models take most of the time. The .ci/run of commit d7c2196 then took 1 h 41 min on a clean clone with 8 cores; the 2-core target is still open (signoff/pending, ci_cpu_time).

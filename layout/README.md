@@ -73,7 +73,7 @@ The residue capacitors are 48.9 um a side, beyond the 30 um that Magic's generat
 
 ## Results
 
-The checks and the figures below come from one whole run of `signoff run signoff/kempas_core.toml` (signoff 1.6c) on the present layout and schematic, with 48.9 um residue capacitors and 64 um isolation switches (101.6 x 102.4 um, 10,406 um2). It ended SIGNOFF PASS, and every simulation in it uses the extracted netlist.
+The checks and the figures below come from the `signoff run signoff/kempas_core.toml` (signoff 1.6c) in the .ci/run of commit 4d447a5 on a clean clone, on the present layout and schematic, with 48.9 um residue capacitors and 64 um isolation switches (101.6 x 102.4 um, 10,406 um2). It ended SIGNOFF PASS, and every simulation in it uses the extracted netlist.
 
 | Check | Result |
 |---|---|
